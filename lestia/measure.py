@@ -1,0 +1,335 @@
+# ------------------------------------------------------------------
+# measure.py    figures from ngspice waveforms
+# ------------------------------------------------------------------
+
+from __future__ import annotations
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A figure cannot be made from the traces given."""
+
+
+# ------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------
+
+def _real_axis(values, label: str, strict: bool) -> np.ndarray:
+    values = np.asarray(values)
+    if np.iscomplexobj(values):
+        if np.any(values.imag != 0.0):
+            raise MeasureError(f"{label} has an imaginary part")
+        values = values.real
+    values = values.astype(float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasureError(f"{label} must be a 1-D trace of two or more points")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{label} holds non-finite values")
+    steps = np.diff(values)
+    if np.any(steps <= 0.0) if strict else np.any(steps < 0.0):
+        raise MeasureError(f"{label} is not increasing")
+    return values
+
+
+def _frequency(freq) -> np.ndarray:
+    freq = _real_axis(freq, "frequency", strict=True)
+    if freq[0] <= 0.0:
+        raise MeasureError("frequency must be positive for a log axis")
+    return freq
+
+
+def _trace(values, size: int, label: str) -> np.ndarray:
+    values = np.asarray(values)
+    if values.shape != (size,):
+        raise MeasureError(f"{label} has shape {values.shape}, expected ({size},)")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{label} holds non-finite values")
+    return values
+
+
+def _window(t, t_start: float, t_stop: float) -> None:
+    if not t_stop > t_start:
+        raise MeasureError(f"window [{t_start}, {t_stop}) is empty")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise MeasureError(f"window [{t_start}, {t_stop}] is outside the "
+                           f"trace [{t[0]}, {t[-1]}]")
+
+
+# ------------------------------------------------------------------
+# Levels
+# ------------------------------------------------------------------
+
+def db20(x):
+    magnitude = np.abs(np.asarray(x))
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude == 0.0):
+        raise MeasureError("db20 of zero or a non-finite value")
+    result = 20.0 * np.log10(magnitude)
+    return float(result) if result.ndim == 0 else result
+
+
+def value_at(freq, y, f0: float):
+    """y at f0, interpolated in log frequency.
+
+    A complex trace is interpolated in log magnitude and unwrapped phase,
+    which follow a Bode plot more closely than real and imaginary parts.
+    """
+    freq = _frequency(freq)
+    y = _trace(y, freq.size, "trace")
+    if not freq[0] <= f0 <= freq[-1]:
+        raise MeasureError(f"{f0:g} Hz is outside the sweep "
+                           f"[{freq[0]:g}, {freq[-1]:g}] Hz")
+
+    axis = np.log(freq)
+    x = np.log(f0)
+    if not np.iscomplexobj(y):
+        return float(np.interp(x, axis, y))
+
+    magnitude = np.abs(y)
+    if np.any(magnitude == 0.0):
+        raise MeasureError("complex trace passes through zero")
+    level = np.interp(x, axis, np.log(magnitude))
+    phase = np.interp(x, axis, np.unwrap(np.angle(y)))
+    return complex(np.exp(level) * np.exp(1j * phase))
+
+
+def transimpedance_db(freq, vdiff, iin, f0: float) -> float:
+    iin = np.asarray(iin)
+    if np.any(iin == 0.0):
+        raise MeasureError("input current is zero")
+    return db20(value_at(freq, np.asarray(vdiff) / iin, f0))
+
+
+def flatness_db(freq, zt_db_trace, f_ref: float = 100e6,
+                f_lo: float = 47e6, f_hi: float = 870e6) -> float:
+    """Largest |deviation| in dB from the value at f_ref over [f_lo, f_hi]."""
+    freq = _frequency(freq)
+    trace = _trace(np.asarray(zt_db_trace, dtype=float), freq.size, "dB trace")
+    if not f_lo < f_hi:
+        raise MeasureError(f"band [{f_lo:g}, {f_hi:g}] Hz is empty")
+    if freq[0] > f_lo or freq[-1] < f_hi:
+        raise MeasureError(f"sweep [{freq[0]:g}, {freq[-1]:g}] Hz does not "
+                           f"cover the band [{f_lo:g}, {f_hi:g}] Hz")
+
+    reference = value_at(freq, trace, f_ref)
+    inside = (freq > f_lo) & (freq < f_hi)
+    edges = [value_at(freq, trace, f_lo), value_at(freq, trace, f_hi)]
+    band = np.concatenate([trace[inside], edges])
+    return float(np.max(np.abs(band - reference)))
+
+
+def step_min_db(values) -> float:
+    """Smallest rise between neighbours of a dB list ordered by code."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasureError("need two or more codes")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("code list holds non-finite values")
+    return float(np.min(np.diff(values)))
+
+
+# ------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------
+
+def tian_loop_gain(v1, i1, v2, i2):
+    """Loop gain T from Tian's double injection.
+
+    The loop is broken by a zero-volt probe source whose positive terminal
+    faces the driving side and whose negative terminal faces the loop
+    input, so the loop signal flows from + to - through it. Run 1 sets
+    the probe's AC voltage to 1. Run 2 sets it to 0 and injects an AC
+    current of 1 from ground into the positive terminal node
+    (ngspice ``Iinj 0 probe_p AC 1``). In each run v is the voltage of the
+    positive terminal node and i is the probe current as ngspice reports
+    it (``i(vprobe)``, flowing from + to - inside the source).
+
+    T is the return ratio, positive at low frequency for negative
+    feedback. This orientation was checked against an ngspice 45 run of
+    a two-stage VCCS loop with RC poles and a loaded break point, where
+    it matched the analytic return ratio to 1e-11.
+    """
+    v1, i1, v2, i2 = (np.asarray(x, dtype=complex) for x in (v1, i1, v2, i2))
+    if not v1.shape == i1.shape == v2.shape == i2.shape:
+        raise MeasureError("Tian runs differ in length")
+    denominator = 2.0 * (i1 * v2 - v1 * i2) + v1 + i2
+    with np.errstate(divide="ignore", invalid="ignore"):
+        loop = -1.0 / (1.0 - 1.0 / denominator)
+    if not np.all(np.isfinite(loop)):
+        raise MeasureError("Tian combination is singular")
+    return loop
+
+
+def _crossing(freq, loop_gain):
+    freq = _frequency(freq)
+    loop_gain = _trace(np.asarray(loop_gain, dtype=complex), freq.size,
+                       "loop gain")
+    level = db20(loop_gain)
+    below = np.flatnonzero((level[:-1] >= 0.0) & (level[1:] < 0.0))
+    if below.size == 0:
+        raise MeasureError(f"|T| does not cross 0 dB going down between "
+                           f"{freq[0]:g} and {freq[-1]:g} Hz "
+                           f"(|T| spans {level.min():.1f} to {level.max():.1f} dB)")
+    index = below[0]
+
+    axis = np.log(freq)
+    fraction = level[index] / (level[index] - level[index + 1])
+    x = axis[index] + fraction * (axis[index + 1] - axis[index])
+    return freq, loop_gain, index, fraction, float(np.exp(x))
+
+
+def crossover(freq, loop_gain) -> float:
+    """Frequency of the first 0 dB crossing of |T| going down."""
+    return _crossing(freq, loop_gain)[4]
+
+
+def phase_margin(freq, loop_gain) -> tuple[float, float]:
+    """(pm_deg, f_cross_hz) at the first 0 dB crossing of |T| going down."""
+    freq, loop_gain, index, fraction, f_cross = _crossing(freq, loop_gain)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    at_cross = phase[index] + fraction * (phase[index + 1] - phase[index])
+    return float(180.0 + at_cross), f_cross
+
+
+def gain_at_db(freq, loop_gain, f0: float) -> float:
+    return db20(value_at(freq, np.asarray(loop_gain, dtype=complex), f0))
+
+
+# ------------------------------------------------------------------
+# Spectra
+# ------------------------------------------------------------------
+
+def coherent_spectrum(t, v, t_start: float, t_stop: float, n: int):
+    """Bin frequencies and single-sided amplitudes of v over [t_start, t_stop).
+
+    The trace is resampled at n uniform points by linear interpolation and
+    transformed with a rectangular window, so the window must hold a whole
+    number of periods of every tone.
+    """
+    t = _real_axis(t, "time", strict=False)
+    v = _trace(np.asarray(v, dtype=float), t.size, "waveform")
+    _window(t, t_start, t_stop)
+    if int(n) != n or n < 8:
+        raise MeasureError(f"n = {n} is too small")
+    n = int(n)
+
+    span = t_stop - t_start
+    grid = t_start + span * np.arange(n) / n
+    samples = np.interp(grid, t, v)
+    amplitude = np.abs(np.fft.rfft(samples)) / n
+    amplitude[1:] *= 2.0
+    if n % 2 == 0:
+        amplitude[-1] /= 2.0
+    return np.arange(amplitude.size) / span, amplitude
+
+
+def _bin(frequency: float, span: float, n: int, label: str) -> int:
+    position = frequency * span
+    index = int(round(position))
+    if abs(position - index) > 1e-6:
+        raise MeasureError(f"{label} at {frequency:g} Hz falls between bins "
+                           f"(bin {position:.6f}); the window is not coherent")
+    if not 0 < index < n // 2:
+        raise MeasureError(f"{label} at {frequency:g} Hz is outside the "
+                           f"spectrum (bin {index} of {n // 2})")
+    return index
+
+
+def _tone_level(amplitude, index: int, label: str) -> float:
+    # A tone more than 20 dB under the strongest line is treated as absent,
+    # because a missing source leaves only leakage and products there.
+    strongest = np.max(amplitude[1:])
+    level = amplitude[index]
+    if not level > 0.0 or level < 0.1 * strongest:
+        raise MeasureError(f"{label} is absent from the spectrum")
+    return float(level)
+
+
+def im3_dbc(t, v, f1: float, f2: float, t_start: float, t_stop: float,
+            n: int = 4096) -> float:
+    """Worse of the products at 2f1-f2 and 2f2-f1, in dB under the weaker tone."""
+    _, amplitude = coherent_spectrum(t, v, t_start, t_stop, n)
+    span = t_stop - t_start
+    tone1 = _bin(f1, span, n, "tone f1")
+    tone2 = _bin(f2, span, n, "tone f2")
+    if tone1 == tone2:
+        raise MeasureError("the two tones share one bin")
+    lower = _bin(2 * f1 - f2, span, n, "product 2f1-f2")
+    upper = _bin(2 * f2 - f1, span, n, "product 2f2-f1")
+    if {lower, upper} & {tone1, tone2}:
+        raise MeasureError("a product lands on a tone bin")
+
+    weaker = min(_tone_level(amplitude, tone1, "tone f1"),
+                 _tone_level(amplitude, tone2, "tone f2"))
+    worse = max(amplitude[lower], amplitude[upper])
+    return db20(worse / weaker)
+
+
+def hd2_dbc(t, v, f0: float, t_start: float, t_stop: float,
+            n: int = 4096) -> float:
+    _, amplitude = coherent_spectrum(t, v, t_start, t_stop, n)
+    span = t_stop - t_start
+    fundamental = _bin(f0, span, n, "fundamental")
+    second = _bin(2 * f0, span, n, "second harmonic")
+    level = _tone_level(amplitude, fundamental, "fundamental")
+    return db20(amplitude[second] / level)
+
+
+# ------------------------------------------------------------------
+# Time domain
+# ------------------------------------------------------------------
+
+def _clip(t, y, t_start: float, t_stop: float):
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate([[t_start], t[inside], [t_stop]])
+    values = np.concatenate([[np.interp(t_start, t, y)], y[inside],
+                             [np.interp(t_stop, t, y)]])
+    return times, values
+
+
+def mean_current(t, i, t_start: float, t_stop: float) -> float:
+    t = _real_axis(t, "time", strict=False)
+    i = _trace(np.asarray(i, dtype=float), t.size, "current")
+    _window(t, t_start, t_stop)
+    times, values = _clip(t, i, t_start, t_stop)
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return float(area / (t_stop - t_start))
+
+
+def settle_time(t, v, v_final_ref: float, tol: float, drift_window: float,
+                drift_max: float) -> float:
+    """Last time at which |v - v_final_ref| exceeds tol.
+
+    The time is absolute, so the caller subtracts the instant of the step.
+    A trace that never leaves the band returns its first time point. The
+    reference must come from the deck's own operating point, because
+    taking the last sample would hide a trace that has not settled.
+    """
+    t = _real_axis(t, "time", strict=False)
+    v = _trace(np.asarray(v, dtype=float), t.size, "waveform")
+    if not tol > 0.0:
+        raise MeasureError("tolerance must be positive")
+    if not 0.0 < drift_window <= t[-1] - t[0]:
+        raise MeasureError(f"drift window {drift_window:g} s does not fit "
+                           f"the trace")
+
+    error = np.abs(v - v_final_ref)
+    if error[-1] > tol:
+        raise MeasureError(f"trace ends {v[-1] - v_final_ref:+.4g} from the "
+                           f"reference, outside +/-{tol:g}")
+
+    _, tail = _clip(t, v, t[-1] - drift_window, t[-1])
+    drift = float(np.max(tail) - np.min(tail))
+    if drift > drift_max:
+        raise MeasureError(f"trace drifts {drift:.4g} over the last "
+                           f"{drift_window:g} s (limit {drift_max:g})")
+
+    outside = np.flatnonzero(error > tol)
+    if outside.size == 0:
+        return float(t[0])
+    index = outside[-1]
+
+    # Interpolate the exit from the band between the two samples
+    before, after = error[index], error[index + 1]
+    fraction = (before - tol) / (before - after)
+    return float(t[index] + fraction * (t[index + 1] - t[index]))

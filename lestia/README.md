@@ -1,0 +1,68 @@
+# lestia measurement library
+
+## 1. Design
+
+The library turns the raw files written by the ngspice benches into figures. A bench post script reads the file with `read_raw`, picks its plots and vectors, computes figures with the functions of `measure.py`, and prints each one with `emit` as a line `name = number`. It needs Python 3.11 and numpy.
+
+Every failure raises an exception, so a bench never prints a figure made from partial data. The reader raises `RawError` (with the subclasses `MissingNode` and `MissingPlot`), and the measurement functions raise `MeasureError`. All three derive from `ValueError`.
+
+## 2. Reading raw files
+
+`read_raw(path)` returns every plot of the file in order. A plot carries its title, plot name, flags (`real` or `complex`), lower-case vector names and a data array of one row per point. `plot.vector(name)` is case-insensitive, `plot.scale` gives the first vector, and `find_plot` returns the single plot of a name, while `find_plots` returns all of them.
+
+The following header lines are accepted, and any other line is an error.
+
+| Line             | Required | Use                                  |
+|------------------|----------|--------------------------------------|
+| `Title:`         | yes      | starts a plot                        |
+| `Date:`          | no       | kept                                 |
+| `Plotname:`      | yes      | plot name                            |
+| `Flags:`         | yes      | `real` or `complex`, `padded` allowed |
+| `No. Variables:` | yes      | vector count                         |
+| `No. Points:`    | yes      | point count, at least 1              |
+| `Dimensions:`    | no       | ignored, data stay flat              |
+| `Command:`       | no       | kept                                 |
+| `Option:`        | no       | kept                                 |
+| `Variables:`     | yes      | one line per vector follows          |
+| `Binary:`        | one of   | little-endian float64 data follow    |
+| `Values:`        | one of   | ASCII data follow                    |
+
+Data are stored point by point, with all vectors of one point together. A complex plot stores a real and an imaginary float64 for every vector, the frequency scale included. ngspice batch mode (`ngspice -b -r`) leaves the imaginary part of that scale uninitialised, so the reader returns the frequency of an AC plot as real. Several plots follow each other without a separator when a deck writes with `set appendwrite`. A `noise` run leaves two plots, `Noise Spectral Density Curves` (`frequency`, `inoise_spectrum`, `onoise_spectrum`) and `Integrated Noise` (`v(inoise_total)`, `v(onoise_total)`), and `write` saves only the current one. Files flagged `unpadded` are refused.
+
+## 3. Measurements
+
+The functions below are provided by `measure.py`. Frequency axes must be positive and increasing, and every interpolation in frequency is linear in log frequency.
+
+| Function | Result |
+|----------|--------|
+| `db20(x)` | 20 log10 abs(x) |
+| `value_at(freq, y, f0)` | y at f0, complex traces in log magnitude and phase |
+| `transimpedance_db(freq, vdiff, iin, f0)` | abs(vdiff/iin) at f0 in dB ohm |
+| `flatness_db(freq, zt_db, f_ref, f_lo, f_hi)` | largest deviation from the value at f_ref over the band |
+| `step_min_db(values)` | smallest rise between neighbouring codes |
+| `tian_loop_gain(v1, i1, v2, i2)` | loop gain T from two AC runs |
+| `crossover(freq, T)` | first 0 dB crossing of abs(T) going down |
+| `phase_margin(freq, T)` | (margin in degrees, crossover in Hz) |
+| `gain_at_db(freq, T, f0)` | abs(T) at f0 in dB |
+| `coherent_spectrum(t, v, t_start, t_stop, n)` | bin frequencies and single-sided amplitudes |
+| `im3_dbc(t, v, f1, f2, t_start, t_stop, n)` | worse IM3 product under the weaker tone |
+| `hd2_dbc(t, v, f0, t_start, t_stop, n)` | second harmonic under the fundamental |
+| `mean_current(t, i, t_start, t_stop)` | trapezoidal mean over the window |
+| `settle_time(t, v, v_final_ref, tol, drift_window, drift_max)` | last time outside the tolerance band |
+
+Spectra use a rectangular window, so `t_stop - t_start` must hold a whole number of periods of every tone. A tone off the bin grid, or a tone more than 20 dB under the strongest line, is an error. The reference of `settle_time` must come from an operating point computed by the same deck.
+
+## 4. Loop-gain probe
+
+The loop is broken by a zero-volt source whose positive terminal faces the driving side. Run 1 sets its AC voltage to 1. Run 2 sets that to 0 and injects an AC current of 1 into the positive terminal node. In each run v is the voltage of that node and i is `i(vprobe)`.
+
+```
+VPROBE p x dc 0 ac 1
+IINJ   0 p dc 0 ac 0
+```
+
+The result is the return ratio, positive at low frequency for negative feedback, and the phase margin is 180 degrees plus its phase unwrapped from the lowest frequency. This orientation is checked by a test that runs ngspice on a two-stage VCCS loop with a loaded break point.
+
+## 5. Tests
+
+`pytest -q` from the worktree root runs the tests, and ngspice must be on the path because two of them simulate. The inputs in `tests/cases/` are written by `python3 tests/make_cases.py`, and a test fails if they differ from a fresh run.
