@@ -1,0 +1,244 @@
+# ------------------------------------------------------------------
+# test_measure.py    measurement function tests
+# ------------------------------------------------------------------
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import make_cases as mc
+from lestia.measure import (MeasureError, coherent_spectrum, crossover, db20,
+                            flatness_db, gain_at_db, hd2_dbc, im3_dbc,
+                            mean_current, phase_margin, settle_time,
+                            step_min_db, tian_loop_gain, transimpedance_db,
+                            value_at)
+from lestia.raw import read_raw
+from lestia.report import emit
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+LOOP_DECK = """\
+tian probe orientation
+.param g1=1m r1=100k c1=1p g2=10m r2=1k c2=10p rs=300 rl=2k cl=0.5p
+G1 n1 0 x 0 {g1}
+R1 n1 0 {r1}
+C1 n1 0 {c1}
+G2 0 out n1 0 {g2}
+R2 out 0 {r2}
+C2 out 0 {c2}
+RS out p {rs}
+VPROBE p x dc 0 ac 1
+IINJ 0 p dc 0 ac 0
+RL x 0 {rl}
+CL x 0 {cl}
+.control
+set num_threads=1
+ac dec 10 1e3 1e10
+write loop.raw v(p) i(vprobe)
+set appendwrite
+alter vprobe ac = 0
+alter iinj ac = 1
+ac dec 10 1e3 1e10
+write loop.raw v(p) i(vprobe)
+.endc
+.end
+"""
+
+
+def two_pole_answer(a0, f1, f2):
+    # |T| = 1 is a quadratic in f^2
+    a = 1 / (f1 * f1 * f2 * f2)
+    b = 1 / f1 ** 2 + 1 / f2 ** 2
+    c = 1 - a0 ** 2
+    f_cross = np.sqrt((-b + np.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - np.degrees(np.arctan(f_cross / f1) + np.arctan(f_cross / f2))
+    return margin, f_cross
+
+
+def tian_from(plots):
+    runs = [(plot.vector("v(p)"), plot.vector("i(vprobe)")) for plot in plots]
+    assert len(runs) == 2
+    (v1, i1), (v2, i2) = runs
+    return plots[0].scale, tian_loop_gain(v1, i1, v2, i2)
+
+
+# ------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------
+
+def test_tian_two_pole_margin():
+    freq, loop = tian_from(read_raw(CASES / "tian_binary.raw"))
+    s = 2j * np.pi * freq
+    target = mc.LOOP_A0 / ((1 + s / (2 * np.pi * mc.LOOP_F1))
+                           * (1 + s / (2 * np.pi * mc.LOOP_F2)))
+    np.testing.assert_allclose(loop, target, rtol=1e-9)
+
+    margin, f_cross = two_pole_answer(mc.LOOP_A0, mc.LOOP_F1, mc.LOOP_F2)
+    pm, f_found = phase_margin(freq, loop)
+    assert pm == pytest.approx(margin, abs=0.5)
+    assert f_found == pytest.approx(f_cross, rel=0.01)
+    assert crossover(freq, loop) == pytest.approx(f_found)
+    assert gain_at_db(freq, loop, 1e3) == pytest.approx(80.0, abs=0.01)
+
+
+def test_tian_against_ngspice_loop(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    (tmp_path / "loop.sp").write_text(LOOP_DECK)
+    run = subprocess.run([ngspice, "-b", "loop.sp"], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    freq, loop = tian_from(read_raw(tmp_path / "loop.raw"))
+    s = 2j * np.pi * freq
+    first = 1e-3 / (1 / 100e3 + s * 1e-12)
+    load = 1 / (1 / 2e3 + s * 0.5e-12)
+    node = 1 / (1 / 1e3 + s * 10e-12 + 1 / (300 + load))
+    expected = first * 10e-3 * node * load / (300 + load)
+    np.testing.assert_allclose(loop, expected, rtol=1e-6)
+
+
+def test_low_gain_loop_never_crosses():
+    freq = np.logspace(3, 10, 141)
+    loop = 0.8 / (1 + 1j * freq / 1e6)
+    with pytest.raises(MeasureError):
+        phase_margin(freq, loop)
+    with pytest.raises(MeasureError):
+        crossover(freq, 1e6 * loop)
+
+
+def test_phase_margin_one_pole():
+    freq = np.logspace(3, 10, 141)
+    pm, f_cross = phase_margin(freq, 1e3 / (1 + 1j * freq / 1e5))
+    assert pm == pytest.approx(90.0, abs=0.5)
+    assert f_cross == pytest.approx(1e8, rel=0.01)
+
+
+# ------------------------------------------------------------------
+# Spectra
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["im3_lower_weak.raw", "im3_upper_weak.raw"])
+@pytest.mark.parametrize("order", [1, -1])
+def test_im3_worse_product_under_weaker_tone(name, order):
+    plot = read_raw(CASES / name)[0]
+    f1, f2 = [mc.TONE_F1, mc.TONE_F2][::order]
+    start = mc.TONE_START
+    level = im3_dbc(plot.scale, plot.vector("v(out)"), f1, f2,
+                    start, start + mc.TONE_SPAN)
+    assert level == pytest.approx(-40.0, abs=0.2)
+
+
+def test_im3_refuses_bad_window_and_missing_tone():
+    plot = read_raw(CASES / "im3_lower_weak.raw")[0]
+    time, wave = plot.scale, plot.vector("v(out)")
+    with pytest.raises(MeasureError):
+        im3_dbc(time, wave, mc.TONE_F1, mc.TONE_F2, 40e-9, 233e-9)
+
+    single = 0.1 * np.sin(2 * np.pi * mc.TONE_F1 * time)
+    with pytest.raises(MeasureError):
+        im3_dbc(time, single, mc.TONE_F1, mc.TONE_F2, 40e-9, 240e-9)
+
+
+def test_hd2_level():
+    plot = read_raw(CASES / "hd2_binary.raw")[0]
+    level = hd2_dbc(plot.scale, plot.vector("v(out)"), mc.HD_F0,
+                    mc.TONE_START, mc.TONE_START + mc.TONE_SPAN)
+    assert level == pytest.approx(mc.HD2_DBC, abs=0.2)
+
+
+def test_coherent_spectrum_amplitudes():
+    time = np.linspace(0, 1e-6, 2001)
+    wave = 0.25 + 0.3 * np.cos(2 * np.pi * 5e6 * time)
+    freq, amplitude = coherent_spectrum(time, wave, 0, 1e-6, 256)
+    assert freq[5] == pytest.approx(5e6)
+    assert amplitude[0] == pytest.approx(0.25, rel=1e-3)
+    assert amplitude[5] == pytest.approx(0.3, rel=1e-3)
+
+
+# ------------------------------------------------------------------
+# Frequency response
+# ------------------------------------------------------------------
+
+def test_transimpedance_and_flatness():
+    freq = np.logspace(7, 9.3, 231)
+    vdiff = 2e-3 / (1 + 1j * freq / 1e9)
+    iin = np.full(freq.size, 1e-6 + 0j)
+    expected = 20 * np.log10(2e3 / abs(1 + 1j * 0.3))
+    assert transimpedance_db(freq, vdiff, iin, 300e6) == pytest.approx(expected, abs=1e-3)
+
+    trace = 70 - 3 * (freq / 870e6) ** 2
+    worst = 3 * (1 - (100 / 870) ** 2)
+    assert flatness_db(freq, trace) == pytest.approx(worst, rel=0.01)
+    with pytest.raises(MeasureError):
+        flatness_db(freq[freq > 50e6], trace[freq > 50e6])
+
+
+def test_value_at_and_levels():
+    freq = np.array([1e6, 1e7, 1e8])
+    assert value_at(freq, np.array([0.0, 10.0, 20.0]), np.sqrt(1e15)) == pytest.approx(15.0)
+    with pytest.raises(MeasureError):
+        value_at(freq, np.array([0.0, 1.0, 2.0]), 2e8)
+    assert db20(2.0) == pytest.approx(6.0206, abs=1e-4)
+    with pytest.raises(MeasureError):
+        db20(0.0)
+    assert step_min_db([0.0, 1.0, 2.5, 3.0]) == pytest.approx(0.5)
+    assert step_min_db([0.0, 1.0, 0.8]) == pytest.approx(-0.2)
+
+
+# ------------------------------------------------------------------
+# Time domain
+# ------------------------------------------------------------------
+
+def test_mean_current():
+    time = np.sort(np.random.default_rng(5).uniform(0, 20e-9, 4000))
+    time = np.concatenate([[0.0], time, [20e-9]])
+    ramp = 1e-3 * time / 10e-9
+    assert mean_current(time, ramp, 2e-9, 7e-9) == pytest.approx(0.45e-3, rel=1e-9)
+
+    ripple = 1e-3 + 0.5e-3 * np.sin(2 * np.pi * time / 2e-9)
+    assert mean_current(time, ripple, 1e-9, 9e-9) == pytest.approx(1e-3, rel=1e-3)
+    with pytest.raises(MeasureError):
+        mean_current(time, ripple, 0, 30e-9)
+
+
+def settle_trace(final):
+    time = np.linspace(0, 100e-9, 10001)
+    wave = np.where(time < 10e-9, 0.4,
+                    final - 0.5 * np.exp(-(time - 10e-9) / 5e-9))
+    return time, wave
+
+
+def test_settle_time_known():
+    time, wave = settle_trace(0.9)
+    settled = settle_time(time, wave, 0.9, 10e-3, 10e-9, 2e-3)
+    assert settled - 10e-9 == pytest.approx(5e-9 * np.log(50), rel=0.01)
+
+
+def test_settle_short_and_wrong_level_raise():
+    time, wave = settle_trace(0.87)
+    with pytest.raises(MeasureError):
+        settle_time(time, wave, 0.9, 10e-3, 10e-9, 2e-3)
+
+    flat = np.full(time.size, 0.95)
+    with pytest.raises(MeasureError):
+        settle_time(time, flat, 0.9, 10e-3, 10e-9, 2e-3)
+
+    creeping = 0.9 + 8e-3 * (time / time[-1]) ** 4
+    with pytest.raises(MeasureError):
+        settle_time(time, creeping, 0.9, 10e-3, 10e-9, 2e-3)
+
+
+# ------------------------------------------------------------------
+# Figure lines
+# ------------------------------------------------------------------
+
+def test_emit(capsys):
+    assert emit("zt_100m_db", 70.123456789) == "zt_100m_db = 70.12346"
+    assert capsys.readouterr().out == "zt_100m_db = 70.12346\n"
+    for name, value in [("zt db", 1.0), ("pm", float("nan")), ("pm", None)]:
+        with pytest.raises(MeasureError):
+            emit(name, value)
