@@ -1,0 +1,26 @@
+* ------------------------------------------------------------------
+* tia_feedback.spice    switched triode feedback network
+* ------------------------------------------------------------------
+.subckt tia_feedback a b fb0 fb1 fb2 vdd vss
+
+* feedback resistor, 1.43 kohm
+xrf  a b vss sky130_fd_pr__res_high_po w=1.41 l=5.08
+
+* feedback capacitor, 25 fF
+xcf  a b sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5                                                  $ damps code 7 slow and cold, where the loop gain is highest
+
+* triode array in an isolated p-well tied to the output side
+xs0  b fb0 a b sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=2.08 ps=2.08        $ unit sized for 42 dBohm at code 0 slow and cold
+xs1a b fb1 a b sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=2.08 ps=2.08
+xs1b b fb1 a b sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=2.08 ps=2.08
+xs2a b fb2 a b sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=2.08 ps=2.08
+xs2b b fb2 a b sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=2.08 ps=2.08
+xs2c b fb2 a b sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=2.08 ps=2.08
+xs2d b fb2 a b sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=2.08 ps=2.08
+xwell b vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=60 perim=32
+
+* wire load estimate, removed once drawn
+cwa a vss 10f
+cwb b vss 10f
+
+.ends
