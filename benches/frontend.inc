@@ -43,5 +43,3 @@ rc0   cs0   c0    1k
 rc1   cs1   c1    1k
 rc2   cs2   c2    1k
 
-* amplifier
-xdut  inp inn outp outn c0 c1 c2 iref vdd 0 tia
