@@ -3,6 +3,7 @@ lestia ac response at every code
 .include $ROOT/cells/tia.spice
 .param b0=1 b1=1 b2=1 n0=1 n1=1 n2=1 tcode=1n vpd0=3.3 tpd=1n vdd0={vdd} tramp=1n chold=1e-18
 .include $ROOT/benches/frontend.inc
+
 * amplifier and photocurrent
 xdut inp inn outp outn c0 c1 c2 iref vdd 0 tia
 ipd  pdk 0 dc 0 ac 1
