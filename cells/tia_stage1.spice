@@ -27,12 +27,12 @@ xrla vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=0.4                        
 xrlb vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=0.4
 
 * switched loads, on while ld[k] is low
-xp0a outn ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=40  l=0.15 nf=8  ad=5.8  as=7.25 pd=2.32 ps=12.9     $ weights set for code-0 damping at ff_cold
-xp0b outp ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=40  l=0.15 nf=8  ad=5.8  as=7.25 pd=2.32 ps=12.9
-xp1a outn ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=80  l=0.15 nf=16 ad=11.6 as=13   pd=4.64 ps=15.2
-xp1b outp ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=80  l=0.15 nf=16 ad=11.6 as=13   pd=4.64 ps=15.2
-xp2a outn ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.6 pd=9.28 ps=19.9
-xp2b outp ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.6 pd=9.28 ps=19.9
+xp0a outn ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=28  l=0.15 nf=8  ad=4.06 as=5.08 pd=2.32 ps=11.2     $ weights set for code-0 damping at ff_cold
+xp0b outp ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=28  l=0.15 nf=8  ad=4.06 as=5.08 pd=2.32 ps=11.2
+xp1a outn ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=56  l=0.15 nf=16 ad=8.12 as=9.14 pd=4.64 ps=13.5
+xp1b outp ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=56  l=0.15 nf=16 ad=8.12 as=9.14 pd=4.64 ps=13.5
+xp2a outn ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=0.15 nf=32 ad=16.2 as=17.3 pd=9.28 ps=18.4
+xp2b outp ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=0.15 nf=32 ad=16.2 as=17.3 pd=9.28 ps=18.4
 
 * wire load estimate, removed once drawn
 cwa outn vss 20f
