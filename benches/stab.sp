@@ -1,0 +1,64 @@
+lestia stab loop gain by Tian probe, differential and common mode, every code
+
+.param b0=1 b1=1 b2=1 n0=1 n1=1 n2=1 tcode=1n vpd0=3.3 tpd=1n vdd0={vdd} tramp=1n chold=1e-18
+.param acp=0 acn=0 aip=0 ain=0
+.include $ROOT/benches/frontend.inc
+.include $ROOT/benches/loop.inc
+
+* photodiode at rest
+ipd  pdk 0 dc 0
+
+.control
+set num_threads=1
+set appendwrite
+save v(fop) v(fon) i(vprp) i(vprn)
+
+* four runs a code: DM voltage, DM current, CM voltage, CM current
+let code = 0
+while code < 8
+  let bit2 = floor(code / 4)
+  let bit1 = floor(code / 2) - 2 * bit2
+  let bit0 = code - 2 * floor(code / 2)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  alterparam n0 = $&bit0
+  alterparam n1 = $&bit1
+  alterparam n2 = $&bit2
+
+  alterparam acp = 1
+  alterparam acn = -1
+  alterparam aip = 0
+  alterparam ain = 0
+  reset
+  ac dec 20 1meg 20g
+  write stab.raw
+
+  alterparam acp = 0
+  alterparam acn = 0
+  alterparam aip = 1
+  alterparam ain = -1
+  reset
+  ac dec 20 1meg 20g
+  write stab.raw
+
+  alterparam acp = 1
+  alterparam acn = 1
+  alterparam aip = 0
+  alterparam ain = 0
+  reset
+  ac dec 20 1meg 20g
+  write stab.raw
+
+  alterparam acp = 0
+  alterparam acn = 0
+  alterparam aip = 1
+  alterparam ain = 1
+  reset
+  ac dec 20 1meg 20g
+  write stab.raw
+
+  let code = code + 1
+end
+.endc
+.end

@@ -1,0 +1,57 @@
+# ------------------------------------------------------------------
+# stab.py    differential and common-mode phase margin, every code
+# ------------------------------------------------------------------
+
+from lestia import find_plots, read_raw
+from lestia.measure import MeasureError, gain_at_db, phase_margin, tian_loop_gain
+from lestia.post import run_dir
+from lestia.report import emit
+
+CODES = 8
+
+
+def loop_gain(run1, run2, sign: int):
+    """(freq, T) of one mode; sign -1 pairs the two sides for DM, +1 for CM.
+
+    run1 drives the probe sources vprp and vprn, run2 the injection
+    sources into fop and fon (benches/loop.inc).
+    """
+    def half(plot):
+        v = (plot.vector("v(fop)") + sign * plot.vector("v(fon)")) / 2
+        i = (plot.vector("i(vprp)") + sign * plot.vector("i(vprn)")) / 2
+        return v, i
+
+    if run1.points != run2.points:
+        raise MeasureError("Tian runs differ in length")
+    return run1.scale.real, tian_loop_gain(*half(run1), *half(run2))
+
+
+def main():
+    plots = find_plots(read_raw(run_dir() / "stab.raw"), "AC Analysis")
+    if len(plots) != 4 * CODES:
+        raise MeasureError(f"stab.raw holds {len(plots)} AC plots, expected {4 * CODES}")
+
+    # every code is measured before a loop with no crossover fails the run
+    worst = {"dm": [], "cm": []}
+    missing = []
+    for code in range(CODES):
+        runs = plots[4 * code:4 * code + 4]
+        for mode, sign, pair in (("dm", -1, runs[0:2]), ("cm", +1, runs[2:4])):
+            freq, loop = loop_gain(*pair, sign)
+            emit(f"t10_{mode}_c{code}_db", gain_at_db(freq, loop, 10e6))
+            try:
+                pm, fc = phase_margin(freq, loop)
+            except MeasureError as error:
+                missing.append(f"{mode} code {code}: {error}")
+                continue
+            emit(f"pm_{mode}_c{code}_deg", pm)
+            emit(f"fc_{mode}_c{code}_mhz", fc / 1e6)
+            worst[mode].append(pm)
+    if missing:
+        raise MeasureError("no phase margin for " + "; ".join(missing))
+    emit("pm_dm_deg", min(worst["dm"]))
+    emit("pm_cm_deg", min(worst["cm"]))
+
+
+if __name__ == "__main__":
+    main()
