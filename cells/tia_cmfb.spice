@@ -12,15 +12,12 @@ xm1  dd    sense tail tail sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5  nf=4 ad=2.9 a
 xm2  cmctl vcm   tail tail sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5  nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.7
 xwell tail vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=150 perim=50
 
-* tail, two bias units
-xm3  tail  nbias vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ may leave saturation slow and cold, which only lowers the loop gain
+* tail, one bias unit
+xm3  tail  nbias vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58       $ may leave saturation slow and cold, which only lowers the loop gain
 
 * mirror load
 xm4  dd    dd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=32 l=1   nf=8 ad=4.64 as=5.8  pd=2.32 ps=10.8  $ VSG near 0.9 V, so the mirror balances where the top device works
 xm5  cmctl dd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=32 l=1   nf=8 ad=4.64 as=5.8  pd=2.32 ps=10.8
-
-* compensation
-xcc  cmctl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                               $ dominant pole with the top-device gate
 
 * wire load estimate, removed once drawn
 cw1 cmctl vss 20f

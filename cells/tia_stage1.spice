@@ -22,17 +22,17 @@ xrt6 tail vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 xrt7 tail vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 xrt8 tail vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 
-* loads, 190 ohm
-xrla vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=0.4                                         $ sets the stage-1 pole near 2.5 GHz
-xrlb vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=0.4
+* loads, 194 ohm
+xrla vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=0.45                                         $ forward gain near 10 at code 7
+xrlb vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=0.45
 
-* switched loads, on while ld[k] is low
-xp0a outn ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=28  l=0.15 nf=8  ad=4.06 as=5.08 pd=2.32 ps=11.2     $ weights set for code-0 damping at ff_cold
-xp0b outp ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=28  l=0.15 nf=8  ad=4.06 as=5.08 pd=2.32 ps=11.2
-xp1a outn ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=56  l=0.15 nf=16 ad=8.12 as=9.14 pd=4.64 ps=13.5
-xp1b outp ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=56  l=0.15 nf=16 ad=8.12 as=9.14 pd=4.64 ps=13.5
-xp2a outn ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=0.15 nf=32 ad=16.2 as=17.3 pd=9.28 ps=18.4
-xp2b outp ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=0.15 nf=32 ad=16.2 as=17.3 pd=9.28 ps=18.4
+* switched loads, on while ld[k] is low, weights 8:10:16
+xp0a outn ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=24  l=0.15 nf=8  ad=3.48 as=4.35 pd=2.32 ps=8.9     $ 3 um fingers; bit 0 is heavy for code-6 flatness, the sum stays low so code 0 keeps a loop gain above 1
+xp0b outp ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=24  l=0.15 nf=8  ad=3.48 as=4.35 pd=2.32 ps=8.9
+xp1a outn ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=30  l=0.15 nf=10 ad=4.35 as=5.22 pd=2.9  ps=9.48
+xp1b outp ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=30  l=0.15 nf=10 ad=4.35 as=5.22 pd=2.9  ps=9.48
+xp2a outn ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=48  l=0.15 nf=16 ad=6.96 as=7.83 pd=4.64 ps=11.2
+xp2b outp ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=48  l=0.15 nf=16 ad=6.96 as=7.83 pd=4.64 ps=11.2
 
 * wire load estimate, removed once drawn
 cwa outn vss 20f
