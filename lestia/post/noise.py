@@ -32,7 +32,9 @@ def main():
     emit("in_870_pa", value_at(freq, inoise, 870e6) * 1e12)
 
     # resistor: output density against sqrt(4kT Re Z) at 500 MHz
-    temp = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise MeasureError("SIGNOFF_TEMP is not set, so the resistor check has no temperature")
+    temp = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     onoise = value_at(resistor.scale.real, resistor.vector("onoise_spectrum").real, 500e6)
     z = value_at(impedance.scale.real, impedance.vector("v(rside)"), 500e6)
     if not z.real > 0.0:
