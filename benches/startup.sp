@@ -1,0 +1,43 @@
+lestia power-up and photodiode bias sequencing at code 7
+
+.include $ROOT/cells/tia.spice
+.param b0=1 b1=1 b2=1 n0=1 n1=1 n2=1 tcode=1n vpd0=3.3 tpd=1n vdd0=0 tramp=1u chold=1e-18
+.include $ROOT/benches/frontend.inc
+
+* amplifier, no light
+xdut inp inn outp outn c0 c1 c2 iref vdd 0 tia
+ipd  pdk 0 dc 0
+
+* Gear integration on the default solver, because trapezoidal rings on
+* this netlist and cuts the step below 1 ps, and KLU loses the step at
+* full swing.
+.option method=gear
+
+.control
+set num_threads=1
+set appendwrite
+save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xs1.tail) v(xdut.xs1.dn) v(xdut.xs1.dp)
+
+* operating point at the full supply
+op
+write startup.raw
+
+* supply ramp from 0 V in 1 us, bias present
+tran 20n 300u 0 20n
+write startup.raw
+
+* supply first, bias ramp at 20 us
+alterparam vpd0 = 0
+alterparam tpd = 20u
+reset
+tran 20n 60u 0 20n
+write startup.raw
+
+* bias ramp at 1 us, supply held at 0 V
+alterparam tramp = 1k
+alterparam tpd = 1u
+reset
+tran 20n 30u 0 20n
+write startup.raw
+.endc
+.end

@@ -1,0 +1,62 @@
+# ------------------------------------------------------------------
+# startup.py    power-up settling and bias sequencing
+# ------------------------------------------------------------------
+
+import numpy as np
+
+from lestia import find_plot, find_plots, read_raw
+from lestia.measure import MeasureError, settle_time
+from lestia.post import run_dir
+from lestia.report import emit
+
+NODES       = ["v(inp)", "v(inn)", "v(outp)", "v(outn)"]
+RAMP_START  = 0.0
+TOLERANCE   = 10e-3
+DRIFT_SPAN  = 20e-6
+DRIFT_MAX   = 1e-3
+BIAS_LATE   = 20e-6
+
+
+def main():
+    plots = read_raw(run_dir() / "startup.raw")
+    point = find_plot(plots, "Operating Point")
+    runs = find_plots(plots, "Transient Analysis")
+    if len(runs) != 3:
+        raise MeasureError(f"startup.raw holds {len(runs)} transient plots, expected 3")
+    power_up, late, off = runs
+    reference = {node: float(point.vector(node).real[0]) for node in NODES}
+
+    # The transient must start from the supply's t = 0 value, not its dc value
+    supply = point.vector("v(vdd)").real[0]
+    for run in runs:
+        if abs(run.vector("v(vdd)").real[0]) > 1e-3:
+            raise MeasureError("a transient starts with the supply up")
+
+    # power-up settling, worst node
+    time = power_up.scale.real
+    settled = [settle_time(time, power_up.vector(node).real, reference[node],
+                           TOLERANCE, DRIFT_SPAN, DRIFT_MAX) for node in NODES]
+    emit("settle_us", (max(settled) - RAMP_START) * 1e6)
+
+    # bias ramp after the supply
+    time = late.scale.real
+    after = time >= BIAS_LATE
+    if not np.any(after) or abs(late.vector("v(vdd)").real[-1] - supply) > 1e-3:
+        raise MeasureError("late-bias run does not reach the bias ramp at full supply")
+    peak = max(np.max(np.abs(late.vector(node).real[after] - reference[node]))
+               for node in ["v(inp)", "v(inn)"])
+    emit("vin_late_peak_v", peak)
+
+    # bias ramp with the supply off
+    if np.max(np.abs(off.vector("v(vdd)").real)) > 1e-3:
+        raise MeasureError("supply is not held at 0 V in the unpowered run")
+    inp, inn = off.vector("v(inp)").real, off.vector("v(inn)").real
+    tail = off.vector("v(xdut.xs1.tail)").real
+    emit("vin_off_peak_v", np.max(np.abs(inp)))
+    stress = [inp - tail, inp - off.vector("v(xdut.xs1.dn)").real,
+              inn - tail, inn - off.vector("v(xdut.xs1.dp)").real]
+    emit("vox_off_peak_v", max(np.max(np.abs(v)) for v in stress))
+
+
+if __name__ == "__main__":
+    main()
