@@ -14,7 +14,7 @@ xm4  vcm   pd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 pd
 
 * replica of one stage-1 side at 1/32 width
 xm5  vcm   vcm   rs   rs   sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.2
-xwell rs vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26
+cwell rs vdd 21f   $ p-well to deep n-well junction, estimate from 40 um2
 
 * replica tail, the stage-1 leg in series eight times
 xr1  rs  r1  vss sky130_fd_pr__res_high_po w=5.73 l=0.97

@@ -10,7 +10,7 @@ xr2  outn sense vss sky130_fd_pr__res_high_po w=0.69 l=9.49
 * pair, isolated p-well
 xm1  dd    sense tail tail sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5  nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.7
 xm2  cmctl vcm   tail tail sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5  nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.7
-xwell tail vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=150 perim=50
+cwell tail vdd 60f   $ p-well to deep n-well junction, estimate from 150 um2
 
 * tail, one bias unit
 xm3  tail  nbias vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58       $ may leave saturation slow and cold, which only lowers the loop gain

@@ -17,7 +17,7 @@ xs2a b fb2 a b sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps
 xs2b b fb2 a b sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xs2c b fb2 a b sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xs2d b fb2 a b sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
-xwell b vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=60 perim=32
+cwell b vdd 28f   $ p-well to deep n-well junction, estimate from 60 um2
 
 * wire load estimate, removed once drawn
 cwa a vss 10f

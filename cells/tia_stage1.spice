@@ -6,7 +6,7 @@
 * input pair, isolated p-well, body on the common source
 xm1a dn   inp  tail tail sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=64 ad=46.4 as=47.8 pd=18.6 ps=29.1   $ 2 mA at 6 uA/um keeps VGS low slow and cold
 xm1b dp   inn  tail tail sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=64 ad=46.4 as=47.8 pd=18.6 ps=29.1
-xwell tail vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=900 perim=130                         $ p-well to deep n-well
+cwell tail vdd 290f   $ p-well to deep n-well junction, estimate from 900 um2
 
 * cascodes
 xm2a outn vdd  dn   vss  sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=64 ad=46.4 as=47.8 pd=18.6 ps=29.1   $ removes the Miller multiplication of the input Cgd
