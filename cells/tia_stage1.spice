@@ -26,13 +26,13 @@ xrt8 tail vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 xrla vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=0.45                                         $ forward gain near 10 at code 7
 xrlb vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=0.45
 
-* switched loads, on while ld[k] is low, weights 8:10:16
-xp0a outn ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=24  l=0.15 nf=8  ad=3.48 as=4.35 pd=2.32 ps=8.9     $ 3 um fingers; bit 0 is heavy for code-6 flatness, the sum stays low so code 0 keeps a loop gain above 1
-xp0b outp ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=24  l=0.15 nf=8  ad=3.48 as=4.35 pd=2.32 ps=8.9
-xp1a outn ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=30  l=0.15 nf=10 ad=4.35 as=5.22 pd=2.9  ps=9.48
-xp1b outp ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=30  l=0.15 nf=10 ad=4.35 as=5.22 pd=2.9  ps=9.48
-xp2a outn ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=48  l=0.15 nf=16 ad=6.96 as=7.83 pd=4.64 ps=11.2
-xp2b outp ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=48  l=0.15 nf=16 ad=6.96 as=7.83 pd=4.64 ps=11.2
+* switched loads, on while ld[k] is low, 2 um fingers 11:21:32
+xp0a outn ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=22  l=0.15 nf=11 ad=3.48 as=3.48 pd=5.48 ps=5.48     $ weights set by codes 6, 5 and 3 at ss_cold; the sum stays low so code 0 keeps loop gain
+xp0b outp ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=22  l=0.15 nf=11 ad=3.48 as=3.48 pd=5.48 ps=5.48
+xp1a outn ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=42  l=0.15 nf=21 ad=6.38 as=6.38 pd=8.38 ps=8.38
+xp1b outp ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=42  l=0.15 nf=21 ad=6.38 as=6.38 pd=8.38 ps=8.38
+xp2a outn ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=64  l=0.15 nf=32 ad=9.28 as=9.86 pd=9.28 ps=13.9
+xp2b outp ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=64  l=0.15 nf=32 ad=9.28 as=9.86 pd=9.28 ps=13.9
 
 * wire load estimate, removed once drawn
 cwa outn vss 20f
