@@ -21,8 +21,8 @@ rchn  chn   pdbias 209
 ccn   pdod  pdcd  10n
 vinn  pdcd  inn   0
 
-* photodiode bias, 3.3 V unless the deck ramps it
-vpdb  pdbias 0 pwl(0 {vpd0} {tpd} {vpd0} {tpd+1u} 3.3)
+* photodiode bias, 3.3 V unless the deck ramps it over tbias
+vpdb  pdbias 0 pwl(0 {vpd0} {tpd} {vpd0} {tpd+tbias} 3.3)
 
 * load, the equalizer input
 rload outp  outn  200

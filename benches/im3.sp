@@ -1,7 +1,7 @@
 lestia two-tone intermodulation at code 7
 
 .include $ROOT/cells/tia.spice
-.param b0=1 b1=1 b2=1 n0=1 n1=1 n2=1 tcode=1n vpd0=3.3 tpd=1n vdd0={vdd} tramp=1n chold=1e-18
+.param b0=1 b1=1 b2=1 n0=1 n1=1 n2=1 tcode=1n vpd0=3.3 tpd=1n tbias=1u vdd0={vdd} tramp=1n chold=1e-18
 .param amp1=1u amp2=1u
 .include $ROOT/benches/frontend.inc
 
@@ -9,11 +9,6 @@ lestia two-tone intermodulation at code 7
 xdut inp inn outp outn c0 c1 c2 iref vdd 0 tia
 ipd1 pdk 0 dc 0 ac 1 sin(0 {amp1} 400meg)
 ipd2 pdk 0 dc 0 ac 0 sin(0 {amp2} 410meg)
-
-* Gear integration on the default solver, because trapezoidal rings on
-* this netlist and cuts the step below 1 ps, and KLU loses the step at
-* full swing.
-.option method=gear
 
 .control
 set num_threads=1

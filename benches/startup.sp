@@ -1,17 +1,12 @@
 lestia power-up and photodiode bias sequencing at code 7
 
 .include $ROOT/cells/tia.spice
-.param b0=1 b1=1 b2=1 n0=1 n1=1 n2=1 tcode=1n vpd0=3.3 tpd=1n vdd0=0 tramp=1u chold=1e-18
+.param b0=1 b1=1 b2=1 n0=1 n1=1 n2=1 tcode=1n vpd0=3.3 tpd=1n tbias=1u vdd0=0 tramp=1u chold=1e-18
 .include $ROOT/benches/frontend.inc
 
 * amplifier, no light
 xdut inp inn outp outn c0 c1 c2 iref vdd 0 tia
 ipd  pdk 0 dc 0
-
-* Gear integration on the default solver, because trapezoidal rings on
-* this netlist and cuts the step below 1 ps, and KLU loses the step at
-* full swing.
-.option method=gear
 
 .control
 set num_threads=1
@@ -26,11 +21,11 @@ write startup.raw
 tran 20n 300u 0 20n
 write startup.raw
 
-* supply first, bias ramp at 20 us
+* supply first, bias ramp at 300 us once the supply has settled
 alterparam vpd0 = 0
-alterparam tpd = 20u
+alterparam tpd = 300u
 reset
-tran 20n 60u 0 20n
+tran 20n 340u 0 20n
 write startup.raw
 
 * bias ramp at 1 us, supply held at 0 V
@@ -38,6 +33,19 @@ alterparam tramp = 1k
 alterparam tpd = 1u
 reset
 tran 20n 30u 0 20n
+write startup.raw
+
+* bias at the datasheet's slowest edge, 1 V/ms, supply held at 0 V
+alterparam tbias = 3.3m
+reset
+tran 1u 3.4m 0 1u
+write startup.raw
+
+* the same edge after the supply has settled
+alterparam tramp = 1u
+alterparam tpd = 300u
+reset
+tran 1u 3.7m 0 1u
 write startup.raw
 .endc
 .end

@@ -1,17 +1,12 @@
 lestia transient transimpedance, code pins stepped 0 to 7
 
 .include $ROOT/cells/tia.spice
-.param b0=0 b1=0 b2=0 n0=0 n1=0 n2=0 tcode=1n vpd0=3.3 tpd=1n vdd0={vdd} tramp=1n chold=1e-18
+.param b0=0 b1=0 b2=0 n0=0 n1=0 n2=0 tcode=1n vpd0=3.3 tpd=1n tbias=1u vdd0={vdd} tramp=1n chold=1e-18
 .include $ROOT/benches/frontend.inc
 
 * amplifier and 100 MHz photocurrent, about 0.1 Vpp at code 7
 xdut inp inn outp outn c0 c1 c2 iref vdd 0 tia
 ipd  pdk 0 dc 0 sin(0 38u 100meg)
-
-* Gear integration on the default solver, because trapezoidal rings on
-* this netlist and cuts the step below 1 ps, and KLU loses the step at
-* full swing.
-.option method=gear
 
 .control
 set num_threads=1

@@ -14,16 +14,16 @@ RAMP_START  = 0.0
 TOLERANCE   = 10e-3
 DRIFT_SPAN  = 20e-6
 DRIFT_MAX   = 1e-3
-BIAS_LATE   = 20e-6
+BIAS_LATE   = 300e-6
 
 
 def main():
     plots = read_raw(run_dir() / "startup.raw")
     point = find_plot(plots, "Operating Point")
     runs = find_plots(plots, "Transient Analysis")
-    if len(runs) != 3:
-        raise MeasureError(f"startup.raw holds {len(runs)} transient plots, expected 3")
-    power_up, late, off = runs
+    if len(runs) != 5:
+        raise MeasureError(f"startup.raw holds {len(runs)} transient plots, expected 5")
+    power_up, late, off, slow_off, slow_late = runs
     reference = {node: float(point.vector(node).real[0]) for node in NODES}
 
     # The transient must start from the supply's t = 0 value, not its dc value
@@ -47,15 +47,25 @@ def main():
                for node in ["v(inp)", "v(inn)"])
     emit("vin_late_peak_v", peak)
 
-    # bias ramp with the supply off
-    if np.max(np.abs(off.vector("v(vdd)").real)) > 1e-3:
-        raise MeasureError("supply is not held at 0 V in the unpowered run")
-    inp, inn = off.vector("v(inp)").real, off.vector("v(inn)").real
-    tail = off.vector("v(xdut.xs1.tail)").real
-    emit("vin_off_peak_v", np.max(np.abs(inp)))
-    stress = [inp - tail, inp - off.vector("v(xdut.xs1.dn)").real,
-              inn - tail, inn - off.vector("v(xdut.xs1.dp)").real]
-    emit("vox_off_peak_v", max(np.max(np.abs(v)) for v in stress))
+    # bias ramps with the supply off, 1 us and 3.3 ms edges
+    for run, label in ((off, "off"), (slow_off, "slow_off")):
+        if np.max(np.abs(run.vector("v(vdd)").real)) > 1e-3:
+            raise MeasureError(f"supply is not held at 0 V in the {label} run")
+        inp, inn = run.vector("v(inp)").real, run.vector("v(inn)").real
+        tail = run.vector("v(xdut.xs1.tail)").real
+        emit(f"vin_{label}_peak_v", np.max(np.abs(inp)))
+        stress = [inp - tail, inp - run.vector("v(xdut.xs1.dn)").real,
+                  inn - tail, inn - run.vector("v(xdut.xs1.dp)").real]
+        emit(f"vox_{label}_peak_v", max(np.max(np.abs(v)) for v in stress))
+
+    # 3.3 ms bias ramp after the supply
+    time = slow_late.scale.real
+    after = time >= BIAS_LATE
+    if abs(slow_late.vector("v(vdd)").real[-1] - supply) > 1e-3:
+        raise MeasureError("slow late-bias run does not end at full supply")
+    emit("vin_slow_late_peak_v", max(
+        np.max(np.abs(slow_late.vector(node).real[after] - reference[node]))
+        for node in ["v(inp)", "v(inn)"]))
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ def main():
     plot = find_plot(read_raw(run_dir() / "tran.raw"), "Transient Analysis")
     time = plot.scale.real
     vdiff = (plot.vector("v(outp)") - plot.vector("v(outn)")).real
-    current = plot.vector("@ipd[current]").real
+    current = plot.vector("i(@ipd[current])").real
 
     # code k is held from k * HOLD, window of five periods at its end
     levels = []
