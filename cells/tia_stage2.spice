@@ -11,7 +11,7 @@ xm1b outp inn  src  vss  sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=1
 xm2  src  nbias vss vss  sky130_fd_pr__nfet_01v8 w=76  l=0.5  nf=38 ad=11   as=11.6 pd=11   ps=15.6   $ RL2 drop as large as the slow-cold stack allows, for the IM3 swing
 
 * loads, 100 ohm to the common-mode node
-xrla top outn vss sky130_fd_pr__res_high_po w=5.73 l=0.5                                         $ small, so the stage-2 pole sits near 10 GHz
+xrla top outn vss sky130_fd_pr__res_high_po w=5.73 l=0.5                                         $ small, so the stage-2 pole sits near 7 GHz
 xrlb top outp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * common-mode top device

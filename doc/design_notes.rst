@@ -110,3 +110,66 @@ spaces and stops the deck with "Closing ) not found". The code loops
 compute each bit with ``let`` first and pass the value. A loop counter
 made after an analysis is lost on ``reset``, so the headroom loop keeps
 its counter in the ``const`` plot.
+
+8. IM3 limited by the second-stage swing
+----------------------------------------
+
+The first full two-tone run gave -25 dBc at tt (im3 bench). The second
+pair carried 1.3 mA a side into 100 ohm, so its loads dropped 0.13 V
+while each output needed 0.147 V of swing at the tone crest: the pair
+steered its whole tail and clipped. A balanced photocurrent gave the
+same figure, so the input common-mode swing was not the cause.
+
+Three attempts were recorded, each over the four corners with the ac,
+stab, im3 and headroom benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Stage 2
+     - IM3 tt, ss_cold, ss_hot (dBc)
+     - Other rows
+   * - 1
+     - 2.5 mA into 200 ohm (0.25 V at tt)
+     - -43.8 at tt (scratch deck)
+     - ``cmctl`` at 0.12 V and the output common mode 56 mV low at ss_cold
+   * - 2
+     - 4.5 mA into 100 ohm (0.20 V at ss_cold)
+     - -36.5, -41.4, -36.5
+     - ``vdd_margin_mv`` 27.6 mV at ss_cold, under its 50 mV limit
+   * - 3
+     - 3.8 mA into 100 ohm (0.17 V at ss_cold)
+     - -32.0, -37.1, -32.4
+     - every other row met
+
+Attempt 3 stands, and IM3 stays in ``signoff/pending``. The cause is the
+supply stack of note 1: slow and cold only about 0.24 V is left above
+the follower gates for the loads and the top device, while the pair
+needs about 0.3 V of load drop for -45 dBc. At tt 0.33 V sits unused
+across the top device, so a stage-2 current that follows the available
+headroom, or lower gate-source drops (for example a forward-biased
+p-well), are the ways left open. The second-stage gain change of
+attempts 2 and 3 also needed the load weights to be set again (24, 30,
+48 to 22, 42, 64 um) and the feedback capacitor raised to 19 fF.
+
+9. Transients stalled by the p-well diode model
+-----------------------------------------------
+
+With the kit's p-well to deep n-well diode on every isolated well, a
+small-signal transient needed 11.6 Newton iterations a time point, and
+the tran and start-up benches stopped with "Timestep too small". The
+same 5 ns run took 2 iterations a point without the diodes. Each junction
+is now an estimated capacitance to ``vdd`` (0.27 fF/um2 and 0.37 fF/um
+at 1 V of reverse bias, from the kit's junction parameters), marked as
+an estimate. The follower and switch drain junctions still clamp the
+outputs to an unpowered supply, because those are in the MOSFET models.
+
+10. Photodiode bias edge on the inputs
+--------------------------------------
+
+A 1 us bias ramp to 3.3 V lifts an unpowered input to 2.82 V at tt
+(start-up bench), well over the 1.8 V rating of the input-pair gate.
+With the supply up, the same ramp moves the inputs by 2.86 V. A ramp of
+1 V/ms moves them by 15 mV and 14 mV, so the datasheet limits the bias
+slew rate to 1 V/ms instead of prescribing an order.
