@@ -131,8 +131,8 @@ stab, im3 and headroom benches.
      - IM3 tt, ss_cold, ss_hot (dBc)
      - Other rows
    * - 1
-     - 2.5 mA into 200 ohm (0.25 V at tt)
-     - -43.8 at tt (scratch deck)
+     - 5 mA into 120 ohm (0.25 V at tt)
+     - -43.5 at tt, -41.5 at ss_cold (scratch decks)
      - ``cmctl`` at 0.12 V and the output common mode 56 mV low at ss_cold
    * - 2
      - 4.5 mA into 100 ohm (0.20 V at ss_cold)
