@@ -16,7 +16,7 @@ cwell tail vdd 60f   $ p-well to deep n-well junction, estimate from 150 um2
 xm3  tail  nbias vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58       $ may leave saturation slow and cold, which only lowers the loop gain
 
 * mirror load
-xm4  dd    dd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=32 l=1   nf=8 ad=4.64 as=5.8  pd=2.32 ps=10.8  $ VSG near 0.9 V, so the mirror balances where the top device works
+xm4  dd    dd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=32 l=1   nf=8 ad=4.64 as=5.8  pd=2.32 ps=10.8  $ long loads give the gain that holds the output common mode within 5 mV
 xm5  cmctl dd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=32 l=1   nf=8 ad=4.64 as=5.8  pd=2.32 ps=10.8
 
 * wire load estimate, removed once drawn

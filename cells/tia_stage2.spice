@@ -15,7 +15,7 @@ xrla top outn vss sky130_fd_pr__res_high_po w=5.73 l=0.5                        
 xrlb top outp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * common-mode top device
-xm3  top  cmctl vdd vdd  sky130_fd_pr__pfet_01v8 w=1200 l=0.15 nf=240 ad=174 as=175 pd=69.6 ps=80.2 $ about 40 mV slow and cold, where the stack is tightest
+xm3  top  cmctl vdd vdd  sky130_fd_pr__pfet_01v8 w=1200 l=0.15 nf=240 ad=174 as=175 pd=69.6 ps=80.2 $ 60 mV slow and cold, where the stack is tightest
 
 * common-mode loop compensation
 xcc  cmctl top sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                               $ Miller across the top device, so the top node is no second pole

@@ -139,7 +139,7 @@ stab, im3 and headroom benches.
      - -36.5, -41.4, -36.5
      - ``vdd_margin_mv`` 27.6 mV at ss_cold, under its 50 mV limit
    * - 3
-     - 3.8 mA into 100 ohm (0.17 V at ss_cold)
+     - 3.8 mA into 100 ohm (0.18 V at ss_cold)
      - -32.0, -37.1, -32.4
      - every other row met
 

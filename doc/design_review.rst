@@ -101,7 +101,7 @@ and ff_cold.
      - ss_cold, code 7: 0.147 V a side of stage-2 swing against 0.15 V of
        RL2 drop.
      - high
-     - Stage 2 raised to 3.8 mA so RL2 drops 0.17 V at ss_cold, the most
+     - Stage 2 raised to 3.8 mA so RL2 drops 0.18 V at ss_cold, the most
        that keeps ``vdd_margin_mv`` above 50 mV there. Not fixed.
      - ``im3``: -32.0 dBc at tt, -37.1 at ss_cold, -32.4 at ss_hot.
        Missed, listed in ``signoff/pending`` (design notes, section 8).
