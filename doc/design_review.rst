@@ -119,7 +119,9 @@ and ff_cold.
      - The bias must not move faster than 1 V/ms, with the supply on or
        off. The switch wells are tied to the output side.
      - ``startup`` unpowered variants at tt: 1 us ramp gives 2.82 V from
-       input gate to source or drain, 1 V/ms gives 15 mV. Held.
+       input gate to source or drain, 1 V/ms gives 15 mV. Held, and kept
+       as the project row ``bias_ramp_oxide`` (at most 1.8 V, every
+       corner).
 
 2. Commands
 ===========
