@@ -12,9 +12,9 @@ lestia design review
 The plan was reviewed twice before design work, by reading and hand
 calculation. The table below keeps each finding, its severity, the fix
 taken and the run that covers it. Unless a row says otherwise, the
-result is from ``signoff run signoff/tia.toml`` at commit bc2b118 on the
-development machine, schematic, over the corners tt, ss_cold, ss_hot
-and ff_cold.
+result is from ``signoff run signoff/tia.toml`` in the clean-clone run
+of ``.ci/run`` at commit 4fe48a6 on the development machine, schematic,
+over the corners tt, ss_cold, ss_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1

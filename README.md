@@ -50,7 +50,7 @@ The top-level subcircuit `tia` has the pins below.
 
 ## 3. Electrical characteristics
 
-The figures below are the specification's rows over the four sign-off corners, from `signoff run signoff/tia.toml` at commit bc2b118 (`spec/table.md` of that run, on the development machine). Every figure is from the schematic. The core is not drawn yet, so no figure is extracted.
+The figures below are the specification's rows over the four sign-off corners, from the clean-clone run of `.ci/run` at commit 4fe48a6 on the development machine (`spec/table.md` of its `signoff run signoff/tia.toml`; the circuits and benches are unchanged since). Every figure is from the schematic. The core is not drawn yet, so no figure is extracted.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
