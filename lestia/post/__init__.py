@@ -5,6 +5,8 @@
 import os
 from pathlib import Path
 
+from lestia.measure import MeasureError, tian_loop_gain
+
 
 def run_dir() -> Path:
     """Folder of the current signoff run, where the deck wrote its raw files."""
@@ -12,3 +14,20 @@ def run_dir() -> Path:
     if not folder:
         raise RuntimeError("SIGNOFF_DIR is not set; post scripts run under signoff")
     return Path(folder)
+
+
+def probe_loop_gain(run1, run2, sign: int):
+    """(freq, T) from the probe pair of benches/loop.inc.
+
+    run1 drives the probe sources vprp and vprn, run2 the injection sources
+    into fop and fon. sign -1 pairs the two sides for the differential loop,
+    +1 for the common-mode loop.
+    """
+    def half(plot):
+        v = (plot.vector("v(fop)") + sign * plot.vector("v(fon)")) / 2
+        i = (plot.vector("i(vprp)") + sign * plot.vector("i(vprn)")) / 2
+        return v, i
+
+    if run1.points != run2.points:
+        raise MeasureError("Tian runs differ in length")
+    return run1.scale.real, tian_loop_gain(*half(run1), *half(run2))

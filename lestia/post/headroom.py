@@ -5,24 +5,13 @@
 import numpy as np
 
 from lestia import read_raw
-from lestia.measure import MeasureError, gain_at_db, tian_loop_gain
-from lestia.post import run_dir
+from lestia.measure import MeasureError, gain_at_db
+from lestia.post import probe_loop_gain, run_dir
 from lestia.report import emit
 
 STEPS = 41          # corner supply, then 40 steps of 10 mV down
 STEP_V = 0.01
 DROP_DB = 1.0
-
-
-def dm_loop_10meg(run1, run2) -> float:
-    def half(plot):
-        v = (plot.vector("v(fop)") - plot.vector("v(fon)")) / 2
-        i = (plot.vector("i(vprp)") - plot.vector("i(vprn)")) / 2
-        return v, i
-
-    if run1.points != run2.points:
-        raise MeasureError("Tian runs differ in length")
-    return gain_at_db(run1.scale.real, tian_loop_gain(*half(run1), *half(run2)), 10e6)
 
 
 def scalar(plot, name: str) -> float:
@@ -45,7 +34,7 @@ def main():
             raise MeasureError(f"step {step} holds plots {op.name!r}, {run1.name!r}, "
                                f"{run2.name!r}")
         supply.append(scalar(op, "v(vdd)"))
-        gain.append(dm_loop_10meg(run1, run2))
+        gain.append(gain_at_db(*probe_loop_gain(run1, run2, -1), 10e6))
 
     # the supply must really have moved by 10 mV a step
     supply = np.array(supply)

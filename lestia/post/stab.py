@@ -3,27 +3,11 @@
 # ------------------------------------------------------------------
 
 from lestia import find_plots, read_raw
-from lestia.measure import MeasureError, gain_at_db, phase_margin, tian_loop_gain
-from lestia.post import run_dir
+from lestia.measure import MeasureError, gain_at_db, phase_margin
+from lestia.post import probe_loop_gain, run_dir
 from lestia.report import emit
 
 CODES = 8
-
-
-def loop_gain(run1, run2, sign: int):
-    """(freq, T) of one mode; sign -1 pairs the two sides for DM, +1 for CM.
-
-    run1 drives the probe sources vprp and vprn, run2 the injection
-    sources into fop and fon (benches/loop.inc).
-    """
-    def half(plot):
-        v = (plot.vector("v(fop)") + sign * plot.vector("v(fon)")) / 2
-        i = (plot.vector("i(vprp)") + sign * plot.vector("i(vprn)")) / 2
-        return v, i
-
-    if run1.points != run2.points:
-        raise MeasureError("Tian runs differ in length")
-    return run1.scale.real, tian_loop_gain(*half(run1), *half(run2))
 
 
 def main():
@@ -37,7 +21,7 @@ def main():
     for code in range(CODES):
         runs = plots[4 * code:4 * code + 4]
         for mode, sign, pair in (("dm", -1, runs[0:2]), ("cm", +1, runs[2:4])):
-            freq, loop = loop_gain(*pair, sign)
+            freq, loop = probe_loop_gain(*pair, sign)
             emit(f"t10_{mode}_c{code}_db", gain_at_db(freq, loop, 10e6))
             try:
                 pm, fc = phase_margin(freq, loop)
