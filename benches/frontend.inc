@@ -32,8 +32,8 @@ chp   outp  0     {chold}                                              $ AC grou
 chn   outn  0     {chold}
 
 * reference current
-iiref 0     iref  100u
-riref iref  0     100k
+iiref 0     iref  {iref_dc}
+riref iref  0     10meg                                                $ source resistance of the bench reference
 
 * code pins through 1 kohm
 vc0   cs0   0     pwl(0 {vdd*b0} {tcode} {vdd*b0} {tcode+100p} {vdd*n0})

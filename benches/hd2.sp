@@ -1,7 +1,7 @@
 lestia second harmonic at code 7
 
 .include $ROOT/cells/tia.spice
-.param b0=1 b1=1 b2=1 n0=1 n1=1 n2=1 tcode=1n vpd0=3.3 tpd=1n tbias=1u vdd0={vdd} tramp=1n chold=1e-18
+.param b0=1 b1=1 b2=1 n0=1 n1=1 n2=1 tcode=1n vpd0=3.3 tpd=1n tbias=1u vdd0={vdd} tramp=1n chold=1e-18 iref_dc=100u
 .param amp=1u
 .include $ROOT/benches/frontend.inc
 

@@ -1,6 +1,6 @@
 lestia stab loop gain by Tian probe, differential and common mode, every code
 
-.param b0=1 b1=1 b2=1 n0=1 n1=1 n2=1 tcode=1n vpd0=3.3 tpd=1n tbias=1u vdd0={vdd} tramp=1n chold=1e-18
+.param b0=1 b1=1 b2=1 n0=1 n1=1 n2=1 tcode=1n vpd0=3.3 tpd=1n tbias=1u vdd0={vdd} tramp=1n chold=1e-18 iref_dc=100u
 .param acp=0 acn=0 aip=0 ain=0
 .include $ROOT/benches/frontend.inc
 .include $ROOT/benches/loop.inc

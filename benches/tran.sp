@@ -1,7 +1,7 @@
 lestia transient transimpedance, code pins stepped 0 to 7
 
 .include $ROOT/cells/tia.spice
-.param b0=0 b1=0 b2=0 n0=0 n1=0 n2=0 tcode=1n vpd0=3.3 tpd=1n tbias=1u vdd0={vdd} tramp=1n chold=1e-18
+.param b0=0 b1=0 b2=0 n0=0 n1=0 n2=0 tcode=1n vpd0=3.3 tpd=1n tbias=1u vdd0={vdd} tramp=1n chold=1e-18 iref_dc=100u
 .include $ROOT/benches/frontend.inc
 
 * amplifier and 100 MHz photocurrent, about 0.1 Vpp at code 7
