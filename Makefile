@@ -6,15 +6,39 @@ CORNER ?= tt
 CODE   ?= 7
 PYTHON ?= python3
 CONFIG := signoff/tia.toml
+DESIGN := benches/design.toml
 ACDIR  := build/signoff/tia.sim.ac/spec/ac/$(CORNER)
 
-.PHONY: tia test pytest signoff pending clean
+CORNER_BENCHES := ac stab headroom noise im3 idd tran startup hd2_balanced
+IREF_BENCHES   := headroom stab im3
+IREF_CORNERS   := tt,ss_cold,ss_hot,ff_cold
+SAMPLES        ?= 100
+
+CORNERS_RUN  := signoff sim $(DESIGN) $(CORNER_BENCHES) --out build/corners
+IREF_RUN     := signoff sim $(DESIGN) $(IREF_BENCHES) --corner $(IREF_CORNERS) --at iref_dc=90u,110u --out build/corners_iref
+MISMATCH_RUN := signoff sim $(DESIGN) mismatch --corner tt --samples $(SAMPLES) --out build/mismatch
+
+.PHONY: tia test pytest signoff pending corners mismatch clean
 
 # whole amplifier with the photodiode bench, one corner
 tia:
 	signoff sim $(CONFIG) ac --corner $(CORNER)
 	PYTHONPATH=. $(PYTHON) scripts/plot_ac.py $(ACDIR)/ac.raw --code $(CODE) --corner $(CORNER) \
 		--png build/tia_$(CORNER)_c$(CODE).png
+
+# every bench at the corners and crossings, failures kept in the table
+corners:
+	-$(CORNERS_RUN)
+	-$(IREF_RUN)
+	PYTHONPATH=. $(PYTHON) scripts/tables.py corners doc/corners.rst \
+		--out build/corners --command "$(CORNERS_RUN)" \
+		--out build/corners_iref --command "$(IREF_RUN)"
+
+# fixed-seed mismatch samples at the typical corner
+mismatch:
+	-$(MISMATCH_RUN)
+	PYTHONPATH=. $(PYTHON) scripts/tables.py mismatch doc/mismatch.rst \
+		--out build/mismatch --command "$(MISMATCH_RUN)"
 
 # library tests, then every sign-off check
 test: pytest signoff pending

@@ -1,0 +1,32 @@
+lestia second harmonic at code 7, photocurrent split between the inputs
+
+.include $ROOT/cells/tia.spice
+.param b0=1 b1=1 b2=1 n0=1 n1=1 n2=1 tcode=1n vpd0=3.3 tpd=1n tbias=1u vdd0={vdd} tramp=1n chold=1e-18 iref_dc=100u
+.param amp=1u
+.include $ROOT/benches/frontend.inc
+
+* amplifier, equal and opposite halves into the photodiode and its dummy
+xdut inp inn outp outn c0 c1 c2 iref vdd 0 tia
+ipd  pdk  0 dc 0 ac 0.5  sin(0 {amp/2} 400meg)
+ipdd pdkd 0 dc 0 ac 0.5 180 sin(0 {-amp/2} 400meg)
+
+.control
+set num_threads=1
+set appendwrite
+save v(outp) v(outn)
+
+* transimpedance at the tone
+ac lin 1 400meg 400meg
+write hd2.raw
+let zt = mag(v(outp) - v(outn))
+
+* 0.125 V peak differential
+let current = 0.125 / zt
+alterparam amp = $&current
+reset
+
+* 20 ns to settle, then 40 periods
+tran 5p 120n 0 5p
+write hd2.raw
+.endc
+.end

@@ -1,0 +1,33 @@
+lestia offset, code-7 transimpedance and second harmonic of one mismatch sample
+
+.include $ROOT/cells/tia.spice
+.param b0=1 b1=1 b2=1 n0=1 n1=1 n2=1 tcode=1n vpd0=3.3 tpd=1n tbias=1u vdd0={vdd} tramp=1n chold=1e-18 iref_dc=100u
+.param amp=1u
+.include $ROOT/benches/frontend.inc
+
+* amplifier and photocurrent
+xdut inp inn outp outn c0 c1 c2 iref vdd 0 tia
+ipd  pdk 0 dc 0 ac 1 sin(0 {amp} 400meg)
+
+.control
+set num_threads=1
+set appendwrite
+save v(outp) v(outn)
+
+* output offset
+op
+write mismatch.raw
+
+* transimpedance at 100 MHz and at the tone
+ac lin 4 100meg 400meg
+write mismatch.raw
+let zt = mag(v(outp) - v(outn))
+
+* one 400 MHz tone at 0.125 V peak differential
+let current = 0.125 / zt[3]
+alterparam amp = $&current
+reset
+tran 5p 120n 0 5p
+write mismatch.raw
+.endc
+.end

@@ -1,0 +1,34 @@
+# ------------------------------------------------------------------
+# mismatch.py    offset, transimpedance and HD2 of one sample
+# ------------------------------------------------------------------
+
+from lestia import find_plot, read_raw
+from lestia.measure import db20, hd2_dbc, value_at
+from lestia.post import run_dir
+from lestia.report import emit
+
+F_ZT    = 100e6
+F0      = 400e6
+T_START = 20e-9
+T_STOP  = 120e-9
+POINTS  = 4096
+
+
+def main():
+    plots = read_raw(run_dir() / "mismatch.raw")
+
+    point = find_plot(plots, "Operating Point")
+    offset = point.vector("v(outp)").real[0] - point.vector("v(outn)").real[0]
+    emit("offset_mv", offset * 1e3)
+
+    ac = find_plot(plots, "AC Analysis")
+    vdiff = ac.vector("v(outp)") - ac.vector("v(outn)")
+    emit("zt_c7_db", db20(value_at(ac.scale.real, vdiff, F_ZT)))
+
+    tran = find_plot(plots, "Transient Analysis")
+    vdiff = (tran.vector("v(outp)") - tran.vector("v(outn)")).real
+    emit("hd2_dbc", hd2_dbc(tran.scale.real, vdiff, F0, T_START, T_STOP, POINTS))
+
+
+if __name__ == "__main__":
+    main()
