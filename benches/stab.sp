@@ -31,7 +31,7 @@ while code < 8
   alterparam aip = 0
   alterparam ain = 0
   reset
-  ac dec 20 1meg 20g
+  ac dec 20 10k 20g
   write stab.raw
 
   alterparam acp = 0
@@ -39,7 +39,7 @@ while code < 8
   alterparam aip = 1
   alterparam ain = -1
   reset
-  ac dec 20 1meg 20g
+  ac dec 20 10k 20g
   write stab.raw
 
   alterparam acp = 1
@@ -47,7 +47,7 @@ while code < 8
   alterparam aip = 0
   alterparam ain = 0
   reset
-  ac dec 20 1meg 20g
+  ac dec 20 10k 20g
   write stab.raw
 
   alterparam acp = 0
@@ -55,7 +55,7 @@ while code < 8
   alterparam aip = 1
   alterparam ain = 1
   reset
-  ac dec 20 1meg 20g
+  ac dec 20 10k 20g
   write stab.raw
 
   let code = code + 1

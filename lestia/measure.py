@@ -160,7 +160,12 @@ def tian_loop_gain(v1, i1, v2, i2):
     return loop
 
 
-def _crossing(freq, loop_gain):
+def crossings(freq, loop_gain) -> list[tuple[float, float]]:
+    """(pm_deg, f_cross_hz) at every 0 dB crossing of |T| going down.
+
+    The phase is unwrapped from the lowest frequency, and a loop gain that
+    never crosses going down raises MeasureError.
+    """
     freq = _frequency(freq)
     loop_gain = _trace(np.asarray(loop_gain, dtype=complex), freq.size,
                        "loop gain")
@@ -170,25 +175,26 @@ def _crossing(freq, loop_gain):
         raise MeasureError(f"|T| does not cross 0 dB going down between "
                            f"{freq[0]:g} and {freq[-1]:g} Hz "
                            f"(|T| spans {level.min():.1f} to {level.max():.1f} dB)")
-    index = below[0]
 
     axis = np.log(freq)
-    fraction = level[index] / (level[index] - level[index + 1])
-    x = axis[index] + fraction * (axis[index + 1] - axis[index])
-    return freq, loop_gain, index, fraction, float(np.exp(x))
-
-
-def crossover(freq, loop_gain) -> float:
-    """Frequency of the first 0 dB crossing of |T| going down."""
-    return _crossing(freq, loop_gain)[4]
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    found = []
+    for index in below:
+        fraction = level[index] / (level[index] - level[index + 1])
+        x = axis[index] + fraction * (axis[index + 1] - axis[index])
+        at_cross = phase[index] + fraction * (phase[index + 1] - phase[index])
+        found.append((float(180.0 + at_cross), float(np.exp(x))))
+    return found
 
 
 def phase_margin(freq, loop_gain) -> tuple[float, float]:
-    """(pm_deg, f_cross_hz) at the first 0 dB crossing of |T| going down."""
-    freq, loop_gain, index, fraction, f_cross = _crossing(freq, loop_gain)
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    at_cross = phase[index] + fraction * (phase[index + 1] - phase[index])
-    return float(180.0 + at_cross), f_cross
+    """(pm_deg, f_cross_hz) at the downward 0 dB crossing of least margin."""
+    return min(crossings(freq, loop_gain))
+
+
+def crossover(freq, loop_gain) -> float:
+    """Frequency of the downward 0 dB crossing of least margin."""
+    return phase_margin(freq, loop_gain)[1]
 
 
 def gain_at_db(freq, loop_gain, f0: float) -> float:

@@ -10,9 +10,9 @@ import numpy as np
 import pytest
 
 import make_cases as mc
-from lestia.measure import (MeasureError, coherent_spectrum, crossover, db20,
-                            flatness_db, gain_at_db, hd2_dbc, im3_dbc,
-                            mean_current, phase_margin, settle_time,
+from lestia.measure import (MeasureError, coherent_spectrum, crossings,
+                            crossover, db20, flatness_db, gain_at_db, hd2_dbc,
+                            im3_dbc, mean_current, phase_margin, settle_time,
                             step_min_db, tian_loop_gain, transimpedance_db,
                             value_at)
 from lestia.raw import read_raw
@@ -108,6 +108,39 @@ def test_low_gain_loop_never_crosses():
         phase_margin(freq, loop)
     with pytest.raises(MeasureError):
         crossover(freq, 1e6 * loop)
+
+
+def two_crossing_loop(first, second):
+    # |T| dips under 0 dB at 100 kHz, rises again and falls through 0 dB at
+    # 1 GHz, with the phase margin moving linearly from first to second
+    x = np.linspace(3.5, 9.8, 631)
+    level = 10 * np.sin(np.pi * (x - 3) / 2)
+    phase = -180 + first + (second - first) * (x - 5) / 4
+    return 10 ** x, 10 ** (level / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first, second, f_worst", [
+    (20.0, 60.0, 1e5),
+    (60.0, 20.0, 1e9),
+])
+def test_phase_margin_worst_of_two_crossings(first, second, f_worst):
+    freq, loop = two_crossing_loop(first, second)
+    found = crossings(freq, loop)
+    assert [pm for pm, _ in found] == pytest.approx([first, second], abs=0.1)
+    assert [f for _, f in found] == pytest.approx([1e5, 1e9], rel=0.01)
+
+    pm, f_cross = phase_margin(freq, loop)
+    assert pm == pytest.approx(20.0, abs=0.1)
+    assert f_cross == pytest.approx(f_worst, rel=0.01)
+    assert crossover(freq, loop) == pytest.approx(f_worst, rel=0.01)
+
+
+def test_phase_margin_ignores_rising_crossing():
+    freq = np.logspace(3, 10, 141)
+    loop = 10 * (1j * freq / 1e5) / (1 + 1j * freq / 1e5) / (1 + 1j * freq / 1e8)
+    found = crossings(freq, loop)
+    assert len(found) == 1
+    assert found[0][1] == pytest.approx(1e9, rel=0.02)
 
 
 def test_phase_margin_one_pole():

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 
 from lestia import find_plots, read_raw
-from lestia.measure import MeasureError, gain_at_db, phase_margin
+from lestia.measure import MeasureError, crossings, gain_at_db, phase_margin
 from lestia.post import probe_loop_gain, run_dir
 from lestia.report import emit
 
@@ -15,7 +15,8 @@ def main():
     if len(plots) != 4 * CODES:
         raise MeasureError(f"stab.raw holds {len(plots)} AC plots, expected {4 * CODES}")
 
-    # every code is measured before a loop with no crossover fails the run
+    # worst margin over every downward crossing; every code is measured
+    # before a loop with no crossing fails the run
     worst = {"dm": [], "cm": []}
     missing = []
     for code in range(CODES):
@@ -30,6 +31,7 @@ def main():
                 continue
             emit(f"pm_{mode}_c{code}_deg", pm)
             emit(f"fc_{mode}_c{code}_mhz", fc / 1e6)
+            emit(f"crossings_{mode}_c{code}", len(crossings(freq, loop)))
             worst[mode].append(pm)
     if missing:
         raise MeasureError("no phase margin for " + "; ".join(missing))
