@@ -118,14 +118,65 @@ def flatness_db(freq, zt_db_trace, f_ref: float = 100e6,
     return float(np.max(np.abs(band - reference)))
 
 
-def step_min_db(values) -> float:
-    """Smallest rise between neighbours of a dB list ordered by code."""
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size < 2:
-        raise MeasureError("need two or more codes")
-    if not np.all(np.isfinite(values)):
-        raise MeasureError("code list holds non-finite values")
-    return float(np.min(np.diff(values)))
+def step_min_db(levels, codes=None, spreads=None) -> float:
+    """Smallest step between codes over a sequence of holds, in dB.
+
+    Each hold gives a level and a spread, the level being known only to
+    within plus or minus the spread. Without codes the holds are codes
+    0, 1, 2 and so on. The figure is the smallest of:
+
+    - every change of code between consecutive holds, as a rise for an
+      up step and as a drop for a down step;
+    - for every code held again, the smaller step between its first hold
+      and the first holds of its neighbouring codes, less the difference
+      between the later hold and the first.
+
+    So a down step that settles at the wrong level, or a repeat of a
+    code that disagrees with its first hold, lowers the figure.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size < 2:
+        raise MeasureError("need two or more holds")
+    codes = np.arange(levels.size) if codes is None else np.asarray(codes)
+    spreads = (np.zeros(levels.size) if spreads is None
+               else np.asarray(spreads, dtype=float))
+    if codes.shape != levels.shape or spreads.shape != levels.shape:
+        raise MeasureError("codes, levels and spreads differ in length")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(spreads))):
+        raise MeasureError("hold list holds non-finite values")
+    if np.any(spreads < 0.0):
+        raise MeasureError("a spread is negative")
+    if np.any(codes[1:] == codes[:-1]):
+        raise MeasureError("two consecutive holds share a code")
+
+    low, high = levels - spreads, levels + spreads
+    steps = []
+    for a in range(levels.size - 1):
+        b = a + 1
+        if codes[b] > codes[a]:
+            steps.append(low[b] - high[a])
+        else:
+            steps.append(low[a] - high[b])
+
+    first = {}
+    for index, code in enumerate(codes):
+        first.setdefault(int(code), index)
+    for index, code in enumerate(codes):
+        reference = first[int(code)]
+        if index == reference:
+            continue
+        neighbours = []
+        if code - 1 in first:
+            neighbours.append(low[reference] - high[first[code - 1]])
+        if code + 1 in first:
+            neighbours.append(low[first[code + 1]] - high[reference])
+        if not neighbours:
+            raise MeasureError(f"code {code} is held again but no "
+                               f"neighbouring code is held")
+        apart = abs(levels[index] - levels[reference]) \
+            + spreads[index] + spreads[reference]
+        steps.append(min(neighbours) - apart)
+    return float(min(steps))
 
 
 # ------------------------------------------------------------------
@@ -281,6 +332,29 @@ def hd2_dbc(t, v, f0: float, t_start: float, t_stop: float,
     return db20(amplitude[second] / level)
 
 
+def tone_gain_db(t, out, ref, f0: float, t_start: float, t_stop: float,
+                 n: int = 1024) -> tuple[float, float]:
+    """(gain_db, spread_db): out over ref at the tone f0, and its spread.
+
+    The spread is 20 log10(1 + r), where r is the rms of every line of out
+    but DC and the tone, over the tone. A window in which out still rings,
+    oscillates or drifts therefore reads as a wide level.
+    """
+    _, output = coherent_spectrum(t, out, t_start, t_stop, n)
+    _, source = coherent_spectrum(t, ref, t_start, t_stop, n)
+    tone = _bin(f0, t_stop - t_start, n, "tone")
+    _tone_level(source, tone, "tone at the source")
+
+    # The output tone is not checked against the other lines, because an
+    # oscillation must widen the level instead of voiding the run.
+    level = output[tone]
+    if not level > 0.0:
+        raise MeasureError("the tone is absent from the output")
+    rest = np.delete(output, [0, tone])
+    spread = 20.0 * np.log10(1.0 + np.sqrt(np.sum(rest ** 2)) / level)
+    return db20(level / source[tone]), float(spread)
+
+
 # ------------------------------------------------------------------
 # Time domain
 # ------------------------------------------------------------------
@@ -300,6 +374,37 @@ def mean_current(t, i, t_start: float, t_stop: float) -> float:
     times, values = _clip(t, i, t_start, t_stop)
     area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
     return float(area / (t_stop - t_start))
+
+
+def crossing_times(t, v, level: float, rising: bool) -> np.ndarray:
+    """Times at which v crosses level in one direction, interpolated."""
+    t = _real_axis(t, "time", strict=False)
+    v = _trace(np.asarray(v, dtype=float), t.size, "waveform")
+    above = v >= level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def edge_gaps(t, first, second, level: float, first_rising: bool,
+              second_rising: bool) -> np.ndarray:
+    """Time from each edge of first to the matching edge of second.
+
+    Both traces must cross level the same number of times in their own
+    direction, and the n-th edges are paired. A negative gap means that
+    second moved before first.
+    """
+    leading = crossing_times(t, first, level, first_rising)
+    trailing = crossing_times(t, second, level, second_rising)
+    if leading.size == 0:
+        raise MeasureError("the first trace has no edge")
+    if leading.size != trailing.size:
+        raise MeasureError(f"{leading.size} edges against {trailing.size}; "
+                           f"a gate glitched or missed an edge")
+    return trailing - leading
 
 
 def settle_time(t, v, v_final_ref: float, tol: float, drift_window: float,

@@ -11,10 +11,11 @@ import pytest
 
 import make_cases as mc
 from lestia.measure import (MeasureError, coherent_spectrum, crossings,
-                            crossover, db20, flatness_db, gain_at_db, hd2_dbc,
-                            im3_dbc, mean_current, phase_margin, settle_time,
-                            step_min_db, tian_loop_gain, transimpedance_db,
-                            value_at)
+                            crossover, crossing_times, db20, edge_gaps,
+                            flatness_db, gain_at_db, hd2_dbc, im3_dbc,
+                            mean_current, phase_margin, settle_time,
+                            step_min_db, tian_loop_gain, tone_gain_db,
+                            transimpedance_db, value_at)
 from lestia.raw import read_raw
 from lestia.report import emit
 
@@ -220,6 +221,112 @@ def test_value_at_and_levels():
         db20(0.0)
     assert step_min_db([0.0, 1.0, 2.5, 3.0]) == pytest.approx(0.5)
     assert step_min_db([0.0, 1.0, 0.8]) == pytest.approx(-0.2)
+
+
+# ------------------------------------------------------------------
+# Code steps
+# ------------------------------------------------------------------
+
+STAIRCASE = [34.0, 36.0, 38.5, 41.0, 43.0, 47.0, 52.0, 62.0]
+SEQUENCE = list(range(8)) + [0, 4, 3]
+
+
+def holds(after_seven=34.0, after_zero=43.0, after_four=41.0):
+    return STAIRCASE + [after_seven, after_zero, after_four]
+
+
+def test_step_min_staircase_and_down_steps():
+    assert step_min_db(holds(), SEQUENCE) == pytest.approx(2.0)
+    spreads = [0.1] * 11
+    assert step_min_db(holds(), SEQUENCE, spreads) == pytest.approx(1.6)
+
+
+@pytest.mark.parametrize("levels, expected", [
+    (holds(after_four=43.0), 0.0),              # 4 to 3 stays at code 4
+    (holds(after_four=42.0), 1.0),              # settles between codes
+    (holds(after_seven=32.5), 0.5),             # code 0 reads low again
+    (holds(after_seven=35.5), 0.5),             # code 0 reads high again
+    (holds(after_seven=63.0), -27.0),           # 7 to 0 does not come down
+])
+def test_step_min_down_step_at_wrong_level(levels, expected):
+    assert step_min_db(levels, SEQUENCE) == pytest.approx(expected)
+
+
+def test_step_min_refuses_bad_sequences():
+    with pytest.raises(MeasureError):
+        step_min_db([1.0, 2.0, 3.0], [0, 1, 1])
+    with pytest.raises(MeasureError):
+        step_min_db([1.0, 2.0, 3.0], [0, 1])
+    with pytest.raises(MeasureError):
+        step_min_db([1.0, 5.0, 1.2], [0, 4, 0])
+    with pytest.raises(MeasureError):
+        step_min_db([1.0, 2.0], spreads=[0.1, -0.1])
+
+
+def tone_window(extra):
+    time = np.linspace(0, 100e-9, 4001)
+    source = 20e-6 * np.sin(2 * np.pi * 100e6 * time)
+    return time, 0.02 * np.sin(2 * np.pi * 100e6 * time) + extra(time), source
+
+
+def test_tone_gain_clean_tone():
+    time, out, source = tone_window(lambda t: 0.6 + 0 * t)
+    level, spread = tone_gain_db(time, out, source, 100e6, 50e-9, 100e-9)
+    assert level == pytest.approx(60.0, abs=0.01)
+    assert spread == pytest.approx(0.0, abs=0.01)
+
+
+def test_tone_gain_ringing_and_oscillation_widen_the_level():
+    ringing = lambda t: 0.01 * np.exp(-(t - 50e-9) / 20e-9) * np.sin(2 * np.pi * 1.3e9 * t)
+    time, out, source = tone_window(ringing)
+    level, spread = tone_gain_db(time, out, source, 100e6, 50e-9, 100e-9)
+    assert level == pytest.approx(60.0, abs=0.5)
+    assert spread > 1.0
+
+    # an oscillation ten times the tone still gives a figure
+    time, out, source = tone_window(lambda t: 0.2 * np.sin(2 * np.pi * 1.42e9 * t))
+    level, spread = tone_gain_db(time, out, source, 100e6, 50e-9, 100e-9)
+    assert spread > 15.0
+
+
+# ------------------------------------------------------------------
+# Gate edges
+# ------------------------------------------------------------------
+
+def gate(time, edges, start_high=False):
+    # 1.8 V gate with 50 ps ramps toggling at each edge time
+    value = 1.8 if start_high else 0.0
+    trace = np.full(time.size, value)
+    for edge in edges:
+        ramp = np.clip((time - edge) / 50e-12, 0.0, 1.0)
+        target = 1.8 - value
+        trace = np.where(time >= edge, value + (target - value) * ramp, trace)
+        value = target
+    return trace
+
+
+def test_edge_gaps_order_and_sign():
+    time = np.linspace(0, 10e-9, 20001)
+    load = gate(time, [2e-9, 6e-9], start_high=True)
+    switch = gate(time, [2.15e-9, 5.7e-9])
+    gaps = edge_gaps(time, load, switch, 0.9, False, True)
+    assert gaps * 1e12 == pytest.approx([150.0], abs=1.0)
+    rises = edge_gaps(time, switch, load, 0.9, False, True)
+    assert rises * 1e12 == pytest.approx([300.0], abs=1.0)
+
+    early = gate(time, [1.9e-9, 5.7e-9])
+    assert edge_gaps(time, load, early, 0.9, False, True)[0] < 0.0
+    assert crossing_times(time, load, 0.9, False) == pytest.approx([2.025e-9], rel=1e-3)
+
+
+def test_edge_gaps_refuse_a_glitch():
+    time = np.linspace(0, 10e-9, 20001)
+    load = gate(time, [2e-9, 6e-9], start_high=True)
+    glitch = gate(time, [2.15e-9, 3e-9, 3.2e-9, 5.7e-9])
+    with pytest.raises(MeasureError):
+        edge_gaps(time, load, glitch, 0.9, False, True)
+    with pytest.raises(MeasureError):
+        edge_gaps(time, np.zeros(time.size), glitch, 0.9, False, True)
 
 
 # ------------------------------------------------------------------

@@ -1,16 +1,20 @@
 # ------------------------------------------------------------------
-# tran.py    transimpedance at every code, one transient
+# tran.py    transimpedance at every code and gate edge order
 # ------------------------------------------------------------------
 
+import numpy as np
+
 from lestia import find_plot, read_raw
-from lestia.measure import coherent_spectrum, db20, step_min_db
+from lestia.measure import edge_gaps, step_min_db, tone_gain_db
 from lestia.post import run_dir
 from lestia.report import emit
 
 F0      = 100e6
-HOLD    = 120e-9
-SETTLE  = 70e-9
+HOLD    = 80e-9
+SETTLE  = 30e-9
 POINTS  = 1024
+CODES   = [0, 1, 2, 3, 4, 5, 6, 7, 0, 4, 3]
+BITS    = 3
 
 
 def main():
@@ -19,18 +23,32 @@ def main():
     vdiff = (plot.vector("v(outp)") - plot.vector("v(outn)")).real
     current = plot.vector("i(@ipd[current])").real
 
-    # code k is held from k * HOLD, window of five periods at its end
-    levels = []
-    for code in range(8):
-        start = code * HOLD + SETTLE
-        stop = (code + 1) * HOLD
-        index = round(F0 * (stop - start))
-        _, output = coherent_spectrum(time, vdiff, start, stop, POINTS)
-        _, photo = coherent_spectrum(time, current, start, stop, POINTS)
-        levels.append(db20(output[index] / photo[index]))
-        emit(f"zt_c{code}_db", levels[-1])
+    # one hold a code, window of five periods at its end
+    levels, spreads = [], []
+    for index, code in enumerate(CODES):
+        start = index * HOLD + SETTLE
+        stop = (index + 1) * HOLD
+        level, spread = tone_gain_db(time, vdiff, current, F0, start, stop, POINTS)
+        levels.append(level)
+        spreads.append(spread)
+        if index < 8:
+            emit(f"zt_c{code}_db", level)
+        else:
+            emit(f"zt_c{code}_from{CODES[index - 1]}_db", level)
 
-    emit("step_min_db", step_min_db(levels))
+    emit("spread_max_db", max(spreads))
+    emit("step_min_db", step_min_db(levels, CODES, spreads))
+
+    # load gate first on a falling bit, switch gate first on a rising bit
+    half = 0.5 * float(np.mean(plot.vector("v(vdd)").real))
+    falling, rising = [], []
+    for bit in range(BITS):
+        switch = plot.vector(f"v(xdut.fb{bit})").real
+        load = plot.vector(f"v(xdut.ld{bit})").real
+        falling.extend(edge_gaps(time, load, switch, half, False, True))
+        rising.extend(edge_gaps(time, switch, load, half, False, True))
+    emit("gap_fall_min_ps", min(falling) * 1e12)
+    emit("gap_rise_min_ps", min(rising) * 1e12)
 
 
 if __name__ == "__main__":
