@@ -38,10 +38,77 @@ write {raw} v(out)
 # Generated cases
 # ------------------------------------------------------------------
 
+# numpy's last digit differs between CPUs, so the cases are compared as
+# parsed values and not byte for byte
+RTOL = 1e-9
+
+
+def read_or_error(path):
+    try:
+        return read_raw(path), None
+    except RawError as error:
+        return None, (type(error).__name__, str(error).replace(str(path), path.name))
+
+
+def case_differences(made, kept):
+    """Differences between a regenerated case file and the kept one."""
+    if made.suffix != ".raw":
+        return [] if made.read_text() == kept.read_text() else ["text differs"]
+
+    new_plots, new_error = read_or_error(made)
+    old_plots, old_error = read_or_error(kept)
+    if new_error or old_error:
+        # a damaged case must fail the same way and keep its length
+        same = new_error == old_error and made.stat().st_size == kept.stat().st_size
+        return [] if same else [f"{new_error} against {old_error}"]
+
+    if len(new_plots) != len(old_plots):
+        return [f"{len(new_plots)} plots against {len(old_plots)}"]
+    found = []
+    for index, (new, old) in enumerate(zip(new_plots, old_plots)):
+        for key in ("title", "name", "flags", "names", "types"):
+            if getattr(new, key) != getattr(old, key):
+                found.append(f"plot {index}: {key} differs")
+        if new.data.shape != old.data.shape:
+            found.append(f"plot {index}: shape {new.data.shape} against {old.data.shape}")
+            continue
+        scale = np.max(np.abs(old.data), axis=0)
+        close = np.isclose(new.data, old.data, rtol=RTOL, atol=1e-12 * scale)
+        if not np.all(close):
+            found.append(f"plot {index}: {np.count_nonzero(~close)} values differ")
+    return found
+
+
 def test_cases_match_generator(tmp_path):
     make_cases.main(tmp_path)
-    for made in sorted(tmp_path.iterdir()):
-        assert made.read_bytes() == (CASES / made.name).read_bytes(), made.name
+    made = sorted(path.name for path in tmp_path.iterdir())
+    assert made == sorted(path.name for path in CASES.iterdir())
+    for name in made:
+        assert case_differences(tmp_path / name, CASES / name) == [], name
+
+
+def test_case_comparison_allows_last_digit_only(tmp_path):
+    plots = make_cases.rc_plots()
+    for plot in plots:
+        data = plot["data"]
+        plot["data"] = np.where(data != 0, data * (1 + 2 ** -52), data)
+    (tmp_path / "rc_binary.raw").write_bytes(make_cases.encode(plots, binary=True))
+    assert case_differences(tmp_path / "rc_binary.raw", CASES / "rc_binary.raw") == []
+
+    plots[1]["data"][3, 1] *= 1.0 + 1e-6
+    (tmp_path / "rc_binary.raw").write_bytes(make_cases.encode(plots, binary=True))
+    assert case_differences(tmp_path / "rc_binary.raw", CASES / "rc_binary.raw")
+
+
+@pytest.mark.parametrize("made, kept", [
+    ("im3_upper_weak.raw", "im3_lower_weak.raw"),
+    ("hd2_binary.raw", "im3_lower_weak.raw"),
+    ("bad_truncated_binary.raw", "bad_truncated_ascii.raw"),
+    ("bad_garbled_header.raw", "rc_ascii.raw"),
+    ("rc_binary.raw", "tian_binary.raw"),
+])
+def test_case_comparison_catches_another_file(made, kept):
+    assert case_differences(CASES / made, CASES / kept)
 
 
 @pytest.mark.parametrize("name", ["rc_binary.raw", "rc_ascii.raw"])
