@@ -39,18 +39,26 @@ The functions below are provided by `measure.py`. Frequency axes must be positiv
 | `value_at(freq, y, f0)` | y at f0, complex traces in log magnitude and phase |
 | `transimpedance_db(freq, vdiff, iin, f0)` | abs(vdiff/iin) at f0 in dB ohm |
 | `flatness_db(freq, zt_db, f_ref, f_lo, f_hi)` | largest deviation from the value at f_ref over the band |
-| `step_min_db(values)` | smallest rise between neighbouring codes |
+| `step_min_db(levels, codes, spreads)` | smallest step between codes over a sequence of holds |
 | `tian_loop_gain(v1, i1, v2, i2)` | loop gain T from two AC runs |
-| `crossover(freq, T)` | first 0 dB crossing of abs(T) going down |
-| `phase_margin(freq, T)` | (margin in degrees, crossover in Hz) |
+| `crossings(freq, T)` | (margin in degrees, frequency in Hz) at every 0 dB crossing of abs(T) going down |
+| `phase_margin(freq, T)` | the crossing of least margin |
+| `crossover(freq, T)` | frequency of the crossing of least margin |
 | `gain_at_db(freq, T, f0)` | abs(T) at f0 in dB |
 | `coherent_spectrum(t, v, t_start, t_stop, n)` | bin frequencies and single-sided amplitudes |
 | `im3_dbc(t, v, f1, f2, t_start, t_stop, n)` | worse IM3 product under the weaker tone |
 | `hd2_dbc(t, v, f0, t_start, t_stop, n)` | second harmonic under the fundamental |
+| `tone_gain_db(t, out, ref, f0, t_start, t_stop, n)` | (gain of out over ref at f0 in dB, spread in dB) |
 | `mean_current(t, i, t_start, t_stop)` | trapezoidal mean over the window |
 | `settle_time(t, v, v_final_ref, tol, drift_window, drift_max)` | last time outside the tolerance band |
+| `crossing_times(t, v, level, rising)` | times at which v crosses level in one direction |
+| `edge_gaps(t, first, second, level, first_rising, second_rising)` | time from each edge of first to the matching edge of second |
 
-Spectra use a rectangular window, so `t_stop - t_start` must hold a whole number of periods of every tone. A tone off the bin grid, or a tone more than 20 dB under the strongest line, is an error. The reference of `settle_time` must come from an operating point computed by the same deck.
+A loop gain with no downward crossing is an error. Where abs(T) crosses 0 dB more than once going down, as at the low codes where the 10 nF coupling and the 10 uH choke make a crossing near 100 kHz, the phase margin is the least of all crossings.
+
+The spread of `tone_gain_db` is 20 log10(1 + r), where r is the rms of every line of the output but DC and the tone, over the tone. A window that still rings or oscillates therefore gives a wide level, not an error. `step_min_db` takes the holds of a transient in time order, each with its code, level and spread. Its result is the smallest of every change of code between consecutive holds (a rise for an up step, a drop for a down step, with both spreads taken against it) and, for each code held again, the smaller step between its first hold and the first holds of the neighbouring codes less the difference between the two holds of that code. Spreads always count against the figure. Without codes the levels are codes 0, 1, 2 and so on.
+
+Spectra use a rectangular window, so `t_stop - t_start` must hold a whole number of periods of every tone. A tone off the bin grid is an error, and so is a tone more than 20 dB under the strongest line, except at the output of `tone_gain_db`. The reference of `settle_time` must come from an operating point computed by the same deck.
 
 ## 4. Loop-gain probe
 
@@ -65,4 +73,4 @@ The result is the return ratio, positive at low frequency for negative feedback,
 
 ## 5. Tests
 
-`pytest -q` from the worktree root runs the tests, and ngspice must be on the path because two of them simulate. The inputs in `tests/cases/` are written by `python3 tests/make_cases.py`, and a test fails if they differ from a fresh run.
+`pytest -q` from the worktree root runs the tests, and ngspice must be on the path because two of them simulate. The inputs in `tests/cases/` are written by `python3 tests/make_cases.py`. A test regenerates them into a temporary folder and compares every plot's name, title, flags, vector names and types exactly and its data within a relative tolerance of 1e-9, because numpy's last digit differs from one CPU to another. A damaged case must fail to read with the same error and keep its length.
