@@ -1,0 +1,559 @@
+# ------------------------------------------------------------------
+# core.py    drawn core of lestia, stages 1 and 2 with feedback
+# ------------------------------------------------------------------
+import math
+import os
+import sys
+
+import klayout.db as db
+
+# ------------------------------------------------------------------
+# Stage 2 sizes
+# ------------------------------------------------------------------
+# Stage 2 is still being resized, so its devices are drawn from this
+# table alone. Fingers are counted per device.
+STAGE2 = dict(
+    pair_finger_w  = 5.0,    # um, nfet_01v8, l = 0.15
+    pair_fingers   = 24,     # per side, common centroid in 2 rows
+    tail_finger_w  = 2.0,    # um, nfet_01v8
+    tail_l         = 0.5,
+    tail_fingers   = 38,     # in 2 rows
+    load_w         = 5.73,   # res_high_po
+    load_l         = 0.5,
+    top_finger_w   = 5.0,    # um, pfet_01v8, l = 0.15
+    top_fingers    = 240,    # in top_rows rows
+    top_rows       = 4,
+    cap_w          = 22.0,   # cap_mim_m3_1, cmctl on top
+    cap_l          = 22.0,
+)
+
+# ------------------------------------------------------------------
+# Layers and rules
+# ------------------------------------------------------------------
+LAYERS = dict(
+    nwell=(64, 20), dnwell=(64, 18), diff=(65, 20), tap=(65, 44),
+    poly=(66, 20), licon=(66, 44), li=(67, 20), mcon=(67, 44),
+    met1=(68, 20), via1=(68, 44), met2=(69, 20), via2=(69, 44),
+    met3=(70, 20), via3=(70, 44), met4=(71, 20), capm=(89, 44),
+    nsdm=(93, 44), psdm=(94, 20), lvtn=(125, 44), npc=(95, 20),
+    rpm=(86, 20), polyres=(66, 13),
+    met2_label=(69, 5), met2_pin=(69, 16),
+    met3_label=(70, 5), met3_pin=(70, 16),
+)
+
+METALS = ["li", "met1", "met2", "met3", "met4"]
+# cut, size, space, lower enclosure, upper enclosure
+CUTS = {
+    "li":   ("mcon", 0.17, 0.19, 0.0,   0.06),
+    "met1": ("via1", 0.15, 0.17, 0.085, 0.085),
+    "met2": ("via2", 0.20, 0.20, 0.085, 0.085),
+    "met3": ("via3", 0.20, 0.20, 0.09,  0.09),
+}
+
+SD = 0.29         # source or drain strip between gates
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+        self.buses = []       # (net, x0, y0, x1, y1) on met2, joined to trunks later
+        self.rings = []
+        self.labels = []
+
+    # ------------------------------------------------------------------
+    # Primitives
+    # ------------------------------------------------------------------
+    def rect(self, layer, x0, y0, x1, y1):
+        box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        self.cell.shapes(self.index[layer]).insert(box)
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        count_x = max(1, int((x1 - x0 + space) / (size + space) + 1e-6))
+        count_y = max(1, int((y1 - y0 + space) / (size + space) + 1e-6))
+        start_x = math.floor((x0 + (x1 - x0 - count_x * size - (count_x - 1) * space) / 2) / GRID + 1e-6) * GRID
+        start_y = math.floor((y0 + (y1 - y0 - count_y * size - (count_y - 1) * space) / 2) / GRID + 1e-6) * GRID
+        for i in range(count_x):
+            for j in range(count_y):
+                x = start_x + i * (size + space)
+                y = start_y + j * (size + space)
+                self.rect(layer, x, y, x + size, y + size)
+
+    def stack(self, x0, y0, x1, y1, low, high):
+        levels = METALS[METALS.index(low):METALS.index(high) + 1]
+        for metal in levels:
+            self.rect(metal, x0, y0, x1, y1)
+        for metal in levels[:-1]:
+            cut, size, space, enc_low, enc_high = CUTS[metal]
+            enc = max(enc_low, enc_high)
+            self.cuts(cut, x0 + enc, y0 + enc, x1 - enc, y1 - enc, size, space)
+
+    def bus(self, net, x0, y0, x1, y1):
+        self.rect("met2", x0, y0, x1, y1)
+        self.buses.append((net, x0, y0, x1, y1))
+
+    # ------------------------------------------------------------------
+    # Taps and wells
+    # ------------------------------------------------------------------
+    def tap(self, x0, y0, x1, y1, kind, contacts=True):
+        self.rect("tap", x0, y0, x1, y1)
+        self.rect("psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        if contacts:
+            self.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
+            self.rect("li", x0, y0, x1, y1)
+            self.cuts("mcon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.19)
+            self.rect("met1", x0, y0, x1, y1)
+
+    def ring(self, x0, y0, x1, y1, kind, net, width=0.5):
+        """Tap ring with its met1, joined to net by a met2 bus along its bottom side."""
+        self.rings.append((x0, y0, x1, y1))
+        self.tap(x0, y0, x1, y0 + width, kind)
+        self.tap(x0, y1 - width, x1, y1, kind)
+        self.tap(x0, y0 + width, x0 + width, y1 - width, kind)
+        self.tap(x1 - width, y0 + width, x1, y1 - width, kind)
+        self.rect("tap", x0, y0, x1, y0 + width)
+        self.cuts("via1", x0 + 0.3, y0 + 0.085, x1 - 0.3, y0 + width - 0.085, 0.15, 0.17)
+        self.bus(net, x0, y0, x1, y0 + width)
+
+    def deep_well(self, holes, rings):
+        """Deep n-well under isolated p-wells, with the n-well ring and its n-tap on vdd."""
+        x0 = min(h[0] for h in holes) - 1.1
+        y0 = min(h[1] for h in holes) - 1.1
+        x1 = max(h[2] for h in holes) + 1.1
+        y1 = max(h[3] for h in holes) + 1.1
+        self.rect("dnwell", x0, y0, x1, y1)
+        well = db.Region(self._box(x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5))
+        for hole in holes:
+            well -= db.Region(self._box(*hole))
+        self.cell.shapes(self.index["nwell"]).insert(well)
+        for hole in holes:
+            self.ring(hole[0] - 0.75, hole[1] - 0.75, hole[2] + 0.75, hole[3] + 0.75, "n", "vdd")
+        for ring in rings:
+            self.ring(*ring)
+        return x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5
+
+    def _box(self, x0, y0, x1, y1):
+        return db.Box(round(snap(x0) * 1000), round(snap(y0) * 1000), round(snap(x1) * 1000), round(snap(y1) * 1000))
+
+    # ------------------------------------------------------------------
+    # MOSFET row
+    # ------------------------------------------------------------------
+    def mos_row(self, x0, y0, w, l, strips, gates, kind, sd_nets, x_end=None, gate_order=None, gate_span=None):
+        """One row of fingers. strips holds the net of every source or drain strip,
+        gates holds (net, side) for every gate with side 'top', 'bottom' or 'dummy'.
+        Source and drain strips join met2 buses laid over the diffusion in the order
+        of sd_nets; gate heads join met2 buses above or below. Returns the row's
+        extent and the y of its gate buses."""
+        count = len(gates)
+        assert len(strips) == count + 1
+        pitch = SD + l
+        length = (count + 1) * SD + count * l
+        x_end = x0 + length if x_end is None else x_end
+        top, bottom = y0 + w, y0
+
+        def strip_x(i):
+            return x0 + i * pitch + SD / 2
+
+        def gate_x(j):
+            return x0 + SD + j * pitch
+
+        # diffusion and implants
+        self.rect("diff", x0, y0, x0 + length, top)
+        implant = "psdm" if kind == "p" else "nsdm"
+        self.rect(implant, x0 - 0.125, y0 - 0.125, x0 + length + 0.125, top + 0.125)
+
+        # gate nets per side, in bus order
+        sides = {"top": [], "bottom": []}
+        for net, side in gates:
+            if side in sides and net not in sides[side]:
+                sides[side].append(net)
+        if gate_order:
+            sides = {side: sorted(nets, key=gate_order.index) for side, nets in sides.items()}
+        gx0, gx1 = gate_span if gate_span else (x0, x_end)
+        bus_y = {}
+        for side, nets in sides.items():
+            for k, net in enumerate(nets):
+                if side == "top":
+                    ya = top + 0.6 + 0.7 * k
+                else:
+                    ya = bottom - 0.6 - 0.7 * k - 0.4
+                bus_y[(side, net)] = (ya, ya + 0.4)
+                self.bus(net, gx0, ya, gx1, ya + 0.4)
+        high = top + 0.6 + 0.7 * len(sides["top"]) - 0.3 if sides["top"] else top + 0.49
+        low = bottom - 0.6 - 0.7 * len(sides["bottom"]) + 0.3 if sides["bottom"] else bottom - 0.13
+
+        # source and drain strips
+        band = (w - 0.3 * (len(sd_nets) + 1)) / len(sd_nets)
+        for i, net in enumerate(strips):
+            c = strip_x(i)
+            self.cuts("licon", c - 0.085, bottom + 0.12, c + 0.085, top - 0.12, 0.17, 0.17)
+            self.rect("li", c - 0.085, bottom + 0.04, c + 0.085, top - 0.04)
+            self.cuts("mcon", c - 0.085, bottom + 0.06, c + 0.085, top - 0.06, 0.17, 0.19)
+            self.rect("met1", c - 0.13, bottom, c + 0.13, top)
+            if net in sd_nets:
+                k = sd_nets.index(net)
+                ya = bottom + 0.3 + k * (band + 0.3)
+                self.cuts("via1", c - 0.075, ya + 0.085, c + 0.075, ya + band - 0.085, 0.15, 0.17)
+        for k, net in enumerate(sd_nets):
+            ya = bottom + 0.3 + k * (band + 0.3)
+            self.bus(net, x0, ya, x_end, ya + band)
+
+        # gates, grouped by net and side
+        groups = []
+        for j, (net, side) in enumerate(gates):
+            if groups and groups[-1][0] == net and groups[-1][1] == side and side != "dummy":
+                groups[-1][3] = j
+            else:
+                groups.append([net, side, j, j])
+        for net, side, first, last in groups:
+            sign = 1 if side in ("top", "dummy") else -1
+            edge = top if sign > 0 else bottom
+
+            def yy(offset):
+                return edge + sign * offset
+
+            for j in range(first, last + 1):
+                gx = gate_x(j)
+                far = bottom - 0.13 if sign > 0 else top + 0.13
+                self.rect("poly", gx, far, gx + l, yy(0.16))
+            if first == last:
+                centres = [gate_x(first) + l / 2]
+                px0, px1 = centres[0] - 0.135, centres[0] + 0.135
+                mx0, mx1 = centres[0] - 0.13, centres[0] + 0.13
+            else:
+                centres = [strip_x(i) for i in range(first + 1, last + 1)]
+                px0, px1 = gate_x(first), gate_x(last) + l
+                mx0, mx1 = px0, px1
+            px0 = min(px0, gate_x(first))
+            px1 = max(px1, gate_x(last) + l)
+            self.rect("poly", px0, yy(0.16), px1, yy(0.49))
+            self.rect("npc", x0, yy(0.14), x0 + length, yy(0.51))
+            for c in centres:
+                self.rect("licon", c - 0.085, yy(0.24), c + 0.085, yy(0.41))
+            self.rect("li", centres[0] - 0.085, yy(0.16), centres[-1] + 0.085, yy(0.49))
+            if side == "dummy":
+                outer = first if first == 0 else first + 1
+                oc = strip_x(outer)
+                self.rect("li", min(oc, centres[0]) - 0.085, yy(0.16), max(oc, centres[0]) + 0.085, yy(0.49))
+                self.rect("li", oc - 0.085, top - 0.3, oc + 0.085, yy(0.49))
+                continue
+            for c in centres:
+                self.rect("mcon", c - 0.085, yy(0.24), c + 0.085, yy(0.41))
+            ya, yb = bus_y[(side, net)]
+            if sign > 0:
+                self.rect("met1", mx0, yy(0.18), mx1, yb)
+            else:
+                self.rect("met1", mx0, ya, mx1, yy(0.18))
+            self.cuts("via1", mx0 + 0.055, ya + 0.085, mx1 - 0.055, yb - 0.085, 0.15, 0.17)
+        if kind == "nlvt":
+            self.rect("lvtn", x0 - 0.18, bottom - 0.18, x0 + length + 0.18, top + 0.18)
+        return dict(x0=x0, x1=x0 + length, low=low, high=high)
+
+    # ------------------------------------------------------------------
+    # Passives
+    # ------------------------------------------------------------------
+    def resistor(self, x0, y0, w, l):
+        """res_high_po, body along y. Returns the met1 boxes of the lower and upper heads."""
+        head = 2.08
+        y1 = y0 + 2 * head + l
+        self.rect("poly", x0, y0, x0 + w, y1)
+        self.rect("polyres", x0, y0 + head, x0 + w, y1 - head)
+        self.rect("psdm", x0 - 0.11, y0 - 0.11, x0 + w + 0.11, y1 + 0.11)
+        self.rect("npc", x0 - 0.095, y0 - 0.095, x0 + w + 0.095, y1 + 0.095)
+        self.rect("rpm", x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y1 + 0.2)
+        slots = max(1, int((w - 0.51 + 0.52) / 0.71 + 1e-6))
+        start = snap(x0 + (w - slots * 0.19 - (slots - 1) * 0.52) / 2)
+        heads = []
+        for ya, yb in ((y0, y0 + head), (y1 - head, y1)):
+            for k in range(slots):
+                sx = start + k * 0.71
+                if ya == y0:
+                    self.rect("licon", sx, yb - 2.0, sx + 0.19, yb)
+                else:
+                    self.rect("licon", sx, ya, sx + 0.19, ya + 2.0)
+            lia, lib = (ya, yb + 0.08) if ya == y0 else (ya - 0.08, yb)
+            self.rect("li", x0, lia, x0 + w, lib)
+            self.cuts("mcon", x0 + 0.08, ya + 0.1, x0 + w - 0.08, yb - 0.1, 0.17, 0.19)
+            box = (x0 + 0.02, ya + 0.04, x0 + w - 0.02, yb - 0.04)
+            self.rect("met1", *box)
+            heads.append(box)
+        return heads, (x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y1 + 0.2)
+
+    def mim(self, x0, y0, w, l):
+        """cap_mim_m3_1 with the top plate on met4 and the bottom plate on met3."""
+        self.rect("capm", x0, y0, x0 + w, y0 + l)
+        self.rect("met3", x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y0 + l + 0.2)
+        self.cuts("via3", x0 + 0.3, y0 + 0.3, x0 + w - 0.3, y0 + l - 0.3, 0.2, 0.2)
+        self.rect("met4", x0 + 0.1, y0 + 0.1, x0 + w - 0.1, y0 + l - 0.1)
+
+    def head_bus(self, net, head, x0, x1, ya, yb):
+        """Met2 bus from x0 to x1 over the band ya to yb of a resistor head, joined to it."""
+        self.bus(net, x0, ya, x1, yb)
+        self.cuts("via1", head[0] + 0.1, ya + 0.085, head[2] - 0.1, yb - 0.085, 0.15, 0.17)
+
+    def mim_joined(self, x0, y0, w, l, top_net, bottom_net, side):
+        """MIM whose plates reach two met2 buses on one side, the bottom plate through its met3
+        and the top plate through a met4 strap and a via stack 1.6 um clear of the plate."""
+        self.mim(x0, y0, w, l)
+        yc = y0 + l / 2
+        if side == "left":
+            self.rect("met3", x0 - 1.4, yc - 1.1, x0, yc - 0.1)
+            self.cuts("via2", x0 - 1.315, yc - 1.015, x0 - 0.285, yc - 0.185, 0.2, 0.2)
+            self.bus(bottom_net, x0 - 1.4, yc - 1.1, x0 - 0.2, yc - 0.1)
+            self.rect("met4", x0 - 4.0, yc + 0.3, x0 + 0.5, yc + 1.3)
+            self.stack(x0 - 4.0, yc + 0.3, x0 - 3.0, yc + 1.3, "met2", "met4")
+            self.bus(top_net, x0 - 4.0, yc + 0.3, x0 - 3.0, yc + 1.3)
+        else:
+            x1 = x0 + w
+            self.rect("met3", x1, yc - 1.1, x1 + 1.4, yc - 0.1)
+            self.cuts("via2", x1 + 0.285, yc - 1.015, x1 + 1.315, yc - 0.185, 0.2, 0.2)
+            self.bus(bottom_net, x1 + 0.2, yc - 1.1, x1 + 1.4, yc - 0.1)
+            self.rect("met4", x1 - 0.5, yc + 0.3, x1 + 4.0, yc + 1.3)
+            self.stack(x1 + 3.0, yc + 0.3, x1 + 4.0, yc + 1.3, "met2", "met4")
+            self.bus(top_net, x1 + 3.0, yc + 0.3, x1 + 4.0, yc + 1.3)
+
+    # ------------------------------------------------------------------
+    # Trunks and ports
+    # ------------------------------------------------------------------
+    def route(self, trunks, ports, width=0.6):
+        """Joins every met2 bus to the met3 trunk of its net at x, and labels the ports."""
+        for net, tx in trunks.items():
+            tw = width * 2 if net in ("vdd", "vss") else width
+            mine = [b for b in self.buses if b[0] == net]
+            if not mine:
+                continue
+            low = min(b[2] for b in mine)
+            high = max(b[4] for b in mine)
+            self.rect("met3", tx, low, tx + tw, high)
+            for _, x0, y0, x1, y1 in mine:
+                if tx + tw < x0:
+                    self.rect("met2", tx, y0, x0, y1)
+                elif tx > x1:
+                    self.rect("met2", x1, y0, tx + tw, y1)
+                self.cuts("via2", tx + 0.085, y0 + 0.085, tx + tw - 0.085, y1 - 0.085, 0.2, 0.2)
+            if net in ports:
+                self.label(net, tx, low, tx + tw, high)
+
+    def label(self, net, x0, y0, x1, y1):
+        self.rect("met3_pin", x0, y0, x1, y1)
+        text = db.DText(net, db.DTrans(db.DVector(snap((x0 + x1) / 2), snap((y0 + y1) / 2))))
+        self.cell.shapes(self.index["met3_pin"]).insert(text)
+
+    # ------------------------------------------------------------------
+    # Stacked rows
+    # ------------------------------------------------------------------
+    def rows(self, xc, y, w, l, specs, kind, gap=0.4):
+        """Stacks rows upward from y, centred on xc. Each spec is (strips, gates, sd_nets, options).
+        Returns the bounding box of the rows with their gate buses."""
+        box = [1e9, y, -1e9, y]
+        for strips, gates, sd_nets, options in specs:
+            count = len(gates)
+            length = (count + 1) * SD + count * l
+            below = sum(1 for side in {s for _, s in gates} if side == "bottom")
+            above_nets = {n for n, s in gates if s == "top"}
+            below_nets = {n for n, s in gates if s == "bottom"}
+            low = 0.3 + 0.7 * len(below_nets) if below_nets else 0.5
+            high = 0.3 + 0.7 * len(above_nets) if above_nets else 0.5
+            x0 = snap(xc - length / 2)
+            y0 = snap(box[3] + (gap if box[3] > y else 0) + low)
+            self.mos_row(x0, y0, w, l, strips, gates, kind, sd_nets, **options)
+            box = [min(box[0], x0), box[1], max(box[2], x0 + length), y0 + w + high]
+        return box
+
+    def write(self, path):
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        self.layout.write(path)
+
+
+# ------------------------------------------------------------------
+# Row patterns
+# ------------------------------------------------------------------
+def unit_row(pattern, units, source, dummies=True):
+    """Two-finger units sharing the source, with a dummy at either end tied to the source."""
+    strips, gates = [source], []
+    if dummies:
+        strips.append(source)
+        gates.append((source, "dummy"))
+    for key in pattern:
+        gate, side, drain = units[key]
+        gates += [(gate, side), (gate, side)]
+        strips += [drain, source]
+    if dummies:
+        strips.append(source)
+        gates.append((source, "dummy"))
+    return strips, gates
+
+
+def finger_row(gate_nets, source, drain):
+    strips = [source if i % 2 == 0 else drain for i in range(len(gate_nets) + 1)]
+    return strips, [(net, "top") for net in gate_nets]
+
+
+def ringed(d, box, kind, net, margin=0.6):
+    x0, y0, x1, y1 = box[0] - margin - 0.5, box[1] - margin - 0.5, box[2] + margin + 0.5, box[3] + margin + 0.5
+    d.ring(x0, y0, x1, y1, kind, net)
+    return x0, y0, x1, y1
+
+
+# ------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------
+def draw_core(d, xc):
+    s2 = STAGE2
+    y = 0.0
+
+    # feedback resistors and capacitors, inp side on the left
+    heads, rbox = d.resistor(snap(xc - 9.0 - 1.41), y + 0.2, 1.41, 5.08)
+    d.head_bus("inp", heads[0], xc - 16.0, heads[0][2], heads[0][1] + 0.4, heads[0][1] + 1.2)
+    d.head_bus("outn", heads[1], xc - 16.0, heads[1][2], heads[1][1] + 0.4, heads[1][1] + 1.2)
+    heads, _ = d.resistor(snap(xc + 9.0), y + 0.2, 1.41, 5.08)
+    d.head_bus("inn", heads[0], heads[0][0], xc + 16.0, heads[0][1] + 0.4, heads[0][1] + 1.2)
+    d.head_bus("outp", heads[1], heads[1][0], xc + 16.0, heads[1][1] + 0.4, heads[1][1] + 1.2)
+    d.mim_joined(snap(xc - 3.1 - 0.8), y + 3.3, 3.1, 3.1, "inp", "outn", "left")
+    d.mim_joined(snap(xc + 0.8), y + 3.3, 3.1, 3.1, "inn", "outp", "right")
+    y = rbox[3] + 2.5
+
+    # feedback switches and the input pair, isolated p-wells in one deep n-well
+    switch_p = (["outn", "inp"] * 4, [("fb0", "top"), ("fb1", "top"), ("fb1", "top")] + [("fb2", "top")] * 4)
+    switch_n = (["inp", "outn"] * 4, [("fb2", "top")] * 4 + [("fb1", "top"), ("fb1", "top"), ("fb0", "top")])
+    switch_len = 8 * SD + 7 * 0.15
+    inner = 1.4
+    hole_y0 = y + 2.0
+    row_y0 = hole_y0 + inner + 0.3 + 0.5
+    xp0 = snap(xc - 2.4 - inner - switch_len)
+    xn0 = snap(xc + 2.4 + inner)
+    order = ["fb0", "fb1", "fb2"]
+    span = (xp0, xn0 + switch_len)
+    d.mos_row(xp0, row_y0, 2.0, 0.15, *switch_p, "nlvt", ["outn", "inp"], gate_order=order, gate_span=span)
+    strips_n = [{"outn": "outp", "inp": "inn"}[n] for n in switch_n[0]]
+    d.mos_row(xn0, row_y0, 2.0, 0.15, strips_n, switch_n[1], "nlvt", ["inn", "outp"], gate_order=order, gate_span=span)
+    hole_top = row_y0 + 2.0 + 0.3 + 0.7 * 3 + inner
+    hole_p = (xp0 - inner, hole_y0, xp0 + switch_len + inner, hole_top)
+    hole_n = (xn0 - inner, hole_y0, xn0 + switch_len + inner, hole_top)
+
+    units = {"A": ("inp", "top", "dn"), "B": ("inn", "bottom", "dp")}
+    specs = []
+    for pattern in ("ABBA" * 4, "BAAB" * 4, "BAAB" * 4, "ABBA" * 4):
+        specs.append(unit_row(pattern, units, "tail") + (["tail", "dn", "dp"], {}))
+    pair_y = hole_top + 3.0
+    box = d.rows(xc, pair_y + inner, 5.0, 0.15, specs, "nlvt")
+    hole_pair = (box[0] - inner, pair_y, box[2] + inner, box[3] + inner)
+    rings = [(h[0] + 0.3, h[1] + 0.3, h[2] - 0.3, h[3] - 0.3, "p", net)
+             for h, net in ((hole_p, "outn"), (hole_n, "outp"), (hole_pair, "tail"))]
+    well = d.deep_well([hole_p, hole_n, hole_pair], rings)
+    y = well[3] + 2.0
+
+    # stage-1 tail, eight resistors to vss
+    pitch = 5.73 + 0.4 + 0.9
+    for row in range(2):
+        for k in range(4):
+            heads, rbox = d.resistor(snap(xc - 2 * pitch + k * pitch + 0.45), y + 0.2, 5.73, 0.97)
+        d.bus("vss", xc - 2 * pitch, heads[0][1] + 0.4, xc + 2 * pitch, heads[0][3] - 0.4)
+        d.bus("tail", xc - 2 * pitch, heads[1][1] + 0.4, xc + 2 * pitch, heads[1][3] - 0.4)
+        for k in range(4):
+            hx = xc - 2 * pitch + k * pitch + 0.45
+            d.cuts("via1", hx + 0.1, heads[0][1] + 0.485, hx + 5.63, heads[0][3] - 0.485, 0.15, 0.17)
+            d.cuts("via1", hx + 0.1, heads[1][1] + 0.485, hx + 5.63, heads[1][3] - 0.485, 0.15, 0.17)
+        y = rbox[3] + 1.0
+    y += 1.5
+
+    # cascodes, LVT on the substrate
+    specs = []
+    for source, drain in (("dn", "o1n"), ("dn", "o1n"), ("dp", "o1p"), ("dp", "o1p")):
+        specs.append(finger_row(["vdd"] * 32, source, drain) + ([source, drain], {}))
+    box = d.rows(xc, y + 1.1, 5.0, 0.15, specs, "nlvt")
+    ring = ringed(d, box, "p", "vss")
+    y = ring[3] + 2.0
+
+    # stage-1 loads
+    heads_a, rbox = d.resistor(snap(xc - 2.85 - 1.0), y + 0.2, 2.85, 0.45)
+    heads_b, _ = d.resistor(snap(xc + 1.0), y + 0.2, 2.85, 0.45)
+    d.bus("vdd", xc - 5.0, heads_a[0][1] + 0.4, xc + 5.0, heads_a[0][3] - 0.4)
+    for h in (heads_a[0], heads_b[0]):
+        d.cuts("via1", h[0] + 0.1, h[1] + 0.485, h[2] - 0.1, h[3] - 0.485, 0.15, 0.17)
+    d.head_bus("o1n", heads_a[1], xc - 5.0, heads_a[1][2], heads_a[1][1] + 0.4, heads_a[1][3] - 0.4)
+    d.head_bus("o1p", heads_b[1], heads_b[1][0], xc + 5.0, heads_b[1][1] + 0.4, heads_b[1][3] - 0.4)
+    y = rbox[3] + 2.0
+
+    # switched PMOS loads in one n-well
+    gate_nets = ["ld0"] * 11 + ["ld1"] * 21 + ["ld2"] * 32
+    specs = [finger_row(gate_nets, "vdd", drain) + (["vdd", drain], {}) for drain in ("o1n", "o1p")]
+    box = d.rows(xc, y + 1.4, 2.0, 0.15, specs, "p")
+    ring = ringed(d, box, "n", "vdd")
+    d.rect("nwell", ring[0] - 0.3, ring[1] - 0.3, ring[2] + 0.3, ring[3] + 0.3)
+    y = ring[3] + 2.5
+
+    # stage-2 pair, common centroid in two rows
+    units = {"A": ("o1p", "top", "o2n"), "B": ("o1n", "bottom", "o2p")}
+    fingers = s2["pair_fingers"]
+    assert fingers % 4 == 0
+    row_a = ("ABBA" * fingers)[:fingers // 2]
+    row_b = ("BAAB" * fingers)[:fingers // 2]
+    specs = [unit_row(row_a, units, "src") + (["src", "o2n", "o2p"], {}),
+             unit_row(row_b, units, "src") + (["src", "o2n", "o2p"], {})]
+    box = d.rows(xc, y + 1.1, s2["pair_finger_w"], 0.15, specs, "n")
+    ring = ringed(d, box, "p", "vss")
+    y = ring[3] + 1.0
+
+    # stage-2 tail
+    half = s2["tail_fingers"] // 2
+    specs = [finger_row(["nbias"] * half, "vss", "src") + (["vss", "src"], {}),
+             finger_row(["nbias"] * (s2["tail_fingers"] - half), "vss", "src") + (["vss", "src"], {})]
+    box = d.rows(xc, y + 1.1, s2["tail_finger_w"], s2["tail_l"], specs, "n")
+    ring = ringed(d, box, "p", "vss")
+    y = ring[3] + 2.0
+
+    # stage-2 loads to the common top node
+    w = s2["load_w"]
+    heads_a, rbox = d.resistor(snap(xc - w - 1.0), y + 0.2, w, s2["load_l"])
+    heads_b, _ = d.resistor(snap(xc + 1.0), y + 0.2, w, s2["load_l"])
+    d.bus("top", xc - w - 2.0, heads_a[0][1] + 0.4, xc + w + 2.0, heads_a[0][3] - 0.4)
+    for h in (heads_a[0], heads_b[0]):
+        d.cuts("via1", h[0] + 0.1, h[1] + 0.485, h[2] - 0.1, h[3] - 0.485, 0.15, 0.17)
+    d.head_bus("o2n", heads_a[1], xc - w - 2.0, heads_a[1][2], heads_a[1][1] + 0.4, heads_a[1][3] - 0.4)
+    d.head_bus("o2p", heads_b[1], heads_b[1][0], xc + w + 2.0, heads_b[1][1] + 0.4, heads_b[1][3] - 0.4)
+    y = rbox[3] + 2.5
+
+    # common-mode top device
+    per_row = s2["top_fingers"] // s2["top_rows"]
+    specs = [finger_row(["cmctl"] * per_row, "vdd", "top") + (["vdd", "top"], {}) for _ in range(s2["top_rows"])]
+    box = d.rows(xc, y + 1.4, s2["top_finger_w"], 0.15, specs, "p")
+    ring = ringed(d, box, "n", "vdd")
+    d.rect("nwell", ring[0] - 0.3, ring[1] - 0.3, ring[2] + 0.3, ring[3] + 0.3)
+    y = ring[3] + 3.0
+
+    # common-mode Miller capacitor, cmctl on the top plate
+    d.mim_joined(snap(xc - s2["cap_w"] / 2), y, s2["cap_w"], s2["cap_l"], "cmctl", "top", "right")
+    return y + s2["cap_l"] + 1.0
+
+
+PORTS = ["inp", "inn", "o2p", "o2n", "outp", "outn", "ld0", "ld1", "ld2",
+         "fb0", "fb1", "fb2", "nbias", "cmctl", "vdd", "vss"]
+LEFT = ["inp", "outn", "dn", "o1n", "o2n", "fb0", "fb1", "fb2", "ld0", "ld1", "ld2", "nbias"]
+RIGHT = ["inn", "outp", "dp", "o1p", "o2p", "tail", "src", "top", "cmctl", "vdd", "vss"]
+
+
+def main():
+    d = Drawing("tia_core")
+    xc = 36.0
+    draw_core(d, xc)
+    right = max(b[3] for b in d.buses) + 2.0
+    left = min(b[1] for b in d.buses) - 2.0
+    trunks = {net: snap(left - 1.0 * (k + 1)) for k, net in enumerate(LEFT)}
+    x = snap(right + 0.4)
+    for net in RIGHT:
+        trunks[net] = x
+        x += 2.0 if net in ("vdd", "vss") else 1.0
+    d.route(trunks, PORTS)
+    d.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/tia_core.gds")
+
+
+if __name__ == "__main__":
+    main()
