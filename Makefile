@@ -17,8 +17,10 @@ tia:
 		--png build/tia_$(CORNER)_c$(CODE).png
 
 # drawn core, GDS and Magic extraction
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
 layout:
-	$(PYTHON) layout/core.py build/gds/tia_core.gds
+	$(KLAYOUT_PYTHON) layout/core.py build/gds/tia_core.gds
 
 extract: layout
 	signoff extract signoff/tia_core.toml tia_core

@@ -51,6 +51,8 @@ CUTS = {
 }
 
 SD = 0.29         # source or drain strip between gates
+SIGNAL_BUS = 0.6  # met2 over the fingers, signal nets
+WIDE = ("vdd", "vss", "tail", "src", "top")
 GRID = 0.005
 
 
@@ -191,6 +193,15 @@ class Drawing:
 
         # source and drain strips
         band = (w - 0.3 * (len(sd_nets) + 1)) / len(sd_nets)
+
+        def sd_band(net):
+            # signal buses stay narrow, because each one crosses every strip of the other nets
+            k = sd_nets.index(net)
+            ya = bottom + 0.3 + k * (band + 0.3)
+            height = band if net in WIDE else min(band, SIGNAL_BUS)
+            ya = snap(ya + (band - height) / 2)
+            return ya, ya + height
+
         for i, net in enumerate(strips):
             c = strip_x(i)
             self.cuts("licon", c - 0.085, bottom + 0.12, c + 0.085, top - 0.12, 0.17, 0.17)
@@ -198,12 +209,11 @@ class Drawing:
             self.cuts("mcon", c - 0.085, bottom + 0.06, c + 0.085, top - 0.06, 0.17, 0.19)
             self.rect("met1", c - 0.13, bottom, c + 0.13, top)
             if net in sd_nets:
-                k = sd_nets.index(net)
-                ya = bottom + 0.3 + k * (band + 0.3)
-                self.cuts("via1", c - 0.075, ya + 0.085, c + 0.075, ya + band - 0.085, 0.15, 0.17)
-        for k, net in enumerate(sd_nets):
-            ya = bottom + 0.3 + k * (band + 0.3)
-            self.bus(net, x0, ya, x_end, ya + band)
+                ya, yb = sd_band(net)
+                self.cuts("via1", c - 0.075, ya + 0.085, c + 0.075, yb - 0.085, 0.15, 0.17)
+        for net in sd_nets:
+            ya, yb = sd_band(net)
+            self.bus(net, x0, ya, x_end, yb)
 
         # gates, grouped by net and side
         groups = []
@@ -323,23 +333,24 @@ class Drawing:
     # Trunks and ports
     # ------------------------------------------------------------------
     def route(self, trunks, ports, width=0.6):
-        """Joins every met2 bus to the met3 trunk of its net at x, and labels the ports."""
-        for net, tx in trunks.items():
+        """Joins every met2 bus to each met3 trunk of its net, and labels the ports."""
+        for net, places in trunks.items():
             tw = width * 2 if net in ("vdd", "vss") else width
             mine = [b for b in self.buses if b[0] == net]
             if not mine:
                 continue
             low = min(b[2] for b in mine)
             high = max(b[4] for b in mine)
-            self.rect("met3", tx, low, tx + tw, high)
-            for _, x0, y0, x1, y1 in mine:
-                if tx + tw < x0:
-                    self.rect("met2", tx, y0, x0, y1)
-                elif tx > x1:
-                    self.rect("met2", x1, y0, tx + tw, y1)
-                self.cuts("via2", tx + 0.085, y0 + 0.085, tx + tw - 0.085, y1 - 0.085, 0.2, 0.2)
-            if net in ports:
-                self.label(net, tx, low, tx + tw, high)
+            for tx in places:
+                self.rect("met3", tx, low, tx + tw, high)
+                for _, x0, y0, x1, y1 in mine:
+                    if tx + tw < x0:
+                        self.rect("met2", tx, y0, x0, y1)
+                    elif tx > x1:
+                        self.rect("met2", x1, y0, tx + tw, y1)
+                    self.cuts("via2", tx + 0.085, y0 + 0.085, tx + tw - 0.085, y1 - 0.085, 0.2, 0.2)
+                if net in ports:
+                    self.label(net, tx, low, tx + tw, high)
 
     def label(self, net, x0, y0, x1, y1):
         self.rect("met3_pin", x0, y0, x1, y1)
@@ -441,7 +452,7 @@ def draw_core(d, xc):
     units = {"A": ("inp", "top", "dn"), "B": ("inn", "bottom", "dp")}
     specs = []
     for pattern in ("ABBA" * 4, "BAAB" * 4, "BAAB" * 4, "ABBA" * 4):
-        specs.append(unit_row(pattern, units, "tail") + (["tail", "dn", "dp"], {}))
+        specs.append(unit_row(pattern, units, "tail") + (["dn", "tail", "dp"], {}))
     pair_y = hole_top + 3.0
     box = d.rows(xc, pair_y + inner, 5.0, 0.15, specs, "nlvt")
     hole_pair = (box[0] - inner, pair_y, box[2] + inner, box[3] + inner)
@@ -496,8 +507,8 @@ def draw_core(d, xc):
     assert fingers % 4 == 0
     row_a = ("ABBA" * fingers)[:fingers // 2]
     row_b = ("BAAB" * fingers)[:fingers // 2]
-    specs = [unit_row(row_a, units, "src") + (["src", "o2n", "o2p"], {}),
-             unit_row(row_b, units, "src") + (["src", "o2n", "o2p"], {})]
+    specs = [unit_row(row_a, units, "src") + (["o2n", "src", "o2p"], {}),
+             unit_row(row_b, units, "src") + (["o2n", "src", "o2p"], {})]
     box = d.rows(xc, y + 1.1, s2["pair_finger_w"], 0.15, specs, "n")
     ring = ringed(d, box, "p", "vss")
     y = ring[3] + 1.0
@@ -536,8 +547,10 @@ def draw_core(d, xc):
 
 PORTS = ["inp", "inn", "o2p", "o2n", "outp", "outn", "ld0", "ld1", "ld2",
          "fb0", "fb1", "fb2", "nbias", "cmctl", "vdd", "vss"]
-LEFT = ["inp", "outn", "dn", "o1n", "o2n", "fb0", "fb1", "fb2", "ld0", "ld1", "ld2", "nbias"]
-RIGHT = ["inn", "outp", "dp", "o1p", "o2p", "tail", "src", "top", "cmctl", "vdd", "vss"]
+# trunks from the column outward, mirrored for the differential nets; tail lies inside the
+# inputs so that its wide buses never cross them
+LEFT = ["tail", "inp", "fb0", "dn", "o1n", "o2n", "outn", "fb2", "ld0", "ld1", "nbias", "vdd", "vss"]
+RIGHT = ["tail", "inn", "fb1", "dp", "o1p", "o2p", "outp", "ld2", "src", "top", "cmctl", "vdd", "vss"]
 
 
 def main():
@@ -546,10 +559,14 @@ def main():
     draw_core(d, xc)
     right = max(b[3] for b in d.buses) + 2.0
     left = min(b[1] for b in d.buses) - 2.0
-    trunks = {net: snap(left - 1.0 * (k + 1)) for k, net in enumerate(LEFT)}
-    x = snap(right + 0.4)
+    trunks = {}
+    x = left
+    for net in LEFT:
+        x -= 2.0 if net in ("vdd", "vss") else 1.0
+        trunks.setdefault(net, []).append(snap(x))
+    x = right + 0.4
     for net in RIGHT:
-        trunks[net] = x
+        trunks.setdefault(net, []).append(snap(x))
         x += 2.0 if net in ("vdd", "vss") else 1.0
     d.route(trunks, PORTS)
     d.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/tia_core.gds")
