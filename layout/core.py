@@ -17,11 +17,13 @@ STAGE2 = dict(
     pair_fingers   = 24,     # per side, common centroid in 2 rows
     tail_finger_w  = 2.0,    # um, nfet_01v8
     tail_l         = 0.5,
-    tail_fingers   = 38,     # in 2 rows
+    tail_fingers   = 38,
+    tail_rows      = 2,
     load_w         = 5.73,   # res_high_po
     load_l         = 0.5,
+    load_net       = "top",  # "vdd" for loads on the supply, with top_fingers = 0
     top_finger_w   = 5.0,    # um, pfet_01v8, l = 0.15
-    top_fingers    = 240,    # in top_rows rows
+    top_fingers    = 240,    # in top_rows rows; 0 leaves out the top device and cap
     top_rows       = 4,
     cap_w          = 22.0,   # cap_mim_m3_1, cmctl on top
     cap_l          = 22.0,
@@ -37,8 +39,7 @@ LAYERS = dict(
     met3=(70, 20), via3=(70, 44), met4=(71, 20), capm=(89, 44),
     nsdm=(93, 44), psdm=(94, 20), lvtn=(125, 44), npc=(95, 20),
     rpm=(86, 20), polyres=(66, 13),
-    met2_label=(69, 5), met2_pin=(69, 16),
-    met3_label=(70, 5), met3_pin=(70, 16),
+    met3_pin=(70, 16),
 )
 
 METALS = ["li", "met1", "met2", "met3", "met4"]
@@ -67,8 +68,6 @@ class Drawing:
         self.cell = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
         self.buses = []       # (net, x0, y0, x1, y1) on met2, joined to trunks later
-        self.rings = []
-        self.labels = []
 
     # ------------------------------------------------------------------
     # Primitives
@@ -104,23 +103,20 @@ class Drawing:
     # ------------------------------------------------------------------
     # Taps and wells
     # ------------------------------------------------------------------
-    def tap(self, x0, y0, x1, y1, kind, contacts=True):
+    def tap(self, x0, y0, x1, y1, kind):
         self.rect("tap", x0, y0, x1, y1)
         self.rect("psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-        if contacts:
-            self.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
-            self.rect("li", x0, y0, x1, y1)
-            self.cuts("mcon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.19)
-            self.rect("met1", x0, y0, x1, y1)
+        self.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
+        self.rect("li", x0, y0, x1, y1)
+        self.cuts("mcon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.19)
+        self.rect("met1", x0, y0, x1, y1)
 
     def ring(self, x0, y0, x1, y1, kind, net, width=0.5):
         """Tap ring with its met1, joined to net by a met2 bus along its bottom side."""
-        self.rings.append((x0, y0, x1, y1))
         self.tap(x0, y0, x1, y0 + width, kind)
         self.tap(x0, y1 - width, x1, y1, kind)
         self.tap(x0, y0 + width, x0 + width, y1 - width, kind)
         self.tap(x1 - width, y0 + width, x1, y1 - width, kind)
-        self.rect("tap", x0, y0, x1, y0 + width)
         self.cuts("via1", x0 + 0.3, y0 + 0.085, x1 - 0.3, y0 + width - 0.085, 0.15, 0.17)
         self.bus(net, x0, y0, x1, y0 + width)
 
@@ -151,8 +147,7 @@ class Drawing:
         """One row of fingers. strips holds the net of every source or drain strip,
         gates holds (net, side) for every gate with side 'top', 'bottom' or 'dummy'.
         Source and drain strips join met2 buses laid over the diffusion in the order
-        of sd_nets; gate heads join met2 buses above or below. Returns the row's
-        extent and the y of its gate buses."""
+        of sd_nets; gate heads join met2 buses above or below."""
         count = len(gates)
         assert len(strips) == count + 1
         pitch = SD + l
@@ -188,8 +183,6 @@ class Drawing:
                     ya = bottom - 0.6 - 0.7 * k - 0.4
                 bus_y[(side, net)] = (ya, ya + 0.4)
                 self.bus(net, gx0, ya, gx1, ya + 0.4)
-        high = top + 0.6 + 0.7 * len(sides["top"]) - 0.3 if sides["top"] else top + 0.49
-        low = bottom - 0.6 - 0.7 * len(sides["bottom"]) + 0.3 if sides["bottom"] else bottom - 0.13
 
         # source and drain strips
         band = (w - 0.3 * (len(sd_nets) + 1)) / len(sd_nets)
@@ -264,7 +257,6 @@ class Drawing:
             self.cuts("via1", mx0 + 0.055, ya + 0.085, mx1 - 0.055, yb - 0.085, 0.15, 0.17)
         if kind == "nlvt":
             self.rect("lvtn", x0 - 0.18, bottom - 0.18, x0 + length + 0.18, top + 0.18)
-        return dict(x0=x0, x1=x0 + length, low=low, high=high)
 
     # ------------------------------------------------------------------
     # Passives
@@ -367,7 +359,6 @@ class Drawing:
         for strips, gates, sd_nets, options in specs:
             count = len(gates)
             length = (count + 1) * SD + count * l
-            below = sum(1 for side in {s for _, s in gates} if side == "bottom")
             above_nets = {n for n, s in gates if s == "top"}
             below_nets = {n for n, s in gates if s == "bottom"}
             low = 0.3 + 0.7 * len(below_nets) if below_nets else 0.5
@@ -386,20 +377,14 @@ class Drawing:
 # ------------------------------------------------------------------
 # Row patterns
 # ------------------------------------------------------------------
-def unit_row(pattern, units, source, dummies=True):
+def unit_row(pattern, units, source):
     """Two-finger units sharing the source, with a dummy at either end tied to the source."""
-    strips, gates = [source], []
-    if dummies:
-        strips.append(source)
-        gates.append((source, "dummy"))
+    strips, gates = [source, source], [(source, "dummy")]
     for key in pattern:
         gate, side, drain = units[key]
         gates += [(gate, side), (gate, side)]
         strips += [drain, source]
-    if dummies:
-        strips.append(source)
-        gates.append((source, "dummy"))
-    return strips, gates
+    return strips + [source], gates + [(source, "dummy")]
 
 
 def finger_row(gate_nets, source, drain):
@@ -444,7 +429,7 @@ def draw_core(d, xc):
     span = (xp0, xn0 + switch_len)
     d.mos_row(xp0, row_y0, 2.0, 0.15, *switch_p, "nlvt", ["outn", "inp"], gate_order=order, gate_span=span)
     strips_n = [{"outn": "outp", "inp": "inn"}[n] for n in switch_n[0]]
-    d.mos_row(xn0, row_y0, 2.0, 0.15, strips_n, switch_n[1], "nlvt", ["inn", "outp"], gate_order=order, gate_span=span)
+    d.mos_row(xn0, row_y0, 2.0, 0.15, strips_n, switch_n[1], "nlvt", ["outp", "inn"], gate_order=order, gate_span=span)
     hole_top = row_y0 + 2.0 + 0.3 + 0.7 * 3 + inner
     hole_p = (xp0 - inner, hole_y0, xp0 + switch_len + inner, hole_top)
     hole_n = (xn0 - inner, hole_y0, xn0 + switch_len + inner, hole_top)
@@ -514,23 +499,26 @@ def draw_core(d, xc):
     y = ring[3] + 1.0
 
     # stage-2 tail
-    half = s2["tail_fingers"] // 2
-    specs = [finger_row(["nbias"] * half, "vss", "src") + (["vss", "src"], {}),
-             finger_row(["nbias"] * (s2["tail_fingers"] - half), "vss", "src") + (["vss", "src"], {})]
+    rows = s2["tail_rows"]
+    counts = [s2["tail_fingers"] // rows + (1 if k < s2["tail_fingers"] % rows else 0) for k in range(rows)]
+    specs = [finger_row(["nbias"] * count, "vss", "src") + (["vss", "src"], {}) for count in counts]
     box = d.rows(xc, y + 1.1, s2["tail_finger_w"], s2["tail_l"], specs, "n")
     ring = ringed(d, box, "p", "vss")
     y = ring[3] + 2.0
 
-    # stage-2 loads to the common top node
+    # stage-2 loads to the common top node or to vdd
     w = s2["load_w"]
     heads_a, rbox = d.resistor(snap(xc - w - 1.0), y + 0.2, w, s2["load_l"])
     heads_b, _ = d.resistor(snap(xc + 1.0), y + 0.2, w, s2["load_l"])
-    d.bus("top", xc - w - 2.0, heads_a[0][1] + 0.4, xc + w + 2.0, heads_a[0][3] - 0.4)
+    d.bus(s2["load_net"], xc - w - 2.0, heads_a[0][1] + 0.4, xc + w + 2.0, heads_a[0][3] - 0.4)
     for h in (heads_a[0], heads_b[0]):
         d.cuts("via1", h[0] + 0.1, h[1] + 0.485, h[2] - 0.1, h[3] - 0.485, 0.15, 0.17)
     d.head_bus("o2n", heads_a[1], xc - w - 2.0, heads_a[1][2], heads_a[1][1] + 0.4, heads_a[1][3] - 0.4)
     d.head_bus("o2p", heads_b[1], heads_b[1][0], xc + w + 2.0, heads_b[1][1] + 0.4, heads_b[1][3] - 0.4)
     y = rbox[3] + 2.5
+
+    if not s2["top_fingers"]:
+        return y
 
     # common-mode top device
     per_row = s2["top_fingers"] // s2["top_rows"]
