@@ -2,8 +2,9 @@
 * frontend.inc    photodiode, load and pin drivers for every bench
 * ------------------------------------------------------------------
 
-* supply, ramped from vdd0 only by the start-up bench
-vdd vdd 0 dc {vdd} pwl(0 {vdd0} {tramp} {vdd})
+* supply, ramped from vdd0 and dipped to vdip at tdip only by the start-up bench
+.param tdip=1e6 vdip=0
+vdd vdd 0 dc {vdd} pwl(0 {vdd0} {tramp} {vdd} {tdip} {vdd} {tdip+1u} {vdip} {tdip+11u} {vdip} {tdip+12u} {vdd})
 
 * photodiode, current source ipd from pdk to ground set by the deck
 cpd   pdk   0     0.5p

@@ -15,22 +15,25 @@ TOLERANCE   = 10e-3
 DRIFT_SPAN  = 20e-6
 DRIFT_MAX   = 1e-3
 BIAS_LATE   = 300e-6
+BIAS_EDGE   = 1e-6
+LATCH_END   = 1e-6
+DIP_END     = 17e-6
 
 
 def main():
     plots = read_raw(run_dir() / "startup.raw")
     point = find_plot(plots, "Operating Point")
     runs = find_plots(plots, "Transient Analysis")
-    if len(runs) != 5:
-        raise MeasureError(f"startup.raw holds {len(runs)} transient plots, expected 5")
-    power_up, late, off, slow_off, slow_late = runs
+    if len(runs) != 7:
+        raise MeasureError(f"startup.raw holds {len(runs)} transient plots, expected 7")
+    power_up, late, off, slow_off, slow_late, latch, dip = runs
     reference = {node: float(point.vector(node).real[0]) for node in NODES}
 
-    # The transient must start from the supply's t = 0 value, not its dc value
+    # The power-up runs must start from the supply's t = 0 value, not its dc value
     supply = point.vector("v(vdd)").real[0]
-    for run in runs:
+    for run in runs[:5]:
         if abs(run.vector("v(vdd)").real[0]) > 1e-3:
-            raise MeasureError("a transient starts with the supply up")
+            raise MeasureError("a power-up transient starts with the supply up")
 
     # power-up settling, worst node
     time = power_up.scale.real
@@ -46,6 +49,8 @@ def main():
     peak = max(np.max(np.abs(late.vector(node).real[after] - reference[node]))
                for node in ["v(inp)", "v(inn)"])
     emit("vin_late_peak_v", peak)
+    step = worst_settle(late, reference, BIAS_LATE + BIAS_EDGE)
+    emit("step_settle_us", step * 1e6)
 
     # bias ramps with the supply off, 1 us and 3.3 ms edges
     for run, label in ((off, "off"), (slow_off, "slow_off")):
@@ -66,6 +71,32 @@ def main():
     emit("vin_slow_late_peak_v", max(
         np.max(np.abs(slow_late.vector(node).real[after] - reference[node]))
         for node in ["v(inp)", "v(inn)"]))
+
+    # start from the high common-mode state, held by the bench clamp until 1 us
+    time = latch.scale.real
+    if abs(latch.vector("v(vdd)").real[0] - supply) > 1e-3:
+        raise MeasureError("the latch run does not start at full supply")
+    start = time <= 0.0
+    for node in ("v(outp)", "v(xdut.o2p)", "v(inp)"):
+        emit(f"latch_{node[2:-1].replace('xdut.', '')}_start_v", latch.vector(node).real[start][0])
+    latch_time = worst_settle(latch, reference, LATCH_END)
+    emit("latch_settle_us", latch_time * 1e6)
+
+    # 10 us supply dip to 0 V
+    if np.min(dip.vector("v(vdd)").real) > 1e-3:
+        raise MeasureError("the dip run does not reach 0 V")
+    dip_time = worst_settle(dip, reference, DIP_END)
+    emit("dip_settle_us", dip_time * 1e6)
+
+    emit("recover_us", max(step, latch_time, dip_time) * 1e6)
+
+
+def worst_settle(run, reference, event):
+    """Worst settling time of every node after an event, in seconds."""
+    time = run.scale.real
+    settled = [settle_time(time, run.vector(node).real, reference[node],
+                           TOLERANCE, DRIFT_SPAN, DRIFT_MAX) for node in NODES]
+    return max(settled) - event
 
 
 if __name__ == "__main__":
