@@ -16,11 +16,11 @@ xm2  cmctl vcm   tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5  nf=4 ad=2.32 
 cwell tail vss 40f   $ n-well to substrate junction, estimate from 150 um2
 
 * mirror load at the density of the stage-2 tails, so cmctl rests near their gate voltage
-xm4  dd    dd    vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.5       ad=0.29 as=0.29 pd=1.58 ps=1.58
-xm5  cmctl dd    vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.5       ad=0.29 as=0.29 pd=1.58 ps=1.58
+xm4  dd    dd    vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=1         ad=0.29 as=0.29 pd=1.58 ps=1.58
+xm5  cmctl dd    vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=1         ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * loop compensation
-xcc  cmctl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc  cmctl vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * wire load estimate, removed once drawn
 cw1 cmctl vss 20f

@@ -26,11 +26,11 @@ xrt8 tail vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 xrla vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=0.45                                         $ forward gain near 10 at code 7
 xrlb vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=0.45
 
-* switched loads, on while ld[k] is low, 2 um fingers 11:21:32
-xp0a outn ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=22  l=0.15 nf=11 ad=3.48 as=3.48 pd=5.48 ps=5.48     $ weights set by codes 6, 5 and 3 at ss_cold; the sum stays low so code 0 keeps loop gain
-xp0b outp ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=22  l=0.15 nf=11 ad=3.48 as=3.48 pd=5.48 ps=5.48
-xp1a outn ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=42  l=0.15 nf=21 ad=6.38 as=6.38 pd=8.38 ps=8.38
-xp1b outp ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=42  l=0.15 nf=21 ad=6.38 as=6.38 pd=8.38 ps=8.38
+* switched loads, on while ld[k] is low, 2 um fingers 16:24:32
+xp0a outn ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=32  l=0.15 nf=16 ad=4.64 as=5.22 pd=4.64 ps=9.22     $ weights set by codes 6, 5 and 3 at ss_cold; the sum stays low so code 0 keeps loop gain
+xp0b outp ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=32  l=0.15 nf=16 ad=4.64 as=5.22 pd=4.64 ps=9.22
+xp1a outn ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=48  l=0.15 nf=24 ad=6.96 as=7.54 pd=6.96 ps=11.5
+xp1b outp ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=48  l=0.15 nf=24 ad=6.96 as=7.54 pd=6.96 ps=11.5
 xp2a outn ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=64  l=0.15 nf=32 ad=9.28 as=9.86 pd=9.28 ps=13.9
 xp2b outp ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=64  l=0.15 nf=32 ad=9.28 as=9.86 pd=9.28 ps=13.9
 

@@ -7,22 +7,22 @@
 xm1a outn inp  sa   vss  sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.8 as=23.2 pd=8.7  ps=19.3
 xm1b outp inn  sb   vss  sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.8 as=23.2 pd=8.7  ps=19.3
 
-* degeneration, 40 ohm between the sources
-xrs1 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=0.83                                             $ gain near RL2/(20 ohm + 1/gm)
-xrs2 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=0.83
-xrs3 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+* degeneration, 31 ohm between the sources
+xrs1 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=0.36                                             $ gain near RL2/(15 ohm + 1/gm)
+xrs2 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=0.36
+xrs3 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=0.36
 
 * tails, one a side so the degeneration carries no DC; the CM loop sets their current
 xm2a sa   cmctl vss vss  sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.8 pd=6.96 ps=17.5
 xm2b sb   cmctl vss vss  sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.8 pd=6.96 ps=17.5
 
-* loads, 120 ohm to vdd
-xrla vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=0.83                                         $ sized from the tt headroom for about 9 mA
-xrlb vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+* loads, 100 ohm to vdd
+xrla vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=0.5                                          $ 100 ohm, not 120, so the stage-2 pole keeps code 6 flat
+xrlb vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=0.5 
 
 * escape from the high common-mode state
-xm3a outn cmctl sa  vss  sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=12.6  $ off in operation; pulls the drains down when the pair is off and cmctl is high
-xm3b outp cmctl sb  vss  sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=12.6
+xm3a outn cmctl sa  vss  sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.6 pd=9.28 ps=19.9  $ off in operation; pulls the drains down when the pair is off and cmctl is high
+xm3b outp cmctl sb  vss  sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.6 pd=9.28 ps=19.9
 
 * wire load estimate, removed once drawn
 cwa outn vss 10f
