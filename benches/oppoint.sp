@@ -8,8 +8,33 @@ lestia operating point of every tail, mirror and stacked device, code 7
 xdut inp inn outp outn c0 c1 c2 iref vdd 0 tia
 ipd  pdk 0 dc 0
 
+* Device names hold only with signoff sim --schematic, so this bench
+* stays in benches/design.toml and out of the sign-off configuration.
 .control
 set num_threads=1
+save v(vdd) v(outp) v(outn) v(xdut.vcm) v(xdut.cmctl) v(xdut.o2p) v(xdut.o2n) v(xdut.o1p)
+save @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xbias.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xm2.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xbias.xm3.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xm3.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xm3.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xbias.xm4.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xm4.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xm4.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xbias.xm5.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xm5.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xdut.xbias.xm6.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xm6.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xbias.xm8.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xm8.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xm8.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xs1.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xs1.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xs1.xm1a.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xdut.xs1.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xs1.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xs1.xm2a.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xdut.xs2.xm1a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs2.xm1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xs2.xm1a.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xs2.xm2a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs2.xm2a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xs2.xm2a.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xs2.xm2b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs2.xm2b.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xs2.xm2b.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xfol.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xfol.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xfol.xm1a.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xdut.xfol.xm2a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfol.xm2a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xfol.xm2a.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xfol.xm2b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfol.xm2b.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xfol.xm2b.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xcmfb.xm1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcmfb.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcmfb.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xcmfb.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcmfb.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcmfb.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xcmfb.xm3.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcmfb.xm3.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcmfb.xm3.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcmfb.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcmfb.xm4.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcmfb.xm4.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xcmfb.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcmfb.xm5.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcmfb.xm5.msky130_fd_pr__nfet_01v8[id]
 op
+write oppoint.raw
 .endc
 .end

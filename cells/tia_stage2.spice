@@ -11,6 +11,7 @@ xm1b outp inn  sb   vss  sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.8 as=2
 xrs1 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=0.36                                             $ gain near RL2/(15 ohm + 1/gm)
 xrs2 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=0.36
 xrs3 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=0.36
+xcs  sa sb sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                                    $ zero near 3 GHz, phase lead for the low codes
 
 * tails, one a side so the degeneration carries no DC; the CM loop sets their current
 xm2a sa   cmctl vss vss  sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.8 pd=6.96 ps=17.5

@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------
+# oppoint.py    saturation margin of tail, mirror and stacked devices
+# ------------------------------------------------------------------
+
+import re
+
+from lestia import find_plot, read_raw
+from lestia.measure import MeasureError
+from lestia.post import run_dir
+from lestia.report import emit
+
+DEVICE = re.compile(r"^@m\.xdut\.(x\w+)\.(x\w+)\.msky130_fd_pr__\w+\[vds\]$")
+
+
+def main():
+    point = find_plot(read_raw(run_dir() / "oppoint.raw"), "Operating Point")
+
+    def value(name):
+        return float(point.vector(name).real[0])
+
+    # VDS - VDSAT, magnitudes, so NMOS and PMOS read alike
+    margins = {}
+    for name in point.names:
+        match = DEVICE.match(name)
+        if not match:
+            continue
+        stem = name[:-len("[vds]")]
+        label = f"{match.group(1)[1:]}_{match.group(2)[1:]}"
+        margins[label] = abs(value(name)) - abs(value(stem + "[vdsat]"))
+    if not margins:
+        raise MeasureError("oppoint.raw holds no device parameters; run with --schematic")
+    for label, margin in margins.items():
+        emit(f"sat_{label}_mv", margin * 1e3)
+    emit("sat_min_mv", min(margins.values()) * 1e3)
+
+    # stage-1 current, stage-2 drop and common mode
+    stage1 = "@m.xdut.xs1.xm1a.msky130_fd_pr__nfet_01v8_lvt[id]"
+    emit("i_stage1_ma", 2 * abs(value(stage1)) * 1e3)
+    supply = value("v(vdd)")
+    emit("drop2_v", supply - (value("v(xdut.o2p)") + value("v(xdut.o2n)")) / 2)
+    emit("vcm_v", value("v(xdut.vcm)"))
+    emit("cmctl_v", value("v(xdut.cmctl)"))
+
+
+if __name__ == "__main__":
+    main()
