@@ -7,11 +7,12 @@
 xm1a outn inp  sa   vss  sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.8 as=23.2 pd=8.7  ps=19.3
 xm1b outp inn  sb   vss  sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.8 as=23.2 pd=8.7  ps=19.3
 
-* degeneration, 31 ohm between the sources
-xrs1 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=0.36                                             $ gain near RL2/(15 ohm + 1/gm)
+* degeneration, 24 ohm between the sources, bypassed above 3 GHz
+xrs1 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=0.36                                             $ gain near RL2/(12 ohm + 1/gm), a resistor ratio
 xrs2 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=0.36
 xrs3 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=0.36
-xcs  sa sb sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                                    $ zero near 3 GHz, phase lead for the low codes
+xrs4 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=0.36
+xcs  sa sb sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                                    $ zero near 3 GHz, phase lead for the low codes
 
 * tails, one a side so the degeneration carries no DC; the CM loop sets their current
 xm2a sa   cmctl vss vss  sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.8 pd=6.96 ps=17.5
