@@ -15,8 +15,8 @@ xrs4 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=0.36
 xcs  sa sb sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                                    $ zero near 3 GHz, phase lead for the low codes
 
 * tails, one a side so the degeneration carries no DC; the CM loop sets their current
-xm2a sa   cmctl vss vss  sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.8 pd=6.96 ps=17.5
-xm2b sb   cmctl vss vss  sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.8 pd=6.96 ps=17.5
+xm2a sa   cmctl vss vss  sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40 ad=29   as=30.5 pd=11.6 ps=22.2
+xm2b sb   cmctl vss vss  sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40 ad=29   as=30.5 pd=11.6 ps=22.2
 
 * loads, 100 ohm to vdd
 xrla vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=0.5                                          $ 100 ohm, not 120, so the stage-2 pole keeps code 6 flat
