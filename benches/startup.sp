@@ -8,12 +8,15 @@ lestia power-up, photodiode bias sequencing and recovery at code 7
 xdut inp inn outp outn c0 c1 c2 iref vdd 0 tia
 ipd  pdk 0 dc 0
 
-* clamp that sets the high common-mode state, released linearly over tlatch
+* clamps that set the high common-mode state, released linearly over tlatch:
+* outputs and inputs at vlatch, stage-2 drains at the supply
 .param glatch=0 tlatch=1u vlatch=1.2
-bcop outp 0 i={glatch}*(v(outp)-{vlatch})*max(0,1-time/{tlatch})
-bcon outn 0 i={glatch}*(v(outn)-{vlatch})*max(0,1-time/{tlatch})
-bcip inp  0 i={glatch}*(v(inp)-{vlatch})*max(0,1-time/{tlatch})
-bcin inn  0 i={glatch}*(v(inn)-{vlatch})*max(0,1-time/{tlatch})
+bcop outp     0 i={glatch}*(v(outp)-{vlatch})*max(0,1-time/{tlatch})
+bcon outn     0 i={glatch}*(v(outn)-{vlatch})*max(0,1-time/{tlatch})
+bcip inp      0 i={glatch}*(v(inp)-{vlatch})*max(0,1-time/{tlatch})
+bcin inn      0 i={glatch}*(v(inn)-{vlatch})*max(0,1-time/{tlatch})
+bcdp xdut.o2p 0 i={glatch}*(v(xdut.o2p)-v(vdd))*max(0,1-time/{tlatch})
+bcdn xdut.o2n 0 i={glatch}*(v(xdut.o2n)-v(vdd))*max(0,1-time/{tlatch})
 
 .control
 set num_threads=1
@@ -34,7 +37,7 @@ write startup.raw
 alterparam vpd0 = 0
 alterparam tpd = 300u
 reset
-tran 20n 450u 0 20n
+tran 20n 500u 0 20n
 write startup.raw
 
 * bias ramp at 1 us, supply held at 0 V
@@ -65,14 +68,14 @@ alterparam tpd = 1n
 alterparam tbias = 1u
 alterparam glatch = 1
 reset
-tran 50n 150u 0 50n
+tran 50n 200u 0 50n
 write startup.raw
 
 * supply dip to 0 V for 10 us at 5 us
 alterparam glatch = 0
 alterparam tdip = 5u
 reset
-tran 50n 170u 0 50n
+tran 50n 220u 0 50n
 write startup.raw
 .endc
 .end

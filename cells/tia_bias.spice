@@ -15,7 +15,7 @@ xm3  pbias pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=0.5  nf=16 ad=11.6
 xm4  cd    pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=50 l=0.5  nf=10 ad=7.25 as=7.98 pd=9.1 ps=11.7
 
 * replica of one stage-1 side at 1/32 width, with its cascode
-xm6  cd    vdd   rd   vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9  pd=0.58 ps=11.2
+xm6  cd    vdd   rd   vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9  pd=0.58 ps=11.2    $ gate on vdd like the stage-1 cascode, so xm5 sees the input pair's drain voltage
 xm5  rd    vcm   rs   rs   sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9  pd=0.58 ps=11.2
 cwell rs vdd 21f   $ p-well to deep n-well junction, estimate from 40 um2
 

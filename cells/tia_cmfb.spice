@@ -15,12 +15,12 @@ xm1  dd    sense tail tail sky130_fd_pr__pfet_01v8_lvt w=32 l=1    nf=8 ad=4.64 
 xm2  cmctl vcm   tail tail sky130_fd_pr__pfet_01v8_lvt w=32 l=1    nf=8 ad=4.64 as=5.8  pd=4.64 ps=8.12
 cwell tail vss 40f   $ n-well to substrate junction, estimate from 150 um2
 
-* mirror load at the density of the stage-2 tails, so cmctl rests near their gate voltage
+* mirror load, its gate near the working cmctl so the pair drains match
 xm4  dd    dd    vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=1         ad=0.29 as=0.29 pd=1.58 ps=1.58
 xm5  cmctl dd    vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=1         ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * loop compensation
-xcc  cmctl vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcc  cmctl vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60                                              $ 7 pF, large so the tail Cgd cannot move cmctl during recovery from the high state
 
 * wire load estimate, removed once drawn
 cw1 cmctl vss 20f
