@@ -9,10 +9,10 @@ xrg  iref  nbias vss sky130_fd_pr__res_high_po w=0.69 l=9.49                    
 
 * PMOS bias, 100 uA
 xm2  pbias nbias vss  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.5  nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74
-xm3  pbias pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=80 l=0.5  nf=16 ad=11.6 as=12.3 pd=14.6 ps=17.2    $ low gate drive, so xm2 keeps its drain well above saturation slow and cold
+xm3  pbias pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=160 l=1   nf=16 ad=23.2 as=24.6 pd=9.28 ps=19.9    $ long and wide: low gate drive for xm2, and xm4 barely follows the supply
 
 * replica current, 62.5 uA
-xm4  cd    pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=50 l=0.5  nf=10 ad=7.25 as=7.98 pd=9.1 ps=11.7
+xm4  cd    pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=100 l=1   nf=10 ad=14.5 as=16   pd=2.9  ps=23.2
 
 * replica of one stage-1 side at 1/32 width, with its cascode
 xm6  cd    vdd   rd   vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9  pd=0.58 ps=11.2    $ gate on vdd like the stage-1 cascode, so xm5 sees the input pair's drain voltage

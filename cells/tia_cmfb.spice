@@ -8,7 +8,7 @@ xr1  outp sense vss sky130_fd_pr__res_high_po w=0.69 l=9.49
 xr2  outn sense vss sky130_fd_pr__res_high_po w=0.69 l=9.49
 
 * tail, a quarter PMOS unit
-xm3  tail  pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=20 l=0.5  nf=4 ad=2.9  as=4.35 pd=1.16 ps=11.7    $ 25 uA, a low pair gm keeps the loop crossover under the input-network pole at code 7
+xm3  tail  pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=40 l=1    nf=4 ad=5.8  as=8.7  pd=1.16 ps=21.7    $ 25 uA, a low pair gm keeps the loop crossover under the input-network pole at code 7
 
 * pair, body on the tail in its own n-well
 xm1  dd    sense tail tail sky130_fd_pr__pfet_01v8_lvt w=32 l=1    nf=8 ad=4.64 as=5.8  pd=4.64 ps=8.12    $ PMOS, because its tail then sits well above the 0.6 to 0.8 V common mode
