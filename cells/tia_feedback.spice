@@ -17,10 +17,5 @@ xs2a b fb2 a b sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps
 xs2b b fb2 a b sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xs2c b fb2 a b sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xs2d b fb2 a b sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
-cwell b vdd 28f   $ p-well to deep n-well junction, estimate from 60 um2
-
-* wire load estimate, removed once drawn
-cwa a vss 10f
-cwb b vss 10f
 
 .ends

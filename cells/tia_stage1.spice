@@ -6,7 +6,6 @@
 * input pair, isolated p-well, body on the common source
 xm1a dn   inp  tail tail sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=64 ad=46.4 as=47.8 pd=18.6 ps=29.1   $ 2 mA at 6 uA/um keeps VGS low slow and cold
 xm1b dp   inn  tail tail sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=64 ad=46.4 as=47.8 pd=18.6 ps=29.1
-cwell tail vdd 290f   $ p-well to deep n-well junction, estimate from 900 um2
 
 * cascodes
 xm2a outn vdd  dn   vss  sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=64 ad=46.4 as=47.8 pd=18.6 ps=29.1   $ removes the Miller multiplication of the input Cgd
@@ -23,8 +22,8 @@ xrt7 tail vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 xrt8 tail vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 
 * loads, 194 ohm
-xrla vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=0.45                                         $ forward gain near 10 at code 7
-xrlb vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=0.45
+xrla vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=2.15                                         $ forward gain near 10 at code 7. Was w=2.85 l=0.45, too short for Magic's DRC
+xrlb vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=2.15
 
 * switched loads, on while ld[k] is low, 2 um fingers 16:24:32
 xp0a outn ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=32  l=0.15 nf=16 ad=4.64 as=5.22 pd=4.64 ps=9.22     $ weights set by codes 6, 5 and 3 at ss_cold; the sum stays low so code 0 keeps loop gain
@@ -33,11 +32,5 @@ xp1a outn ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=48  l=0.15 nf=24 ad=6.96 as=7.54
 xp1b outp ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=48  l=0.15 nf=24 ad=6.96 as=7.54 pd=6.96 ps=11.5
 xp2a outn ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=64  l=0.15 nf=32 ad=9.28 as=9.86 pd=9.28 ps=13.9
 xp2b outp ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=64  l=0.15 nf=32 ad=9.28 as=9.86 pd=9.28 ps=13.9
-
-* wire load estimate, removed once drawn
-cwa outn vss 20f
-cwb outp vss 20f
-cwi inp  vss 15f
-cwj inn  vss 15f
 
 .ends

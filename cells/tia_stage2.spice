@@ -8,10 +8,12 @@ xm1a outn inp  sa   vss  sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.8 as=2
 xm1b outp inn  sb   vss  sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.8 as=23.2 pd=8.7  ps=19.3
 
 * degeneration, 24 ohm between the sources, bypassed above 3 GHz
-xrs1 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=0.36                                             $ gain near RL2/(12 ohm + 1/gm)
-xrs2 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=0.36
-xrs3 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=0.36
-xrs4 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=0.36
+xrs1 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=1.18                                             $ gain near RL2/(12 ohm + 1/gm). Six of l=1.18 replace four of l=0.36, too short for Magic's DRC
+xrs2 sb sa vss sky130_fd_pr__res_high_po w=5.73 l=1.18
+xrs3 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=1.18
+xrs4 sb sa vss sky130_fd_pr__res_high_po w=5.73 l=1.18
+xrs5 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=1.18
+xrs6 sb sa vss sky130_fd_pr__res_high_po w=5.73 l=1.18
 xcs  sa sb sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                                    $ zero near 3.4 GHz; without it codes 3 and 5 rise over 1 dB at 870 MHz slow and hot
 
 * tails, set by the common-mode loop, one a side so the degeneration carries no DC
@@ -19,8 +21,8 @@ xm2a sa   cmctl vss vss  sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40 ad=29   as=3
 xm2b sb   cmctl vss vss  sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40 ad=29   as=30.5 pd=11.6 ps=22.2
 
 * loads to vdd
-xrla vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=0.5                                          $ 100 ohm, not 120, for the stage-2 pole; the drop is set by the headroom
-xrlb vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrla vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=0.51                                         $ 100 ohm, not 120, for the stage-2 pole; the drop is set by the headroom. l=0.51, not 0.5, for Magic's DRC
+xrlb vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * escape from the high common-mode state
 * Off in operation (gate at cmctl, source at the pair source, under 10 uA slow
@@ -31,11 +33,5 @@ xrlb vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 * about 38 MHz until cmctl recovered.
 xm3a outn cmctl sa  vss  sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=24.6 pd=9.28 ps=19.9
 xm3b outp cmctl sb  vss  sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=24.6 pd=9.28 ps=19.9
-
-* wire load estimate, removed once drawn
-cwa outn vss 10f
-cwb outp vss 10f
-cws sa   vss 10f
-cwt sb   vss 10f
 
 .ends

@@ -8,25 +8,38 @@ import sys
 import klayout.db as db
 
 # ------------------------------------------------------------------
-# Stage 2 sizes
+# Sizes
 # ------------------------------------------------------------------
 # Stage 2 is still being resized, so its devices are drawn from this
-# table alone. Fingers are counted per device.
+# table alone. Fingers are counted per side, and each side of the pair,
+# the escape devices and the tails is split over two rows as a cross quad.
 STAGE2 = dict(
-    pair_finger_w  = 5.0,    # um, nfet_01v8, l = 0.15
-    pair_fingers   = 24,     # per side, common centroid in 2 rows
-    tail_finger_w  = 2.0,    # um, nfet_01v8
-    tail_l         = 0.5,
-    tail_fingers   = 38,
-    tail_rows      = 2,
-    load_w         = 5.73,   # res_high_po
-    load_l         = 0.5,
-    load_net       = "top",  # "vdd" for loads on the supply, with top_fingers = 0
-    top_finger_w   = 5.0,    # um, pfet_01v8, l = 0.15
-    top_fingers    = 240,    # in top_rows rows; 0 leaves out the top device and cap
-    top_rows       = 4,
-    cap_w          = 22.0,   # cap_mim_m3_1, cmctl on top
-    cap_l          = 22.0,
+    pair_finger_w    = 5.0,    # um, nfet_01v8, l = 0.15
+    pair_fingers     = 30,
+    escape_finger_w  = 5.0,    # um, nfet_01v8_lvt, l = 0.15
+    escape_fingers   = 32,
+    tail_finger_w    = 5.0,    # um, nfet_01v8
+    tail_l           = 0.25,
+    tail_fingers     = 40,
+    degen_w          = 5.73,   # res_high_po units between sa and sb
+    degen_l          = 1.18,
+    degen_units      = 6,
+    bypass_w         = 31.0,   # cap_mim_m3_1, sa on top
+    bypass_l         = 31.0,
+    load_w           = 5.73,   # res_high_po, vdd to each output
+    load_l           = 0.51,
+)
+
+STAGE1 = dict(
+    load_w           = 5.73,   # res_high_po, vdd to each output
+    load_l           = 2.15,
+    switch_fingers   = (16, 24, 32),   # 2 um pfet_01v8 fingers for ld0, ld1, ld2
+)
+
+FEEDBACK = dict(
+    res_w            = 1.41,
+    res_l            = 5.08,
+    cap              = 3.32,   # cap_mim_m3_1 side
 )
 
 # ------------------------------------------------------------------
@@ -53,7 +66,7 @@ CUTS = {
 
 SD = 0.29         # source or drain strip between gates
 SIGNAL_BUS = 0.6  # met2 over the fingers, signal nets
-WIDE = ("vdd", "vss", "tail", "src", "top")
+WIDE = ("vdd", "vss", "tail", "sa", "sb")
 GRID = 0.005
 
 
@@ -143,11 +156,13 @@ class Drawing:
     # ------------------------------------------------------------------
     # MOSFET row
     # ------------------------------------------------------------------
-    def mos_row(self, x0, y0, w, l, strips, gates, kind, sd_nets, x_end=None, gate_order=None, gate_span=None):
+    def mos_row(self, x0, y0, w, l, strips, gates, kind, sd_nets, x_end=None, gate_order=None, gate_span=None,
+                bands=None):
         """One row of fingers. strips holds the net of every source or drain strip,
         gates holds (net, side) for every gate with side 'top', 'bottom' or 'dummy'.
         Source and drain strips join met2 buses laid over the diffusion in the order
-        of sd_nets; gate heads join met2 buses above or below."""
+        of bands (default sd_nets); gate heads join met2 buses above or below."""
+        bands = bands or sd_nets
         count = len(gates)
         assert len(strips) == count + 1
         pitch = SD + l
@@ -185,11 +200,11 @@ class Drawing:
                 self.bus(net, gx0, ya, gx1, ya + 0.4)
 
         # source and drain strips
-        band = (w - 0.3 * (len(sd_nets) + 1)) / len(sd_nets)
+        band = (w - 0.3 * (len(bands) + 1)) / len(bands)
 
         def sd_band(net):
             # signal buses stay narrow, because each one crosses every strip of the other nets
-            k = sd_nets.index(net)
+            k = bands.index(net)
             ya = bottom + 0.3 + k * (band + 0.3)
             height = band if net in WIDE else min(band, SIGNAL_BUS)
             ya = snap(ya + (band - height) / 2)
@@ -321,6 +336,19 @@ class Drawing:
             self.stack(x1 + 3.0, yc + 0.3, x1 + 4.0, yc + 1.3, "met2", "met4")
             self.bus(top_net, x1 + 3.0, yc + 0.3, x1 + 4.0, yc + 1.3)
 
+    def mim_split(self, x0, y0, w, l, top_net, bottom_net):
+        """MIM whose top plate reaches a met2 bus on the left through a met4 strap and a
+        via stack, and whose bottom plate reaches one on the right through its met3."""
+        self.mim(x0, y0, w, l)
+        yc = y0 + l / 2
+        self.rect("met4", x0 - 4.0, yc - 0.5, x0 + 0.5, yc + 0.5)
+        self.stack(x0 - 4.0, yc - 0.5, x0 - 3.0, yc + 0.5, "met2", "met4")
+        self.bus(top_net, x0 - 4.0, yc - 0.5, x0 - 3.0, yc + 0.5)
+        x1 = x0 + w
+        self.rect("met3", x1, yc - 0.5, x1 + 1.4, yc + 0.5)
+        self.cuts("via2", x1 + 0.285, yc - 0.415, x1 + 1.315, yc + 0.415, 0.2, 0.2)
+        self.bus(bottom_net, x1 + 0.2, yc - 0.5, x1 + 1.4, yc + 0.5)
+
     # ------------------------------------------------------------------
     # Trunks and ports
     # ------------------------------------------------------------------
@@ -369,6 +397,50 @@ class Drawing:
             box = [min(box[0], x0), box[1], max(box[2], x0 + length), y0 + w + high]
         return box
 
+    def island_rows(self, xc, y, w, l, rows, kind, bands, split=1.0, gap=0.4):
+        """Stacks rows of two islands, left and right of xc with split between them.
+        Each island is (strips, gates); every net gets its own band in bands, so that
+        the buses of one island cross the other on their way to the trunks."""
+        box = [1e9, y, -1e9, y]
+        for islands in rows:
+            gates = [g for _, island_gates in islands for g in island_gates]
+            above = {n for n, s in gates if s == "top"}
+            below = {n for n, s in gates if s == "bottom"}
+            low = 0.3 + 0.7 * len(below) if below else 0.5
+            high = 0.3 + 0.7 * len(above) if above else 0.5
+            y0 = snap(box[3] + (gap if box[3] > y else 0) + low)
+            for k, (strips, island_gates) in enumerate(islands):
+                length = (len(island_gates) + 1) * SD + len(island_gates) * l
+                x0 = snap(xc - split / 2 - length) if k == 0 else snap(xc + split / 2)
+                nets = [n for n in bands if n in strips]
+                self.mos_row(x0, y0, w, l, strips, island_gates, kind, nets, bands=bands)
+                box = [min(box[0], x0), box[1], max(box[2], x0 + length), y0 + w + high]
+        return box
+
+    def resistor_bank(self, xc, y, w, l, ends, space=1.3):
+        """Resistors side by side, centred on xc, each with its (lower, upper) head nets.
+        Every net of a head row gets a met2 bus across the bank."""
+        pitch = w + space
+        x_left = xc - (len(ends) * pitch - space) / 2
+        placed = []
+        for k in range(len(ends)):
+            heads, rbox = self.resistor(snap(x_left + k * pitch), y, w, l)
+            placed.append(heads)
+        for side in (0, 1):
+            nets = []
+            for pair in ends:
+                if pair[side] not in nets:
+                    nets.append(pair[side])
+            head = placed[0][side]
+            for k, net in enumerate(nets):
+                ya = head[1] + 0.16 + k * 0.95
+                self.bus(net, x_left - 0.5, ya, x_left + len(ends) * pitch - space + 0.5, ya + 0.6)
+                for heads, pair in zip(placed, ends):
+                    if pair[side] == net:
+                        h = heads[side]
+                        self.cuts("via1", h[0] + 0.1, ya + 0.085, h[2] - 0.1, ya + 0.515, 0.15, 0.17)
+        return rbox
+
     def write(self, path):
         os.makedirs(os.path.dirname(path), exist_ok=True)
         self.layout.write(path)
@@ -392,6 +464,25 @@ def finger_row(gate_nets, source, drain):
     return strips, [(net, "top") for net in gate_nets]
 
 
+def island(fingers, source, drain, gate, side, mirror=False):
+    """Fingers between alternating source and drain strips, with a shorted dummy
+    at either end tied to the end strip."""
+    strips = [source if i % 2 == 0 else drain for i in range(fingers + 1)]
+    if mirror:
+        strips = strips[::-1]
+    gates = [(strips[0], "dummy")] + [(gate, side)] * fingers + [(strips[-1], "dummy")]
+    return [strips[0]] + strips + [strips[-1]], gates
+
+
+def quad(fingers, left, right):
+    """Cross quad of two rows: left then right side in the first row, swapped in the
+    second. Each side is (source, drain, gate, gate side) and is split in half."""
+    half = fingers // 2
+    assert 2 * half == fingers
+    return [[island(half, *left), island(half, *right, mirror=True)],
+            [island(half, *right), island(half, *left, mirror=True)]]
+
+
 def ringed(d, box, kind, net, margin=0.6):
     x0, y0, x1, y1 = box[0] - margin - 0.5, box[1] - margin - 0.5, box[2] + margin + 0.5, box[3] + margin + 0.5
     d.ring(x0, y0, x1, y1, kind, net)
@@ -402,18 +493,18 @@ def ringed(d, box, kind, net, margin=0.6):
 # Core
 # ------------------------------------------------------------------
 def draw_core(d, xc):
-    s2 = STAGE2
+    s1, s2, fb = STAGE1, STAGE2, FEEDBACK
     y = 0.0
 
     # feedback resistors and capacitors, inp side on the left
-    heads, rbox = d.resistor(snap(xc - 9.0 - 1.41), y + 0.2, 1.41, 5.08)
+    heads, rbox = d.resistor(snap(xc - 9.0 - fb["res_w"]), y + 0.2, fb["res_w"], fb["res_l"])
     d.head_bus("inp", heads[0], xc - 16.0, heads[0][2], heads[0][1] + 0.4, heads[0][1] + 1.2)
     d.head_bus("outn", heads[1], xc - 16.0, heads[1][2], heads[1][1] + 0.4, heads[1][1] + 1.2)
-    heads, _ = d.resistor(snap(xc + 9.0), y + 0.2, 1.41, 5.08)
+    heads, _ = d.resistor(snap(xc + 9.0), y + 0.2, fb["res_w"], fb["res_l"])
     d.head_bus("inn", heads[0], heads[0][0], xc + 16.0, heads[0][1] + 0.4, heads[0][1] + 1.2)
     d.head_bus("outp", heads[1], heads[1][0], xc + 16.0, heads[1][1] + 0.4, heads[1][1] + 1.2)
-    d.mim_joined(snap(xc - 3.1 - 0.8), y + 3.3, 3.1, 3.1, "inp", "outn", "left")
-    d.mim_joined(snap(xc + 0.8), y + 3.3, 3.1, 3.1, "inn", "outp", "right")
+    d.mim_joined(snap(xc - fb["cap"] - 0.8), y + 3.3, fb["cap"], fb["cap"], "inp", "outn", "left")
+    d.mim_joined(snap(xc + 0.8), y + 3.3, fb["cap"], fb["cap"], "inn", "outp", "right")
     y = rbox[3] + 2.5
 
     # feedback switches and the input pair, isolated p-wells in one deep n-well
@@ -469,76 +560,71 @@ def draw_core(d, xc):
     y = ring[3] + 2.0
 
     # stage-1 loads
-    heads_a, rbox = d.resistor(snap(xc - 2.85 - 1.0), y + 0.2, 2.85, 0.45)
-    heads_b, _ = d.resistor(snap(xc + 1.0), y + 0.2, 2.85, 0.45)
-    d.bus("vdd", xc - 5.0, heads_a[0][1] + 0.4, xc + 5.0, heads_a[0][3] - 0.4)
+    w = s1["load_w"]
+    heads_a, rbox = d.resistor(snap(xc - w - 1.0), y + 0.2, w, s1["load_l"])
+    heads_b, _ = d.resistor(snap(xc + 1.0), y + 0.2, w, s1["load_l"])
+    d.bus("vdd", xc - w - 2.0, heads_a[0][1] + 0.4, xc + w + 2.0, heads_a[0][3] - 0.4)
     for h in (heads_a[0], heads_b[0]):
         d.cuts("via1", h[0] + 0.1, h[1] + 0.485, h[2] - 0.1, h[3] - 0.485, 0.15, 0.17)
-    d.head_bus("o1n", heads_a[1], xc - 5.0, heads_a[1][2], heads_a[1][1] + 0.4, heads_a[1][3] - 0.4)
-    d.head_bus("o1p", heads_b[1], heads_b[1][0], xc + 5.0, heads_b[1][1] + 0.4, heads_b[1][3] - 0.4)
+    d.head_bus("o1n", heads_a[1], xc - w - 2.0, heads_a[1][2], heads_a[1][1] + 0.4, heads_a[1][3] - 0.4)
+    d.head_bus("o1p", heads_b[1], heads_b[1][0], xc + w + 2.0, heads_b[1][1] + 0.4, heads_b[1][3] - 0.4)
     y = rbox[3] + 2.0
 
     # switched PMOS loads in one n-well
-    gate_nets = ["ld0"] * 11 + ["ld1"] * 21 + ["ld2"] * 32
+    gate_nets = [net for net, count in zip(("ld0", "ld1", "ld2"), s1["switch_fingers"]) for _ in range(count)]
     specs = [finger_row(gate_nets, "vdd", drain) + (["vdd", drain], {}) for drain in ("o1n", "o1p")]
     box = d.rows(xc, y + 1.4, 2.0, 0.15, specs, "p")
     ring = ringed(d, box, "n", "vdd")
     d.rect("nwell", ring[0] - 0.3, ring[1] - 0.3, ring[2] + 0.3, ring[3] + 0.3)
     y = ring[3] + 2.5
 
-    # stage-2 pair, common centroid in two rows
-    units = {"A": ("o1p", "top", "o2n"), "B": ("o1n", "bottom", "o2p")}
-    fingers = s2["pair_fingers"]
-    assert fingers % 4 == 0
-    row_a = ("ABBA" * fingers)[:fingers // 2]
-    row_b = ("BAAB" * fingers)[:fingers // 2]
-    specs = [unit_row(row_a, units, "src") + (["o2n", "src", "o2p"], {}),
-             unit_row(row_b, units, "src") + (["o2n", "src", "o2p"], {})]
-    box = d.rows(xc, y + 1.1, s2["pair_finger_w"], 0.15, specs, "n")
+    # stage-2 pair, cross quad, sources apart
+    bands = ["o2n", "sa", "sb", "o2p"]
+    rows = quad(s2["pair_fingers"], ("sa", "o2n", "o1p", "top"), ("sb", "o2p", "o1n", "bottom"))
+    box = d.island_rows(xc, y + 1.1, s2["pair_finger_w"], 0.15, rows, "n", bands)
     ring = ringed(d, box, "p", "vss")
     y = ring[3] + 1.0
 
-    # stage-2 tail
-    rows = s2["tail_rows"]
-    counts = [s2["tail_fingers"] // rows + (1 if k < s2["tail_fingers"] % rows else 0) for k in range(rows)]
-    specs = [finger_row(["nbias"] * count, "vss", "src") + (["vss", "src"], {}) for count in counts]
-    box = d.rows(xc, y + 1.1, s2["tail_finger_w"], s2["tail_l"], specs, "n")
+    # escape devices, same quad on LVT
+    rows = quad(s2["escape_fingers"], ("sa", "o2n", "cmctl", "top"), ("sb", "o2p", "cmctl", "top"))
+    box = d.island_rows(xc, y + 1.1, s2["escape_finger_w"], 0.15, rows, "nlvt", bands)
     ring = ringed(d, box, "p", "vss")
     y = ring[3] + 2.0
 
-    # stage-2 loads to the common top node or to vdd
+    # degeneration, alternate units turned round so that sa and sb see the same heads
+    units = s2["degen_units"]
+    ends = [("sa", "sb") if k % 2 == 0 else ("sb", "sa") for k in range(units)]
+    rbox = d.resistor_bank(xc, y + 0.2, s2["degen_w"], s2["degen_l"], ends)
+    y = rbox[3] + 2.0
+
+    # tails
+    rows = quad(s2["tail_fingers"], ("vss", "sa", "cmctl", "top"), ("vss", "sb", "cmctl", "top"))
+    box = d.island_rows(xc, y + 1.1, s2["tail_finger_w"], s2["tail_l"], rows, "n", ["sa", "vss", "sb"])
+    ring = ringed(d, box, "p", "vss")
+    y = ring[3] + 2.0
+
+    # stage-2 loads to vdd
     w = s2["load_w"]
     heads_a, rbox = d.resistor(snap(xc - w - 1.0), y + 0.2, w, s2["load_l"])
     heads_b, _ = d.resistor(snap(xc + 1.0), y + 0.2, w, s2["load_l"])
-    d.bus(s2["load_net"], xc - w - 2.0, heads_a[0][1] + 0.4, xc + w + 2.0, heads_a[0][3] - 0.4)
+    d.bus("vdd", xc - w - 2.0, heads_a[0][1] + 0.4, xc + w + 2.0, heads_a[0][3] - 0.4)
     for h in (heads_a[0], heads_b[0]):
         d.cuts("via1", h[0] + 0.1, h[1] + 0.485, h[2] - 0.1, h[3] - 0.485, 0.15, 0.17)
     d.head_bus("o2n", heads_a[1], xc - w - 2.0, heads_a[1][2], heads_a[1][1] + 0.4, heads_a[1][3] - 0.4)
     d.head_bus("o2p", heads_b[1], heads_b[1][0], xc + w + 2.0, heads_b[1][1] + 0.4, heads_b[1][3] - 0.4)
-    y = rbox[3] + 2.5
+    y = rbox[3] + 3.0
 
-    if not s2["top_fingers"]:
-        return y
-
-    # common-mode top device
-    per_row = s2["top_fingers"] // s2["top_rows"]
-    specs = [finger_row(["cmctl"] * per_row, "vdd", "top") + (["vdd", "top"], {}) for _ in range(s2["top_rows"])]
-    box = d.rows(xc, y + 1.4, s2["top_finger_w"], 0.15, specs, "p")
-    ring = ringed(d, box, "n", "vdd")
-    d.rect("nwell", ring[0] - 0.3, ring[1] - 0.3, ring[2] + 0.3, ring[3] + 0.3)
-    y = ring[3] + 3.0
-
-    # common-mode Miller capacitor, cmctl on the top plate
-    d.mim_joined(snap(xc - s2["cap_w"] / 2), y, s2["cap_w"], s2["cap_l"], "cmctl", "top", "right")
-    return y + s2["cap_l"] + 1.0
+    # degeneration bypass, sa on the top plate
+    d.mim_split(snap(xc - s2["bypass_w"] / 2), y, s2["bypass_w"], s2["bypass_l"], "sa", "sb")
+    return y + s2["bypass_l"] + 1.0
 
 
 PORTS = ["inp", "inn", "o2p", "o2n", "outp", "outn", "ld0", "ld1", "ld2",
-         "fb0", "fb1", "fb2", "nbias", "cmctl", "vdd", "vss"]
+         "fb0", "fb1", "fb2", "cmctl", "vdd", "vss"]
 # trunks from the column outward, mirrored for the differential nets; tail lies inside the
 # inputs so that its wide buses never cross them
-LEFT = ["tail", "inp", "fb0", "dn", "o1n", "o2n", "outn", "fb2", "ld0", "ld1", "nbias", "vdd", "vss"]
-RIGHT = ["tail", "inn", "fb1", "dp", "o1p", "o2p", "outp", "ld2", "src", "top", "cmctl", "vdd", "vss"]
+LEFT = ["tail", "inp", "fb0", "dn", "o1n", "sa", "o2n", "outn", "fb2", "ld0", "ld1", "vdd", "vss"]
+RIGHT = ["tail", "inn", "fb1", "dp", "o1p", "sb", "o2p", "outp", "ld2", "cmctl", "vdd", "vss"]
 
 
 def main():
