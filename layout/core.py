@@ -622,17 +622,18 @@ def draw_core(d, xc):
 PORTS = ["inp", "inn", "o2p", "o2n", "outp", "outn", "ld0", "ld1", "ld2",
          "fb0", "fb1", "fb2", "cmctl", "vdd", "vss"]
 # trunks from the column outward, mirrored for the differential nets; tail lies inside the
-# inputs so that its wide buses never cross them
-LEFT = ["tail", "inp", "fb0", "dn", "o1n", "sa", "o2n", "outn", "fb2", "ld0", "ld1", "vdd", "vss"]
-RIGHT = ["tail", "inn", "fb1", "dp", "o1p", "sb", "o2p", "outp", "ld2", "cmctl", "vdd", "vss"]
+# inputs so that its wide buses never cross them. cmctl gets a trunk a side, because its
+# buses would otherwise cross only the right-hand nets on their way out
+LEFT = ["tail", "inp", "fb0", "dn", "o1n", "sa", "o2n", "outn", "cmctl", "fb2", "ld0", "ld1", "vdd", "vss"]
+RIGHT = ["tail", "inn", "fb1", "dp", "o1p", "sb", "o2p", "outp", "cmctl", "ld2", "vdd", "vss"]
 
 
 def main():
     d = Drawing("tia_core")
     xc = 36.0
     draw_core(d, xc)
-    right = max(b[3] for b in d.buses) + 2.0
-    left = min(b[1] for b in d.buses) - 2.0
+    half = max(max(b[3] for b in d.buses) - xc, xc - min(b[1] for b in d.buses)) + 2.0
+    left, right = xc - half, xc + half
     trunks = {}
     x = left
     for net in LEFT:
