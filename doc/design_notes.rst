@@ -173,3 +173,143 @@ A 1 us bias ramp to 3.3 V lifts an unpowered input to 2.82 V at tt
 With the supply up, the same ramp moves the inputs by 2.86 V. A ramp of
 1 V/ms moves them by 15 mV and 14 mV, so the datasheet limits the bias
 slew rate to 1 V/ms instead of prescribing an order.
+
+11. Stage-1 replica without its cascode
+---------------------------------------
+
+The replica in ``tia_bias`` was a plain diode, so its drain sat at
+``vcm`` while the input pair's drain sat one cascode gate-source drop
+below ``vdd``. The 0.15 um pair's barrier lowering then raised the
+stage-1 current from 1.98 to 2.32 mA (17%) as the supply went from 1.70
+to 1.90 V at tt (scratch operating points of the first-cut cells).
+
+The replica now has its own cascode with the gate on ``vdd``, and a
+standard-threshold follower in its own p-well (25 uA) closes the loop
+from the cascode drain to the replica gate. A low-threshold follower
+left the cascode 20 mV from triode fast and cold, because its
+gate-source drop does not grow with the supply. The same sweep now
+gives STAGE1_SWEEP. What is left comes from the channel-length
+modulation of the two bias mirrors, whose drains follow the supply. The
+reference diode was made four times wider, so every mirror works near
+0.15 V of saturation voltage instead of 0.33 V.
+
+12. Common-mode amplifier tail in triode
+----------------------------------------
+
+The NMOS pair of the first cut put its tail node 0.11 to 0.14 V above
+ground, under the 0.25 to 0.33 V saturation voltage of a bias unit. The
+amplifier now has a low-threshold PMOS pair with its body on the tail
+(25 uA from the PMOS bias) and an NMOS mirror load whose gate rests near
+the working ``cmctl``. The tail node sits 0.5 V above the common mode.
+The output common-mode error first read 14 mV at ff_cold (headroom
+bench), because ``cmctl`` ran 130 mV above the mirror diode and the pair
+drains differed. Wider stage-2 tails (200 um) lower ``cmctl``, and a
+1 um pair length cuts the drain sensitivity, which leaves at most
+3.3 mV at the four corners.
+
+13. Stage 2 that follows the headroom
+-------------------------------------
+
+The common-mode loop now drives the stage-2 tails, and the loads
+return to ``vdd`` (structure a of the plan). The first cut left
+0.23 V above the follower gates at ss_cold for the loads and the top
+device together, with the top device in triode (scratch operating
+point). Keeping a top device at 50 mV (structure b) would leave about
+0.21 V of load drop there, which the measured slope of the plan's
+review table (2.9 dB of IM3 per dB of drop) puts near -40 dBc. Without
+the top device the drop is DROP_SSC at ss_cold and DROP_TT at tt
+(operating-point bench).
+
+The pair is source degenerated, with one tail a side so that the
+degeneration carries no DC, and a 1.9 pF capacitor bypasses the
+degeneration above 3.4 GHz. The followers run at 3 mA and 3.8 uA/um, and
+their wells stay on their sources. A drop of 0.30 V at ss_cold was not
+reached. Followers at 3.1 uA/um (1400 um at 4.4 mA) gained 44 mV over the
+first cut, 1000 um gained 30 mV, and the 800 um chosen, at 3 mA, gains 32 mV,
+because wider followers move the stage-2 pole into the loop crossover.
+
+14. IM3 attempt 1: degenerated pair into 120 ohm
+------------------------------------------------
+
+RL2 of 120 ohm, 40 ohm of degeneration, a 150 um pair and 800 um
+followers at 3 mA. IM3 was -49.2 dBc at tt, -45.1 at ss_cold and -47.1
+at ss_hot (im3 bench), so the row was met. The stage-2 pole fell, and
+the flatness failed at tt (1.27 dB), ss_cold and ss_hot (1.38 dB, code 6
+peaking, ac bench), with the differential margin at code 6 down to 46
+to 50 degrees (stab bench). The headroom margin was 54 mV at ss_cold.
+The start-up bench was not run on this attempt.
+
+15. IM3 attempt 2: 100 ohm loads and retuned arrays
+---------------------------------------------------
+
+RL2 was cut to 100 ohm and the degeneration to 31 ohm, the stage-1
+load weights became 32, 48 and 64 um, and the feedback capacitor
+22 fF. IM3 read -48.0, -44.5 and -46.0 dBc (tt, ss_cold, ss_hot), so
+ss_cold missed by 0.5 dB. The flatness still failed slow, 1.03 dB at
+ss_cold and 1.13 dB at ss_hot, at code 3. Every code there, code 0
+included, rose 0.8 to 1.3 dB at 870 MHz: with a loop gain near 1 at the
+low codes, T/(1+T) rises where the loop phase falls faster than its
+magnitude. The supply current was 20.9 mA at tt.
+
+16. IM3 attempt 3: bypassed degeneration and more stage-2 gain
+--------------------------------------------------------------
+
+A capacitor across the degeneration gives the loop phase lead near its
+crossover, which removed the low-code rise (worst flatness 0.80 dB over
+the four corners with 31 ohm). The degeneration was then cut to 24 ohm
+(1.9 pF across it), which raised the loop gain 0.8 dB and brought IM3 at
+ss_cold to -45.1 dBc. A 300 um pair with 57 ohm, meant to linearize the
+pair, lost 1.3 dB of loop gain and read -43.8 dBc. Followers at 4 mA
+gave the same -45.1 dBc, so the followers do not set IM3.
+
+The single-ended drive sets the rest. The same ss_cold run with the
+photocurrent split into equal and opposite halves reads -49.1 dBc
+(scratch copy of the im3 deck), so about 4 dB come from the
+common-mode half through the stage-1 resistor tail (design review F12).
+The final figures are IM3_FINAL. The -48 dBc aim is met at tt only.
+
+17. Common-mode loop at code 7 through stage 1
+----------------------------------------------
+
+With the CM loop driving the tails, the common-mode margin at code 7
+fell to 17 to 32 degrees at tt while code 0 kept 70 (stab bench). The
+10 uH choke resonates with the input capacitance near 60 to 80 MHz,
+and at code 7 only RF damps it. Stage 1 turns the input common mode
+into about 3 times as much common mode at its drains, the stage-2
+sources follow, and the tails' drain-gate capacitance moved ``cmctl``
+and with it the tail current. Smaller tails (120 um at 0.25 um, later
+200 um), a 25 uA CM amplifier and a 7 pF capacitor on ``cmctl`` keep
+that path small. The common-mode margin is now at least CMPM_MIN degrees.
+
+18. No second stable state
+--------------------------
+
+The start-up bench starts a run from the high common-mode state: bench
+clamps hold the outputs and inputs at 1.2 V and the stage-2 drains at
+``vdd`` and are released over the first microsecond. It also dips the
+supply to 0 V for 10 us and steps the photodiode bias from 0 to 3.3 V
+in 1 us with the supply up. With the loads on ``vdd``, a pair that is
+off cannot pull its drains down, so two devices from each drain to the
+pair source, gated by ``cmctl``, form the escape path. They are off in
+operation.
+
+Small standard-threshold escape devices (12 um) let the circuit recover,
+but it rang at 38 MHz with the outputs swinging from 0 to 1.1 V for
+about 40 us first (scratch transient at tt, 100 000 time points). While
+the pair takes over, tails in triode make the stage-2 common-mode
+current follow the stage-1 outputs, and the loop through RF and stage 1
+is then positive. Wider escape devices (160 um) hold the outputs near
+``vcm`` while the pair is off, and the 7 pF on ``cmctl`` stops the
+tail capacitance from moving it, which cured tt but not ss_hot. Low
+threshold escape devices carry the current at a gate voltage below the
+tails' threshold, so the tails stay saturated during the takeover, and
+every corner now recovers without ringing. Each case returns within
+RECOVER_MAX us (``recover_us``).
+
+19. Bench runs that collided
+----------------------------
+
+Two ``signoff sim`` runs of the same bench at different corners in one
+checkout overwrote each other's files and gave a flatness of 0.70 dB at
+ss_hot that a lone run put at 1.13 dB. Runs of one bench now go one at a
+time, or from a separate copy of the tree.

@@ -9,7 +9,7 @@ from lestia.measure import MeasureError
 from lestia.post import run_dir
 from lestia.report import emit
 
-DEVICE = re.compile(r"^@m\.xdut\.(x\w+)\.(x\w+)\.msky130_fd_pr__\w+\[vds\]$")
+DEVICE = re.compile(r"^v\((@m\.xdut\.(x\w+)\.(x\w+)\.msky130_fd_pr__\w+)\[vds\]\)$")
 
 
 def main():
@@ -24,9 +24,9 @@ def main():
         match = DEVICE.match(name)
         if not match:
             continue
-        stem = name[:-len("[vds]")]
-        label = f"{match.group(1)[1:]}_{match.group(2)[1:]}"
-        margins[label] = abs(value(name)) - abs(value(stem + "[vdsat]"))
+        stem = match.group(1)
+        label = f"{match.group(2)[1:]}_{match.group(3)[1:]}"
+        margins[label] = abs(value(name)) - abs(value(f"v({stem}[vdsat])"))
     if not margins:
         raise MeasureError("oppoint.raw holds no device parameters; run with --schematic")
     for label, margin in margins.items():
@@ -34,7 +34,7 @@ def main():
     emit("sat_min_mv", min(margins.values()) * 1e3)
 
     # stage-1 current, stage-2 drop and common mode
-    stage1 = "@m.xdut.xs1.xm1a.msky130_fd_pr__nfet_01v8_lvt[id]"
+    stage1 = "i(@m.xdut.xs1.xm1a.msky130_fd_pr__nfet_01v8_lvt[id])"
     emit("i_stage1_ma", 2 * abs(value(stage1)) * 1e3)
     supply = value("v(vdd)")
     emit("drop2_v", supply - (value("v(xdut.o2p)") + value("v(xdut.o2n)")) / 2)
