@@ -198,14 +198,20 @@ reference diode was made four times wider, so every mirror works near
 
 The NMOS pair of the first cut put its tail node 0.11 to 0.14 V above
 ground, under the 0.25 to 0.33 V saturation voltage of a bias unit. The
-amplifier now has a low-threshold PMOS pair with its body on the tail
-(25 uA from the PMOS bias) and an NMOS mirror load whose gate rests near
-the working ``cmctl``. The tail node sits 0.5 V above the common mode.
+amplifier now has a low-threshold PMOS pair (25 uA from the PMOS bias)
+and an NMOS mirror load whose gate rests near the working ``cmctl``.
 The output common-mode error first read 14 mV at ff_cold (headroom
 bench), because ``cmctl`` ran 130 mV above the mirror diode and the pair
 drains differed. Wider stage-2 tails (200 um) lower ``cmctl``, and a
-1 um pair length cuts the drain sensitivity, which leaves at most
-3.3 mV at the four corners.
+1 um pair length cuts the drain sensitivity.
+
+With the pair's body on its tail, the operating-point bench put the
+pair 45 mV into triode at ff_hot_lowv, where the common mode is lowest
+(0.61 V) and the pair's gate-source drop smallest, while the PMOS tail
+kept only 87 mV slow and cold. The body now sits on ``vdd``. Its body
+effect is largest where the tail node is lowest, so it lifts the tail
+fast and hot more than slow and cold, and a wider pair (56 um) keeps
+the PMOS tail above 50 mV at ss_cold.
 
 13. Stage 2 that follows the headroom
 -------------------------------------
