@@ -18,7 +18,7 @@ CORNERS_RUN  := signoff sim $(DESIGN) $(CORNER_BENCHES) --out build/corners
 IREF_RUN     := signoff sim $(DESIGN) $(IREF_BENCHES) --corner $(IREF_CORNERS) --at iref_dc=90u,110u --out build/corners_iref
 MISMATCH_RUN := signoff sim $(DESIGN) mismatch --corner tt --samples $(SAMPLES) --out build/mismatch
 
-.PHONY: tia test pytest signoff pending corners mismatch clean
+.PHONY: tia test pytest signoff pending corners mismatch layout extract picture clean
 
 # whole amplifier with the photodiode bench, one corner
 tia:
@@ -39,6 +39,18 @@ mismatch:
 	-$(MISMATCH_RUN)
 	PYTHONPATH=. $(PYTHON) scripts/tables.py mismatch doc/mismatch.rst \
 		--out build/mismatch --command "$(MISMATCH_RUN)"
+
+# drawn core, GDS and Magic extraction
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout:
+	$(KLAYOUT_PYTHON) layout/core.py build/gds/tia_core.gds
+
+extract: layout
+	signoff extract signoff/tia_core.toml tia_core
+
+picture: layout
+	klayout -zz -r layout/picture.py -rd gds=build/gds/tia_core.gds -rd png=doc/core_layout.png
 
 # library tests, then every sign-off check
 test: pytest signoff pending

@@ -1,23 +1,25 @@
 * ------------------------------------------------------------------
 * tia_cmfb.spice    output common-mode amplifier
 * ------------------------------------------------------------------
-.subckt tia_cmfb outp outn vcm cmctl nbias vdd vss
+.subckt tia_cmfb outp outn vcm cmctl pbias vdd vss
 
 * sense, 5 kohm each
 xr1  outp sense vss sky130_fd_pr__res_high_po w=0.69 l=9.49
 xr2  outn sense vss sky130_fd_pr__res_high_po w=0.69 l=9.49
 
-* pair, isolated p-well
-xm1  dd    sense tail tail sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5  nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.7
-xm2  cmctl vcm   tail tail sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5  nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.7
-cwell tail vdd 60f   $ p-well to deep n-well junction, estimate from 150 um2
+* tail, a quarter PMOS unit
+xm3  tail  pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=40 l=1    nf=4 ad=5.8  as=8.7  pd=1.16 ps=21.7    $ 25 uA, a low pair gm keeps the loop crossover under the input-network pole at code 7
 
-* tail, one bias unit
-xm3  tail  nbias vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58       $ may leave saturation slow and cold, which only lowers the loop gain
+* pair, body on vdd
+xm1  dd    sense tail vdd  sky130_fd_pr__pfet_01v8_lvt w=56 l=1    nf=8 ad=8.12 as=10.2 pd=4.64 ps=15.1    $ PMOS for a tail well above the common mode; the body effect lifts it fast and hot
+xm2  cmctl vcm   tail vdd  sky130_fd_pr__pfet_01v8_lvt w=56 l=1    nf=8 ad=8.12 as=10.2 pd=4.64 ps=15.1
 
-* mirror load
-xm4  dd    dd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=32 l=1   nf=8 ad=4.64 as=5.8  pd=2.32 ps=10.8  $ long loads give the gain that holds the output common mode within 5 mV
-xm5  cmctl dd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=32 l=1   nf=8 ad=4.64 as=5.8  pd=2.32 ps=10.8
+* mirror load, its gate near the working cmctl so the pair drains match
+xm4  dd    dd    vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=1         ad=0.29 as=0.29 pd=1.58 ps=1.58
+xm5  cmctl dd    vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=1         ad=0.29 as=0.29 pd=1.58 ps=1.58
+
+* loop compensation
+xcc  cmctl vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60                                              $ 7 pF, large so the tail Cgd cannot move cmctl during recovery from the high state
 
 * wire load estimate, removed once drawn
 cw1 cmctl vss 20f

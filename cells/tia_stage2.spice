@@ -1,28 +1,37 @@
 * ------------------------------------------------------------------
-* tia_stage2.spice    second pair with common-mode top device
+* tia_stage2.spice    degenerated second pair, tail set by the CM loop
 * ------------------------------------------------------------------
-.subckt tia_stage2 inp inn outp outn nbias cmctl vdd vss
+.subckt tia_stage2 inp inn outp outn cmctl vdd vss
 
 * pair
-xm1a outn inp  src  vss  sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.8 pd=6.96 ps=17.5
-xm1b outp inn  src  vss  sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.8 pd=6.96 ps=17.5
+xm1a outn inp  sa   vss  sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.8 as=23.2 pd=8.7  ps=19.3   $ 2.3 to 7.7 mA a side from ss_cold to ff_cold
+xm1b outp inn  sb   vss  sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.8 as=23.2 pd=8.7  ps=19.3
 
-* tail, 3.8 mA from 38 bias units
-xm2  src  nbias vss vss  sky130_fd_pr__nfet_01v8 w=76  l=0.5  nf=38 ad=11   as=11.6 pd=11   ps=15.6   $ RL2 drop as large as the slow-cold stack allows, for the IM3 swing
+* degeneration, 24 ohm between the sources, bypassed above 3 GHz
+xrs1 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=1.18                                             $ gain near RL2/(12 ohm + 1/gm). Six of l=1.18 replace four of l=0.36, too short for Magic's DRC
+xrs2 sb sa vss sky130_fd_pr__res_high_po w=5.73 l=1.18
+xrs3 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=1.18
+xrs4 sb sa vss sky130_fd_pr__res_high_po w=5.73 l=1.18
+xrs5 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=1.18
+xrs6 sb sa vss sky130_fd_pr__res_high_po w=5.73 l=1.18
+xcs  sa sb sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                                    $ zero near 3.4 GHz; without it codes 3 and 5 rise over 1 dB at 870 MHz slow and hot
 
-* loads, 100 ohm to the common-mode node
-xrla top outn vss sky130_fd_pr__res_high_po w=5.73 l=0.5                                         $ small, so the stage-2 pole sits near 7 GHz
-xrlb top outp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+* tails, set by the common-mode loop, one a side so the degeneration carries no DC
+xm2a sa   cmctl vss vss  sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40 ad=29   as=30.5 pd=11.6 ps=22.2   $ short and narrow: their Cgd into cmctl closes a positive CM path through stage 1
+xm2b sb   cmctl vss vss  sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40 ad=29   as=30.5 pd=11.6 ps=22.2
 
-* common-mode top device
-xm3  top  cmctl vdd vdd  sky130_fd_pr__pfet_01v8 w=1200 l=0.15 nf=240 ad=174 as=175 pd=69.6 ps=80.2 $ 60 mV slow and cold, where the stack is tightest
+* loads to vdd
+xrla vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=0.51                                         $ 100 ohm, not 120, for the stage-2 pole; the drop is set by the headroom. l=0.51, not 0.5, for Magic's DRC
+xrlb vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
-* common-mode loop compensation
-xcc  cmctl top sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                               $ Miller across the top device, so the top node is no second pole
-
-* wire load estimate, removed once drawn
-cwa outn vss 10f
-cwb outp vss 10f
-cwt top  vss 20f
+* escape from the high common-mode state
+* Off in operation (gate at cmctl, source at the pair source, under 10 uA slow
+* and hot). With stage 2 off they hold the outputs near vcm at a gate voltage
+* below the tail threshold, so the tails stay saturated and the pair takes
+* over without a common-mode oscillation. Standard-threshold devices here let
+* the tails fall into triode, and the loop through stage 1 then rang at
+* about 38 MHz until cmctl recovered.
+xm3a outn cmctl sa  vss  sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=24.6 pd=9.28 ps=19.9
+xm3b outp cmctl sb  vss  sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=24.6 pd=9.28 ps=19.9
 
 .ends
