@@ -11,11 +11,8 @@
 
 xbias  iref nbias pbias vcm vdd 0                      tia_bias
 xdrv   c0 c1 c2 fb0 fb1 fb2 ld0 ld1 ld2 vdd 0          tia_driver
-xs1    inp inn o1p o1n ld0 ld1 ld2 vdd 0               tia_stage1
-xs2    o1p o1n o2p o2n cmctl vdd 0                     tia_stage2
+xcore  inp inn o2p o2n outp outn ld0 ld1 ld2 fb0 fb1 fb2 cmctl vdd 0 tia_core
 xfol   o2p o2n fop fon nbias vdd 0                     tia_follower
-xfbp   inp outn fb0 fb1 fb2 vdd 0                      tia_feedback
-xfbn   inn outp fb0 fb1 fb2 vdd 0                      tia_feedback
 xcmfb  outp outn vcm cmctl pbias vdd 0                 tia_cmfb
 
 * probes, + on the follower side

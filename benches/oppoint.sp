@@ -21,11 +21,11 @@ save @m.xdut.xbias.xm5.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xm5.msky1
 save @m.xdut.xbias.xm6.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xm6.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xbias.xm8.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xm8.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xm8.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xs1.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xs1.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xs1.xm1a.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xdut.xs1.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xs1.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xs1.xm2a.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xdut.xs2.xm1a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs2.xm1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xs2.xm1a.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xs2.xm2a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs2.xm2a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xs2.xm2a.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xs2.xm2b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs2.xm2b.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xs2.xm2b.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xcore.xs1.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xs1.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xs1.xm1a.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xdut.xcore.xs1.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xs1.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xs1.xm2a.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xdut.xcore.xs2.xm1a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xs2.xm1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xs2.xm1a.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xcore.xs2.xm2a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xs2.xm2a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xs2.xm2a.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xcore.xs2.xm2b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xs2.xm2b.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xs2.xm2b.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xfol.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xfol.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xfol.xm1a.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xdut.xfol.xm2a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfol.xm2a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xfol.xm2a.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xfol.xm2b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfol.xm2b.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xfol.xm2b.msky130_fd_pr__nfet_01v8[id]

@@ -6,13 +6,10 @@ lestia stab with the load and switch gates driven apart, every gate state
 .include $ROOT/benches/frontend.inc
 
 * amplifier as in benches/loop.inc, without the driver; change the two together
-xbias  iref nbias vcm vdd 0                            tia_bias
-xs1    inp inn o1p o1n ld0 ld1 ld2 vdd 0               tia_stage1
-xs2    o1p o1n o2p o2n nbias cmctl vdd 0               tia_stage2
+xbias  iref nbias pbias vcm vdd 0                      tia_bias
+xcore  inp inn o2p o2n outp outn ld0 ld1 ld2 fb0 fb1 fb2 cmctl vdd 0 tia_core
 xfol   o2p o2n fop fon nbias vdd 0                     tia_follower
-xfbp   inp outn fb0 fb1 fb2 vdd 0                      tia_feedback
-xfbn   inn outp fb0 fb1 fb2 vdd 0                      tia_feedback
-xcmfb  outp outn vcm cmctl nbias vdd 0                 tia_cmfb
+xcmfb  outp outn vcm cmctl pbias vdd 0                 tia_cmfb
 
 * probes, + on the follower side
 vprp   fop  outp  dc 0 ac {acp}

@@ -21,7 +21,7 @@ bcdn xdut.o2n 0 i={glatch}*(v(xdut.o2n)-v(vdd))*max(0,1-time/{tlatch})
 .control
 set num_threads=1
 set appendwrite
-save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xs1.tail) v(xdut.xs1.dn) v(xdut.xs1.dp) v(xdut.o2p) v(xdut.o2n)
+save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1.tail) v(xdut.xcore.xs1.dn) v(xdut.xcore.xs1.dp) v(xdut.o2p) v(xdut.o2n)
 
 * operating point at the full supply
 op

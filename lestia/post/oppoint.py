@@ -34,7 +34,7 @@ def main():
     emit("sat_min_mv", min(margins.values()) * 1e3)
 
     # stage-1 current, stage-2 drop and common mode
-    stage1 = "i(@m.xdut.xs1.xm1a.msky130_fd_pr__nfet_01v8_lvt[id])"
+    stage1 = "i(@m.xdut.xcore.xs1.xm1a.msky130_fd_pr__nfet_01v8_lvt[id])"
     emit("i_stage1_ma", 2 * abs(value(stage1)) * 1e3)
     supply = value("v(vdd)")
     emit("drop2_v", supply - (value("v(xdut.o2p)") + value("v(xdut.o2n)")) / 2)

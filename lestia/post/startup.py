@@ -57,10 +57,10 @@ def main():
         if np.max(np.abs(run.vector("v(vdd)").real)) > 1e-3:
             raise MeasureError(f"supply is not held at 0 V in the {label} run")
         inp, inn = run.vector("v(inp)").real, run.vector("v(inn)").real
-        tail = run.vector("v(xdut.xs1.tail)").real
+        tail = run.vector("v(xdut.xcore.xs1.tail)").real
         emit(f"vin_{label}_peak_v", np.max(np.abs(inp)))
-        stress = [inp - tail, inp - run.vector("v(xdut.xs1.dn)").real,
-                  inn - tail, inn - run.vector("v(xdut.xs1.dp)").real]
+        stress = [inp - tail, inp - run.vector("v(xdut.xcore.xs1.dn)").real,
+                  inn - tail, inn - run.vector("v(xdut.xcore.xs1.dp)").real]
         emit(f"vox_{label}_peak_v", max(np.max(np.abs(v)) for v in stress))
 
     # 3.3 ms bias ramp after the supply
