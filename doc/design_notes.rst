@@ -188,24 +188,34 @@ standard-threshold follower in its own p-well (25 uA) closes the loop
 from the cascode drain to the replica gate. A low-threshold follower
 left the cascode 20 mV from triode fast and cold, because its
 gate-source drop does not grow with the supply. The same sweep now
-gives STAGE1_SWEEP. What is left comes from the channel-length
+gives 3.73 to 3.92 mA for the pair (5.0%, ``signoff sim
+benches/design.toml oppoint --corner tt --schematic --at
+vdd=1.70,1.90``), down from 7.2% once the PMOS bias mirrors were
+lengthened to 1 um. What is left comes from the channel-length
 modulation of the two bias mirrors, whose drains follow the supply. The
 reference diode was made four times wider, so every mirror works near
-0.15 V of saturation voltage instead of 0.33 V.
+0.15 V of saturation voltage instead of 0.33 V, and the bias mirror
+``xm2`` keeps at least 322 mV above saturation (ss_cold).
 
 12. Common-mode amplifier tail in triode
 ----------------------------------------
 
 The NMOS pair of the first cut put its tail node 0.11 to 0.14 V above
 ground, under the 0.25 to 0.33 V saturation voltage of a bias unit. The
-amplifier now has a low-threshold PMOS pair with its body on the tail
-(25 uA from the PMOS bias) and an NMOS mirror load whose gate rests near
-the working ``cmctl``. The tail node sits 0.5 V above the common mode.
+amplifier now has a low-threshold PMOS pair (25 uA from the PMOS bias)
+and an NMOS mirror load whose gate rests near the working ``cmctl``.
 The output common-mode error first read 14 mV at ff_cold (headroom
 bench), because ``cmctl`` ran 130 mV above the mirror diode and the pair
 drains differed. Wider stage-2 tails (200 um) lower ``cmctl``, and a
-1 um pair length cuts the drain sensitivity, which leaves at most
-3.3 mV at the four corners.
+1 um pair length cuts the drain sensitivity.
+
+With the pair's body on its tail, the operating-point bench put the
+pair 45 mV into triode at ff_hot_lowv, where the common mode is lowest
+(0.61 V) and the pair's gate-source drop smallest, while the PMOS tail
+kept only 87 mV slow and cold. The body now sits on ``vdd``. Its body
+effect is largest where the tail node is lowest, so it lifts the tail
+fast and hot more than slow and cold, and a wider pair (56 um) keeps
+the PMOS tail above 50 mV at ss_cold.
 
 13. Stage 2 that follows the headroom
 -------------------------------------
@@ -217,8 +227,8 @@ device together, with the top device in triode (scratch operating
 point). Keeping a top device at 50 mV (structure b) would leave about
 0.21 V of load drop there, which the measured slope of the plan's
 review table (2.9 dB of IM3 per dB of drop) puts near -40 dBc. Without
-the top device the drop is DROP_SSC at ss_cold and DROP_TT at tt
-(operating-point bench).
+the top device the drop is 0.253 V at ss_cold, 0.384 V at ss_hot and
+0.528 V at tt (operating-point bench).
 
 The pair is source degenerated, with one tail a side so that the
 degeneration carries no DC, and a 1.9 pF capacitor bypasses the
@@ -266,7 +276,8 @@ The single-ended drive sets the rest. The same ss_cold run with the
 photocurrent split into equal and opposite halves reads -49.1 dBc
 (scratch copy of the im3 deck), so about 4 dB come from the
 common-mode half through the stage-1 resistor tail (design review F12).
-The final figures are IM3_FINAL. The -48 dBc aim is met at tt only.
+The final figures are -48.7 dBc at tt, -45.2 at ss_cold and -46.3 at
+ss_hot (im3 bench). The -48 dBc aim is met at tt only.
 
 17. Common-mode loop at code 7 through stage 1
 ----------------------------------------------
@@ -279,7 +290,7 @@ into about 3 times as much common mode at its drains, the stage-2
 sources follow, and the tails' drain-gate capacitance moved ``cmctl``
 and with it the tail current. Smaller tails (120 um at 0.25 um, later
 200 um), a 25 uA CM amplifier and a 7 pF capacitor on ``cmctl`` keep
-that path small. The common-mode margin is now at least CMPM_MIN degrees.
+that path small. The common-mode margin is now at least 56.5 degrees (ff_cold).
 
 18. No second stable state
 --------------------------
@@ -304,7 +315,7 @@ tail capacitance from moving it, which cured tt but not ss_hot. Low
 threshold escape devices carry the current at a gate voltage below the
 tails' threshold, so the tails stay saturated during the takeover, and
 every corner now recovers without ringing. Each case returns within
-RECOVER_MAX us (``recover_us``).
+107 us (``recover_us``, ss_hot).
 
 19. Bench runs that collided
 ----------------------------
@@ -313,3 +324,16 @@ Two ``signoff sim`` runs of the same bench at different corners in one
 checkout overwrote each other's files and gave a flatness of 0.70 dB at
 ss_hot that a lone run put at 1.13 dB. Runs of one bench now go one at a
 time, or from a separate copy of the tree.
+
+20. No loop crossover at code 0 fast, hot and at 1.71 V
+-------------------------------------------------------
+
+At ff_hot_lowv the code-0 differential loop gain stays under 0 dB
+(largest -1.1 dB), so the stab bench finds no crossover there
+(``signoff sim benches/design.toml stab --corner ff_hot_lowv``). The
+first cut shows the same at that crossing (largest -0.2 dB), and lighter
+load weights (28, 44, 64 um) only reach -0.7 dB. The code-0
+transimpedance there is 31.2 dBohm and the loop is stable, but it is not
+set by the feedback network alone. Raising the code-0 loop gain needs
+smaller switches or less stage-1 loading at code 0, which the stage-1
+and feedback owners have to weigh against code 0 at ss_cold.
