@@ -25,12 +25,12 @@ xrt8 tail vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 xrla vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=2.15                                         $ forward gain near 10 at code 7. Was w=2.85 l=0.45, too short for Magic's DRC
 xrlb vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=2.15
 
-* switched loads, on while ld[k] is low, 2 um fingers 16:24:32
-xp0a outn ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=32  l=0.15 nf=16 ad=4.64 as=5.22 pd=4.64 ps=9.22     $ weights set by codes 6, 5 and 3 at ss_cold; the sum stays low so code 0 keeps loop gain
+* switched loads, on while ld[k] is low, 2 um fingers 16:25:38
+xp0a outn ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=32  l=0.15 nf=16 ad=4.64 as=5.22 pd=4.64 ps=9.22     $ bit 2 heaviest for code-3 flatness slow; the sum is held so code 0 keeps loop gain at ff_cold
 xp0b outp ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=32  l=0.15 nf=16 ad=4.64 as=5.22 pd=4.64 ps=9.22
-xp1a outn ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=48  l=0.15 nf=24 ad=6.96 as=7.54 pd=6.96 ps=11.5
-xp1b outp ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=48  l=0.15 nf=24 ad=6.96 as=7.54 pd=6.96 ps=11.5
-xp2a outn ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=64  l=0.15 nf=32 ad=9.28 as=9.86 pd=9.28 ps=13.9
-xp2b outp ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=64  l=0.15 nf=32 ad=9.28 as=9.86 pd=9.28 ps=13.9
+xp1a outn ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=50  l=0.15 nf=25 ad=6.96 as=7.54 pd=6.96 ps=11.5
+xp1b outp ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=50  l=0.15 nf=25 ad=6.96 as=7.54 pd=6.96 ps=11.5
+xp2a outn ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=76  l=0.15 nf=38 ad=11 as=11.6 pd=11 ps=15.6
+xp2b outp ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=76  l=0.15 nf=38 ad=11 as=11.6 pd=11 ps=15.6
 
 .ends

@@ -24,8 +24,8 @@ STAGE2 = dict(
     degen_w          = 5.73,   # res_high_po units between sa and sb
     degen_l          = 1.18,
     degen_units      = 6,
-    bypass_w         = 31.0,   # cap_mim_m3_1, sa on top
-    bypass_l         = 31.0,
+    bypass_w         = 36.0,   # cap_mim_m3_1, sa on top
+    bypass_l         = 36.0,
     load_w           = 5.73,   # res_high_po, vdd to each output
     load_l           = 0.51,
 )
@@ -33,7 +33,7 @@ STAGE2 = dict(
 STAGE1 = dict(
     load_w           = 5.73,   # res_high_po, vdd to each output
     load_l           = 2.15,
-    switch_fingers   = (16, 24, 32),   # 2 um pfet_01v8 fingers for ld0, ld1, ld2
+    switch_fingers   = (16, 25, 38),   # 2 um pfet_01v8 fingers for ld0, ld1, ld2
 )
 
 FEEDBACK = dict(
