@@ -9,33 +9,36 @@ CONFIG := signoff/tia.toml
 DESIGN := benches/design.toml
 ACDIR  := build/signoff/tia.sim.ac/spec/ac/$(CORNER)
 
-CORNER_BENCHES := ac stab headroom noise im3 idd tran startup hd2_balanced
+CORNER_BENCHES := ac stab headroom noise im3 idd tran hd2_balanced
 IREF_BENCHES   := headroom stab im3
 IREF_CORNERS   := tt,ss_cold,ss_hot,ff_cold
 SAMPLES        ?= 100
 
 CORNERS_RUN  := signoff sim $(DESIGN) $(CORNER_BENCHES) --out build/corners
+STARTUP_RUN  := signoff sim $(DESIGN) startup --out build/corners_startup
 IREF_RUN     := signoff sim $(DESIGN) $(IREF_BENCHES) --corner $(IREF_CORNERS) --at iref_dc=90u,110u --out build/corners_iref
 MISMATCH_RUN := signoff sim $(DESIGN) mismatch --corner tt --samples $(SAMPLES) --out build/mismatch
 
 .PHONY: tia test pytest signoff pending corners mismatch layout extract picture clean
 
 # whole amplifier with the photodiode bench, one corner
-tia:
+tia: layout
 	signoff sim $(CONFIG) ac --corner $(CORNER)
 	PYTHONPATH=. $(PYTHON) scripts/plot_ac.py $(ACDIR)/ac.raw --code $(CODE) --corner $(CORNER) \
 		--png build/tia_$(CORNER)_c$(CODE).png
 
 # every bench at the corners and crossings, failures kept in the table
-corners:
+corners: layout
 	-$(CORNERS_RUN)
+	-$(STARTUP_RUN)
 	-$(IREF_RUN)
 	PYTHONPATH=. $(PYTHON) scripts/tables.py corners doc/corners.rst \
 		--out build/corners --command "$(CORNERS_RUN)" \
+		--out build/corners_startup --command "$(STARTUP_RUN)" \
 		--out build/corners_iref --command "$(IREF_RUN)"
 
 # fixed-seed mismatch samples at the typical corner
-mismatch:
+mismatch: layout
 	-$(MISMATCH_RUN)
 	PYTHONPATH=. $(PYTHON) scripts/tables.py mismatch doc/mismatch.rst \
 		--out build/mismatch --command "$(MISMATCH_RUN)"
@@ -52,14 +55,15 @@ extract: layout
 picture: layout
 	klayout -zz -r layout/picture.py -rd gds=build/gds/tia_core.gds -rd png=doc/core_layout.png
 
-# library tests, then every sign-off check
-test: pytest signoff pending
+# library tests, the drawn core, then every sign-off check
+test: pytest layout signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run signoff/tia_core.toml
 
 pending:
 	@echo "---- signoff/pending ----"

@@ -21,7 +21,9 @@ bcdn xdut.o2n 0 i={glatch}*(v(xdut.o2n)-v(vdd))*max(0,1-time/{tlatch})
 .control
 set num_threads=1
 set appendwrite
-save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1.tail) v(xdut.xcore.xs1.dn) v(xdut.xcore.xs1.dp) v(xdut.o2p) v(xdut.o2n)
+* The core's stage-1 nets go by their extracted names. A --schematic run
+* finds no such vector, so ngspice saves every node there instead.
+save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1_tail) v(xdut.xcore.xs1_dn) v(xdut.xcore.xs1_dp) v(xdut.o2p) v(xdut.o2n)
 
 * operating point at the full supply
 op

@@ -6,10 +6,12 @@
 lestia design notes
 =====================
 
-Each note gives a failure met while the first cut was built, what
-caused it and how it was fixed. The figures come from single-bench runs
-(``signoff sim signoff/tia.toml BENCH --corner CORNER``) on the
-schematic, or from scratch decks with the same cells, as each note says.
+Each note gives a failure met while lestia was built, what caused it
+and how it was fixed. The figures come from single-bench runs
+(``signoff sim signoff/tia.toml BENCH --corner CORNER``) or from scratch
+decks with the same cells, as each note says. Notes 1 to 20 are from the
+schematic. From note 24 on, ``tia_core`` is simulated from its
+extracted layout unless a note says otherwise.
 
 1. Supply stack did not close slow and cold
 -------------------------------------------
@@ -335,5 +337,136 @@ first cut shows the same at that crossing (largest -0.2 dB), and lighter
 load weights (28, 44, 64 um) only reach -0.7 dB. The code-0
 transimpedance there is 31.2 dBohm and the loop is stable, but it is not
 set by the feedback network alone. Raising the code-0 loop gain needs
-smaller switches or less stage-1 loading at code 0, which the stage-1
-and feedback owners have to weigh against code 0 at ss_cold.
+less stage-1 loading at code 0, which has to be weighed against the
+damping of codes 3, 5 and 6 (note 25).
+
+21. Feedback switch on before its load on a falling bit
+--------------------------------------------------------
+
+The first driver made each switch gate as the inverse of its pin and
+each load gate as the inverse of the switch gate, so on a falling bit the
+switch turned on about 120 ps before its load device (-120.6 ps in the
+tran bench at tt). With the loads still at code 7, switches at codes 6,
+3 and 0 leave 23.0, -12.8 and -24.9 degrees of differential margin at tt
+and down to -46.4 degrees at ff_cold (``signoff sim benches/design.toml
+stab_states --corner tt``, gate states driven apart). The 100 MHz levels
+of the tran bench did not show it: the old driver still gave a smallest
+step of 1.88 dB at tt, because 120 ps of negative margin leaves nothing
+30 ns later.
+
+Each switch gate is now a NOR of its pin and its own final load gate,
+and each load gate a NOR of the inverted pin and its own final switch
+gate, each followed by two inverters. Every state the driver can pass
+through keeps at least 82.3 degrees at tt. The edge order is judged by
+the rows ``edge_fall`` and ``edge_rise`` (at least 50 ps at every
+corner), and the planted fault ``edge_interlock`` grounds one interlock
+input, which gives -95.1 ps at tt and fails ``edge_fall``.
+
+22. A repeated code reads slightly low slow and cold
+----------------------------------------------------
+
+The tran bench steps 0 to 7, then 7 to 0, 0 to 4 and 4 to 3. At ss_cold,
+code 0 after the 7 to 0 step read 0.075 dB under its first hold
+(schematic). The likely cause is the input common mode settling through
+RF and the 10 nF couplings (about 14 us), which no run has confirmed.
+The figure counts the disagreement between two holds of one code against
+the smallest step, so it stays visible.
+
+23. A generated-case test that failed on another host
+-----------------------------------------------------
+
+The raw-file tests regenerated their cases and compared the bytes, and
+numpy's last digit differs between processors. The cases are now parsed
+and compared value by value with a relative tolerance of 1e-9, and a
+case changed by 1e-6 still fails.
+
+24. Drawing the core
+--------------------
+
+The first layout failed Magic's DRC in four ways, each mended in
+``layout/core.py`` or in the cells:
+
+- The PMOS gate contacts sat 0.22 um from p-diffusion, under Magic's
+  0.235 um (licon.9 with psdm.5a), so every gate head moved 0.02 um out.
+- A via2 under the MIM bottom-plate extension sat flush with the metal-2
+  edge (via2.4), so the bus was lengthened 0.1 um.
+- Magic measures a res_high_po body after growing its contact heads
+  0.08 um into it, so every body shorter than 0.51 um failed. The
+  stage-1 loads became 5.73 by 2.15 um (194.5 ohm), the stage-2 loads
+  5.73 by 0.51 um (101.6 ohm, 0.6% more) and the degeneration six units
+  of 5.73 by 1.18 um in parallel (23.3 ohm).
+- With 30 fingers a side and two sources, no interdigitation of the
+  second pair has an exact common centroid, so each side is split in two
+  halves of 15 fingers placed diagonally.
+
+The first placement coupled ``inn`` to the stage-1 tail with 23 fF and
+``inp`` with 19 fF. The tail bus moved to the middle of the pair rows and
+tail trunks went inside both input trunks, which gives 19.4 and 18.8 fF.
+The leaf cells lost their wire-load and well-junction estimates, since
+the extraction now carries them. Magic extracts 86 fF from the stage-1
+tail to ``vdd`` against the old 290 fF estimate, and 138 fF on each
+stage-1 output against the old 20 fF.
+
+25. Flatness of the extracted core slow
+---------------------------------------
+
+With the core simulated from its extraction, the flatness rose from
+0.74, 0.82 and 0.89 dB (tt, ss_cold, ss_hot, schematic) to 0.97, 1.08 and
+1.20 dB (``signoff sim signoff/tia.toml ac --corner tt,ss_cold,ss_hot,ff_cold``).
+Code 3 rises most at 870 MHz, and codes 5 and 6 follow. The extraction
+puts 138 fF on each stage-1 output against the 20 fF estimate, about half
+of it from the cascode row's own drain and source metal, so the stage-1
+pole moves toward the loop crossover. Codes 3, 5 and 6 each switch on a
+single load device (bit 2, 1 and 0), and with the 32:48:64 um weights code
+3 had less load than code 4, so its 10 MHz loop gain (8.1 dB at tt) was
+higher than that of code 4 (6.2 dB) and its margin lower (50.7 degrees at
+ss_cold, stab bench).
+
+Three attempts were recorded, each with the ac bench at ss_hot and
+ss_cold and the stab bench at ff_cold and ss_cold on the extracted core
+(scratch copies of the tree).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Worst flatness slow (dB)
+     - Code-0 loop gain at 10 MHz, ff_cold (dB)
+   * - 1
+     - load weights from 24:48:80 to 36:56:80 um (nine sets), bypass
+       capacitor 31 to 48 um square
+     - 0.89 to 1.31; code 6 wants 32 um, code 5 about 52 um and code 3
+       about 80 um
+     - -0.49 at 32:56:80 (no crossover at code 0), the only set run
+   * - 2
+     - seven degeneration units, or 2.40 um stage-1 loads, with 32:56:80
+     - 0.99 and 1.03
+     - -0.16 and -0.43 (no crossover with the longer loads)
+   * - 3
+     - switches 0.18 um long with 32:48:64 (bypass 31 um) and 32:52:72
+       um, then 0.15 um switches with 32:48:72 and 32:50:76 um, bypass 36
+       um square
+     - 1.15, 1.00, 1.06 and 1.01
+     - 0.73, 0.08, 0.33 and 0.01
+
+The last set (32:50:76 um, 2.6 pF across the degeneration) is kept. It
+gives 0.92, 0.99 and 1.01 dB at tt, ss_cold and ss_hot (``make corners``,
+``doc/corners.rst``), so ss_hot misses by 0.01 dB, and the row stays in
+``signoff/pending``. The sum of the weights sets the code-0 loop gain at
+ff_cold, where it is already near 0 dB, while codes 3, 5 and 6 each want
+a heavier device of their own for their damping slow. With three bits,
+code 0 carries the sum of those three devices. The next step is load that
+codes 3, 5 and 6 see and code 0 does not, for example PMOS pairs in series
+gated by ``fb0`` and ``ld2`` (on at codes 1 and 3 only), or feedback units
+that carry their own capacitor so that each code keeps its damping.
+
+26. IM3 of the extracted core slow and cold
+-------------------------------------------
+
+On the extracted core IM3 reads -48.3, -44.1 and -45.8 dBc at tt,
+ss_cold and ss_hot (``make corners``), against -48.7, -45.2 and -46.3 on
+the schematic (note 16). The row was met on the schematic after three
+recorded attempts (notes 14 to 16) and misses by 0.9 dB at ss_cold once
+the core is drawn, so it stays in ``signoff/pending`` with that figure.
+

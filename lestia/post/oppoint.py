@@ -9,7 +9,7 @@ from lestia.measure import MeasureError
 from lestia.post import run_dir
 from lestia.report import emit
 
-DEVICE = re.compile(r"^v\((@m\.xdut\.(x\w+)\.(x\w+)\.msky130_fd_pr__\w+)\[vds\]\)$")
+DEVICE = re.compile(r"^v\((@m\.xdut\.((?:x\w+\.)+)msky130_fd_pr__\w+)\[vds\]\)$")
 
 
 def main():
@@ -25,7 +25,7 @@ def main():
         if not match:
             continue
         stem = match.group(1)
-        label = f"{match.group(2)[1:]}_{match.group(3)[1:]}"
+        label = "_".join(part[1:] for part in match.group(2).rstrip(".").split("."))
         margins[label] = abs(value(name)) - abs(value(f"v({stem}[vdsat])"))
     if not margins:
         raise MeasureError("oppoint.raw holds no device parameters; run with --schematic")

@@ -20,6 +20,14 @@ LATCH_END   = 1e-6
 DIP_END     = 17e-6
 
 
+def core_node(run, net):
+    """A stage-1 net inside the core, by its extracted or its schematic name."""
+    for name in (f"v(xdut.xcore.xs1_{net})", f"v(xdut.xcore.xs1.{net})"):
+        if name in run.names:
+            return run.vector(name).real
+    return run.vector(f"v(xdut.xcore.xs1_{net})").real
+
+
 def main():
     plots = read_raw(run_dir() / "startup.raw")
     point = find_plot(plots, "Operating Point")
@@ -57,10 +65,9 @@ def main():
         if np.max(np.abs(run.vector("v(vdd)").real)) > 1e-3:
             raise MeasureError(f"supply is not held at 0 V in the {label} run")
         inp, inn = run.vector("v(inp)").real, run.vector("v(inn)").real
-        tail = run.vector("v(xdut.xcore.xs1.tail)").real
+        tail, drain_n, drain_p = (core_node(run, net) for net in ("tail", "dn", "dp"))
         emit(f"vin_{label}_peak_v", np.max(np.abs(inp)))
-        stress = [inp - tail, inp - run.vector("v(xdut.xcore.xs1.dn)").real,
-                  inn - tail, inn - run.vector("v(xdut.xcore.xs1.dp)").real]
+        stress = [inp - tail, inp - drain_n, inn - tail, inn - drain_p]
         emit(f"vox_{label}_peak_v", max(np.max(np.abs(v)) for v in stress))
 
     # 3.3 ms bias ramp after the supply
