@@ -483,6 +483,18 @@ def quad(fingers, left, right):
             [island(half, *right), island(half, *left, mirror=True)]]
 
 
+def load_pair(d, xc, y, w, length, net_a, net_b):
+    """Two load resistors from a shared vdd bus, side by side about xc; returns their top."""
+    heads_a, rbox = d.resistor(snap(xc - w - 1.0), y + 0.2, w, length)
+    heads_b, _ = d.resistor(snap(xc + 1.0), y + 0.2, w, length)
+    d.bus("vdd", xc - w - 2.0, heads_a[0][1] + 0.4, xc + w + 2.0, heads_a[0][3] - 0.4)
+    for h in (heads_a[0], heads_b[0]):
+        d.cuts("via1", h[0] + 0.1, h[1] + 0.485, h[2] - 0.1, h[3] - 0.485, 0.15, 0.17)
+    d.head_bus(net_a, heads_a[1], xc - w - 2.0, heads_a[1][2], heads_a[1][1] + 0.4, heads_a[1][3] - 0.4)
+    d.head_bus(net_b, heads_b[1], heads_b[1][0], xc + w + 2.0, heads_b[1][1] + 0.4, heads_b[1][3] - 0.4)
+    return rbox[3]
+
+
 def ringed(d, box, kind, net, margin=0.6):
     x0, y0, x1, y1 = box[0] - margin - 0.5, box[1] - margin - 0.5, box[2] + margin + 0.5, box[3] + margin + 0.5
     d.ring(x0, y0, x1, y1, kind, net)
@@ -560,15 +572,7 @@ def draw_core(d, xc):
     y = ring[3] + 2.0
 
     # stage-1 loads
-    w = s1["load_w"]
-    heads_a, rbox = d.resistor(snap(xc - w - 1.0), y + 0.2, w, s1["load_l"])
-    heads_b, _ = d.resistor(snap(xc + 1.0), y + 0.2, w, s1["load_l"])
-    d.bus("vdd", xc - w - 2.0, heads_a[0][1] + 0.4, xc + w + 2.0, heads_a[0][3] - 0.4)
-    for h in (heads_a[0], heads_b[0]):
-        d.cuts("via1", h[0] + 0.1, h[1] + 0.485, h[2] - 0.1, h[3] - 0.485, 0.15, 0.17)
-    d.head_bus("o1n", heads_a[1], xc - w - 2.0, heads_a[1][2], heads_a[1][1] + 0.4, heads_a[1][3] - 0.4)
-    d.head_bus("o1p", heads_b[1], heads_b[1][0], xc + w + 2.0, heads_b[1][1] + 0.4, heads_b[1][3] - 0.4)
-    y = rbox[3] + 2.0
+    y = load_pair(d, xc, y, s1["load_w"], s1["load_l"], "o1n", "o1p") + 2.0
 
     # switched PMOS loads in one n-well
     gate_nets = [net for net, count in zip(("ld0", "ld1", "ld2"), s1["switch_fingers"]) for _ in range(count)]
@@ -604,15 +608,7 @@ def draw_core(d, xc):
     y = ring[3] + 2.0
 
     # stage-2 loads to vdd
-    w = s2["load_w"]
-    heads_a, rbox = d.resistor(snap(xc - w - 1.0), y + 0.2, w, s2["load_l"])
-    heads_b, _ = d.resistor(snap(xc + 1.0), y + 0.2, w, s2["load_l"])
-    d.bus("vdd", xc - w - 2.0, heads_a[0][1] + 0.4, xc + w + 2.0, heads_a[0][3] - 0.4)
-    for h in (heads_a[0], heads_b[0]):
-        d.cuts("via1", h[0] + 0.1, h[1] + 0.485, h[2] - 0.1, h[3] - 0.485, 0.15, 0.17)
-    d.head_bus("o2n", heads_a[1], xc - w - 2.0, heads_a[1][2], heads_a[1][1] + 0.4, heads_a[1][3] - 0.4)
-    d.head_bus("o2p", heads_b[1], heads_b[1][0], xc + w + 2.0, heads_b[1][1] + 0.4, heads_b[1][3] - 0.4)
-    y = rbox[3] + 3.0
+    y = load_pair(d, xc, y, s2["load_w"], s2["load_l"], "o2n", "o2p") + 3.0
 
     # degeneration bypass, sa on the top plate
     d.mim_split(snap(xc - s2["bypass_w"] / 2), y, s2["bypass_w"], s2["bypass_l"], "sa", "sb")
