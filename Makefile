@@ -17,7 +17,7 @@ SAMPLES        ?= 100
 CORNERS_RUN  := signoff sim $(DESIGN) $(CORNER_BENCHES) --out build/corners
 STARTUP_RUN  := signoff sim $(DESIGN) startup --out build/corners_startup
 IREF_RUN     := signoff sim $(DESIGN) $(IREF_BENCHES) --corner $(IREF_CORNERS) --at iref_dc=90u,110u --out build/corners_iref
-MISMATCH_RUN := signoff sim $(DESIGN) mismatch --corner tt --samples $(SAMPLES) --out build/mismatch
+MISMATCH_RUN := signoff sim $(DESIGN) mismatch --corner tt --samples $(SAMPLES) --schematic --out build/mismatch
 
 .PHONY: tia test pytest signoff pending corners mismatch layout extract picture clean
 

@@ -470,3 +470,211 @@ the schematic (note 16). The row was met on the schematic after three
 recorded attempts (notes 14 to 16) and misses by 0.9 dB at ss_cold once
 the core is drawn, so it stays in ``signoff/pending`` with that figure.
 
+27. Saturation margins
+----------------------
+
+The table below gives VDS minus VDSAT in mV of every tail, mirror and
+stacked device at the four sign-off corners and the three crossings, at
+code 7, from ``signoff sim benches/design.toml oppoint --schematic --out
+build/oppoint`` (the figures printed by the ``oppoint`` bench, set out by
+``scripts/tables.py``). Matched devices (``xm1b``, ``xm2b``) read the same
+as their partners unless listed. The smallest margin is 65 mV, the
+common-mode amplifier tail at ss_cold, and the replica cascode keeps 76 mV
+at ff_hot_lowv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - ``tt``
+     - ``ss_cold``
+     - ``ss_hot``
+     - ``ff_cold``
+     - ``ss_reslow_hot``
+     - ``ff_reshigh_cold``
+     - ``ff_hot_lowv``
+   * - stage-2 load drop (V)
+     - 0.528
+     - 0.253
+     - 0.384
+     - 0.667
+     - 0.402
+     - 0.65
+     - 0.591
+   * - stage-1 current (mA)
+     - 3.83
+     - 3.61
+     - 3.77
+     - 3.87
+     - 3.81
+     - 3.82
+     - 3.85
+   * - bias ``xm1`` reference diode
+     - 660
+     - 734
+     - 631
+     - 701
+     - 631
+     - 701
+     - 597
+   * - bias ``xm2`` mirror
+     - 484
+     - 322
+     - 429
+     - 531
+     - 429
+     - 531
+     - 463
+   * - bias ``xm3`` PMOS diode
+     - 994
+     - 1122
+     - 905
+     - 1099
+     - 905
+     - 1099
+     - 880
+   * - bias ``xm4`` PMOS mirror
+     - 331
+     - 109
+     - 206
+     - 446
+     - 224
+     - 429
+     - 349
+   * - bias ``xm5`` replica
+     - 901
+     - 769
+     - 770
+     - 1029
+     - 785
+     - 1014
+     - 868
+   * - bias ``xm6`` replica cascode
+     - 197
+     - 516
+     - 294
+     - 118
+     - 278
+     - 134
+     - 76
+   * - bias ``xm7`` level shift
+     - 1042
+     - 878
+     - 904
+     - 1181
+     - 921
+     - 1164
+     - 1012
+   * - bias ``xm8`` level-shift sink
+     - 491
+     - 620
+     - 488
+     - 501
+     - 471
+     - 518
+     - 387
+   * - cmfb ``xm1`` pair
+     - 301
+     - 519
+     - 263
+     - 354
+     - 249
+     - 367
+     - 88
+   * - cmfb ``xm2`` pair
+     - 320
+     - 606
+     - 356
+     - 307
+     - 306
+     - 355
+     - 87
+   * - cmfb ``xm3`` tail
+     - 356
+     - 65
+     - 250
+     - 452
+     - 264
+     - 438
+     - 476
+   * - cmfb ``xm4`` mirror diode
+     - 637
+     - 712
+     - 616
+     - 670
+     - 616
+     - 670
+     - 572
+   * - cmfb ``xm5`` mirror
+     - 619
+     - 625
+     - 524
+     - 716
+     - 560
+     - 682
+     - 573
+   * - stage-1 ``xm1a`` input device
+     - 907
+     - 762
+     - 768
+     - 1047
+     - 789
+     - 1025
+     - 880
+   * - stage-1 ``xm2a`` cascode
+     - 281
+     - 354
+     - 225
+     - 341
+     - 320
+     - 252
+     - 180
+   * - stage-2 ``xm1a`` pair
+     - 641
+     - 960
+     - 799
+     - 480
+     - 705
+     - 568
+     - 517
+   * - stage-2 ``xm2a`` tail
+     - 318
+     - 310
+     - 208
+     - 472
+     - 243
+     - 437
+     - 226
+   * - stage-2 ``xm2b`` tail
+     - 318
+     - 310
+     - 208
+     - 472
+     - 243
+     - 437
+     - 226
+   * - follower ``xm1a``
+     - 1041
+     - 877
+     - 900
+     - 1181
+     - 917
+     - 1165
+     - 1013
+   * - follower ``xm2a`` sink
+     - 489
+     - 615
+     - 481
+     - 502
+     - 465
+     - 518
+     - 385
+   * - follower ``xm2b`` sink
+     - 489
+     - 615
+     - 481
+     - 502
+     - 465
+     - 518
+     - 385
+

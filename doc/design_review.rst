@@ -6,8 +6,8 @@
 lestia design review
 ========================
 
-1. Findings
-===========
+1. Findings on the plan
+=======================
 
 The plan was reviewed twice before design work, by reading and hand
 calculation. The table below keeps each finding, its severity, the fix
@@ -123,7 +123,128 @@ over the corners tt, ss_cold, ss_hot and ff_cold.
        as the project row ``bias_ramp_oxide`` (at most 1.8 V, every
        corner).
 
-2. Commands
+Case 1 was superseded by finding F1 below, and case 2 was closed by the
+drawn core (F-table, last row).
+
+2. Findings on the first cut
+============================
+
+The first cut was reviewed as built, and revision 2 of the plan was
+reviewed against the specification. The table below keeps each finding,
+its severity, the fix and the run that covers it. Unless a row says
+otherwise, the result is from the ``make corners`` run recorded in
+``doc/corners.rst`` (circuits and layout of commit f5071ea), with the core
+extracted, over the four sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test and result
+   * - F1 IM3 limited by the stage-2 drop
+     - tt, code 7: 0.19 V across the stage-2 loads and 0.33 V across the
+       top device give -32.0 dBc.
+     - high
+     - The common-mode loop drives the stage-2 tails and the loads return
+       to ``vdd``, so the drop follows the headroom. The pair is
+       degenerated with a bypass capacitor (design notes, sections 13 to
+       16).
+     - ``im3``: -48.3 dBc at tt, -45.8 at ss_hot, met. -44.1 at ss_cold,
+       missed by 0.9 dB (schematic -45.2), listed in ``signoff/pending``.
+       Stage-2 drop 0.253 V at ss_cold, 0.384 V at ss_hot, 0.528 V at tt
+       (``oppoint``, schematic).
+   * - F2 The bench took 11% of the reference
+     - Every corner: 100 kohm across the 100 uA source.
+     - high
+     - 10 Mohm across the source; the current is the deck parameter
+       ``iref_dc``.
+     - Every row is run with the corrected source. The headroom, stab
+       and im3 benches at 90 and 110 uA: @@IREF@@
+   * - F3 The stage-1 replica had no cascode
+     - tt, 1.70 to 1.90 V: stage-1 current +16.9%.
+     - medium
+     - Replica cascode with its gate on ``vdd`` and a follower to the
+       replica gate; wider reference diode (design notes, section 11).
+     - ``signoff sim benches/design.toml oppoint --corner tt --schematic
+       --at vdd=1.70,1.90``: +5.0%. The bias mirror keeps at least
+       322 mV above saturation (ss_cold).
+   * - F4 Devices out of saturation, and no row judged it
+     - Every corner: the common-mode amplifier tail in triode.
+     - medium
+     - PMOS-input common-mode amplifier; rows ``vcm_error`` (within
+       10 mV) and ``cmctl_rail`` (at least 100 mV) at every corner
+       (design notes, section 12).
+     - Worst output common-mode error -2.27 mV (ss_hot), ``cmctl`` at
+       least 850 mV from a rail, met. Every tail and mirror device keeps
+       at least 65 mV above saturation at the four corners and the three
+       crossings (design notes, section 12, ``oppoint``, schematic).
+   * - F5 Falling code bits passed through unstable states
+     - tt, falling bit: the switch turned on 120 ps before its load;
+       loads at 7 with switches at 6, 3, 0 leave 23, -13 and -25 degrees.
+     - high
+     - Break-before-make driver (design notes, section 21); the tran
+       bench also steps 7 to 0 and 4 to 3; rows ``edge_fall`` and
+       ``edge_rise``; planted fault ``edge_interlock``.
+     - Smallest gap 134 ps falling and 259 ps rising (ff_cold), met.
+       Smallest step both ways 1.53 dB (ss_hot), met. ``stab_states`` at
+       tt: every state the driver allows keeps 82.3 degrees (schematic).
+   * - F6 Stability judged at the first crossing from 1 MHz
+     - tt, codes 0 and 1: crossings near 80 and 200 kHz.
+     - medium
+     - The stab bench sweeps from 10 kHz and reports the worst of every
+       downward crossing.
+     - Library tests on two crossings of unequal margin in both orders
+       pass (``python3 -m pytest -q``). Code 0 at tt has two crossings,
+       at 265 kHz (176 degrees) and near 1 GHz.
+   * - F7 A generated-case test failed on another host
+     - A clean clone on a second machine: byte comparison of floats.
+     - medium
+     - Parsed values compared within a relative tolerance of 1e-9.
+     - ``python3 -m pytest -q`` in the clean-clone CI run.
+   * - F8 Supply current over 25 mA
+     - tt, loads on ``vdd`` with 100 ohm: 25.2 to 26.7 mA estimated.
+     - high
+     - Followers at 3 mA, stage 2 sized for the tt headroom.
+     - ``idd``: 20.8 mA at tt, met; 25.9 mA at ff_cold, printed.
+   * - F9 A second stable state with the loads on ``vdd``
+     - tt, code 7: stage 2 off, outputs near 1.2 V.
+     - high
+     - LVT escape devices from each stage-2 drain to its pair source,
+       gated by ``cmctl`` (design notes, section 18); row ``recovery``.
+     - ``startup``: start from the high state, a 10 us supply dip and a
+       1 us bias step each return within @@RECOVER@@ us (@@RECOVERAT@@),
+       met.
+   * - F10 Forward-biased follower wells cost the code-7 margin
+     - ss with res low at 85 C: code 7 near 60.0 dBohm.
+     - medium
+     - No well bias; degenerated second pair.
+     - ``ac`` at ss_reslow_hot: 61.04 dBohm at code 7, at least 1 dB
+       over the limit.
+   * - F11 Plan numbers disproved by the first cut
+     - Information.
+     - info
+     - None needed.
+     - ``headroom`` ``vcm_v`` and the ``oppoint`` bench.
+   * - F12 Second harmonic from the single-ended drive
+     - Information: the stretch HD2 row.
+     - info
+     - None; a balanced photodiode connection is a candidate mode.
+     - ``hd2_balanced`` at tt: -88.6 dBc with the photocurrent split into
+       equal and opposite halves, against @@HD2SE@@ dBc single-ended (``make mismatch``, mean of the samples).
+   * - Case 2 of the plan review, the core never checked as one layout
+     - Two crossed wires between drawn leaves pass every leaf LVS.
+     - high
+     - ``tia_core`` is drawn and checked as one layout and simulated from
+       its extraction in every row.
+     - ``signoff run signoff/tia_core.toml``: DRC clean in Magic and
+       KLayout, LVS match. The planted fault ``stage2_gates_crossed``
+       crosses the stage-1 to stage-2 wires and fails LVS.
+
+3. Commands
 ===========
 
 The results above come from the commands below, run from the project
@@ -136,7 +257,15 @@ root.
      - Covers
    * - ``signoff run signoff/tia.toml``
      - every row at every corner, and the planted faults
+   * - ``signoff run signoff/tia_core.toml``
+     - DRC, LVS and extraction of the core, its own row and the layout
+       fault
+   * - ``make corners``
+     - every bench at the four corners, the crossings and the two
+       reference currents (``doc/corners.rst``)
    * - ``python3 -m pytest -q``
      - the measurement library tests
-   * - ``signoff sim signoff/tia.toml startup --corner tt``
-     - the bias sequencing variants alone
+   * - ``signoff sim benches/design.toml oppoint --schematic``
+     - saturation margins of every tail and mirror device
+   * - ``signoff sim benches/design.toml stab_states --corner tt``
+     - margins with the load and switch gates driven apart

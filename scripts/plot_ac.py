@@ -19,6 +19,7 @@ def main():
     parser.add_argument("raw", type=Path)
     parser.add_argument("--code", type=int, default=7)
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--view", default="extracted core", help="what the run simulated, for the labels")
     parser.add_argument("--png", type=Path, required=True)
     args = parser.parse_args()
     if not 0 <= args.code <= 7:
@@ -32,7 +33,7 @@ def main():
     plot = plots[args.code]
     freq = plot.scale.real
     zt = db20(plot.vector("v(outp)") - plot.vector("v(outn)"))
-    print(f"corner {args.corner}, code {args.code}, schematic")
+    print(f"corner {args.corner}, code {args.code}, {args.view}")
     print(f"zt_100_db   = {value_at(freq, zt, 100e6):.2f}")
     print(f"zt_500_db   = {value_at(freq, zt, 500e6):.2f}")
     print(f"zt_870_db   = {value_at(freq, zt, 870e6):.2f}")
@@ -47,7 +48,7 @@ def main():
     axis.axvspan(47, 870, color="0.92", zorder=0)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("transimpedance (dBohm)")
-    axis.set_title(f"lestia transimpedance, {args.corner}, schematic")
+    axis.set_title(f"lestia transimpedance, {args.corner}, {args.view}")
     axis.grid(True, which="both", lw=0.3)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()

@@ -4,36 +4,38 @@ lestia is a fully differential RF transimpedance amplifier on SKY130 for the CAT
 
 ## 1. Design
 
-Two resistively loaded NMOS differential pairs and two source followers form the forward amplifier, and each feedback network returns one output to the opposite input. Each feedback network is a poly resistor in parallel with a binary array of low-threshold triode switches and a small MIM capacitor. A PMOS array across the first-stage loads cuts the open-loop gain as the code lowers the transimpedance, so every code keeps its damping. A single-pair common-mode amplifier drives a PMOS on the shared top node of the second-stage loads, which sets the output and so the input common mode to a replica of one first-stage half.
+Two resistively loaded NMOS differential pairs and two source followers form the forward amplifier, and each feedback network returns one output to the opposite input. Each feedback network is a poly resistor in parallel with a binary array of low-threshold triode switches and a small MIM capacitor. A PMOS array across the first-stage loads cuts the open-loop gain as the code lowers the transimpedance, so every code keeps its damping. The second pair is source degenerated and its loads return to `vdd`. A single-pair common-mode amplifier drives the two stage-2 tails, so the stage-2 current follows the headroom that each corner leaves, and the output common mode, and through the feedback resistors the input common mode, sits at a replica of one first-stage half.
 
 ```
             +-----------+     +-----------+     +-----------+
  inp ---+-->| stage 1   |---->| stage 2   |---->| follower  |--+--> outp
  inn -+-|-->| LVT pair  |---->| NMOS pair |---->| LVT, iso  |--|-+> outn
-      | |   | cascode   |     | RL2 to a  |     | p-well    |  | |
-      | |   | R tail    |     | CM top    |     +-----------+  | |
-      | |   | RL1||PMOS |     +-----^-----+                    | |
-      | |   +-----^-----+           | cmctl      +---------+   | |
-      | |         | ld[2:0]         +------------|  cmfb   |<--+-+
-      | |   +-----+-----+                        +----^----+
+      | |   | cascode   |     | Rs || Cs  |     | p-well    |  | |
+      | |   | R tail    |     | RL2 to vdd|     +-----------+  | |
+      | |   | RL1||PMOS |     | tails     |                    | |
+      | |   +-----^-----+     +-----^-----+                    | |
+      | |         | ld[2:0]         | cmctl      +---------+   | |
+      | |   +-----+-----+           +------------|  cmfb   |<--+-+
       | |   |  driver   |<-- c[2:0]                   | vcm
       | |   +-----+-----+                        +----+----+
       | |         | fb[2:0]                      |  bias   |<-- iref
       | +--[ RF || Cf || NMOS 1 2 4 ]---outn     +---------+
       +----[ RF || Cf || NMOS 1 2 4 ]---outp
+      |<------------- tia_core, drawn ------------->|
 ```
 
-The cells are hand-written SPICE subcircuits in `cells/`, one block a file, listed below.
+The cells are hand-written SPICE subcircuits in `cells/`, one block a file, listed below. Both gain stages and both feedback networks form the drawn core `tia_core`, which `layout/core.py` draws and every row simulates from its extraction.
 
 | Cell | Contents |
 |---|---|
-| `tia_stage1` | LVT input pair with LVT cascodes, 16 ohm poly tail, 194 ohm poly loads, PMOS load array |
-| `tia_stage2` | NMOS pair, 3.8 mA mirror tail, 100 ohm poly loads to a common top node, PMOS top device, common-mode Miller capacitor |
-| `tia_follower` | LVT source followers in isolated p-wells, 4 mA mirror sinks |
-| `tia_feedback` | 1.43 kohm poly resistor, 19 fF MIM capacitor, LVT switches of 1, 2 and 4 units |
-| `tia_cmfb` | poly sense resistors, LVT pair, PMOS mirror load |
-| `tia_bias` | reference diode, replica of one first-stage half that sets `vcm` |
-| `tia_driver` | two inverters per code bit |
+| `tia_stage1` | LVT input pair with LVT cascodes, 16 ohm poly tail, 194 ohm poly loads, PMOS load arrays of 32, 50 and 76 um |
+| `tia_stage2` | NMOS pair with 23 ohm degeneration and 2.6 pF across it, one tail a side driven by `cmctl`, 102 ohm poly loads to `vdd`, LVT escape devices from the high common-mode state |
+| `tia_feedback` | 1.43 kohm poly resistor, 22 fF MIM capacitor, LVT switches of 1, 2 and 4 units |
+| `tia_core` | `tia_stage1`, `tia_stage2` and both `tia_feedback` instances, drawn as one layout |
+| `tia_follower` | LVT source followers in isolated p-wells, 3 mA mirror sinks |
+| `tia_cmfb` | poly sense resistors, LVT PMOS pair, NMOS mirror load, 7 pF on `cmctl` |
+| `tia_bias` | reference diode, NMOS and PMOS mirrors, replica of one first-stage half with its cascode, which sets `vcm` |
+| `tia_driver` | per bit, cross-coupled NOR gates that turn the load device on before the switch and the switch off before the load device |
 | `tia` | top level |
 
 ## 2. Pins
@@ -50,43 +52,80 @@ The top-level subcircuit `tia` has the pins below.
 
 ## 3. Electrical characteristics
 
-The figures below are the specification's rows over the four sign-off corners, from the clean-clone run of `.ci/run` at commit 4fe48a6 on the development machine (`spec/table.md` of its `signoff run signoff/tia.toml`; the circuits and benches are unchanged since). Every figure is from the schematic. The core is not drawn yet, so no figure is extracted.
+The figures below are the specification's rows and the project's rows over the four sign-off corners, from the `make corners` run recorded in `doc/corners.rst` (circuits and layout of commit f5071ea, unchanged since). Every figure is from the extracted core, with the other blocks from their schematics. The HD2 row is from @@HD2RUN@@.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| transimpedance at 100 MHz, code 7 | at least 60 | 60.92 | dBohm | ff_cold | met, schematic |
-| transimpedance at 100 MHz, code 0 | at most 42 | 39.11 | dBohm | ss_cold | met, schematic |
-| flatness 47 to 870 MHz, every code | at most 1 | 0.89 | dB | ss_cold | met, schematic |
-| differential phase margin, worst code | at least 45 | 53.2 | deg | ss_cold | met, schematic |
-| common-mode phase margin, worst code | at least 45 | 51.3 | deg | ss_hot | met, schematic |
-| input-referred noise at 500 MHz, code 7 | at most 10 | 7.04 | pA/rtHz | ss_hot | met, schematic |
-| IM3, 400 and 410 MHz tones of 0.25 Vpp each | at most -45 | -32.0 | dBc | tt | missed, schematic |
-| supply current | at most 25 | 14.3 | mA | tt | met, schematic |
+| transimpedance at 100 MHz, code 7 | at least 60 | 60.95 | dBohm | ff_cold | met, extracted |
+| transimpedance at 100 MHz, code 0 | at most 42 | 38.77 | dBohm | ss_cold | met, extracted |
+| flatness 47 to 870 MHz, every code | at most 1 | 1.007 | dB | ss_hot | missed, extracted |
+| differential phase margin, worst code | at least 45 | 53.5 | deg | ss_cold | met, extracted |
+| common-mode phase margin, worst code | at least 45 | 55.3 | deg | ff_cold | met, extracted |
+| input-referred noise at 500 MHz, code 7 | at most 10 | 7.10 | pA/rtHz | ss_hot | met, extracted |
+| IM3, 400 and 410 MHz tones of 0.25 Vpp each | at most -45 | -44.1 | dBc | ss_cold | missed, extracted |
+| supply current | at most 25 | 20.8 | mA | tt | met, extracted |
 | Verilog-A model against transistors | at most 0.5 | | dB | | not built |
-| smallest step between codes, transient, tt | at least 0.5 | 2.15 | dB | tt | met, schematic |
-| smallest step between codes, transient | at least 0.5 | 1.78 | dB | ss_cold | met, schematic |
-| power-up settling | at most 200 | 78.8 | us | ss_hot | met, schematic |
-| supply margin of the 10 MHz loop gain | at least 50 | 56.5 | mV | ss_cold | met, schematic |
-| HD2, 20-sample mismatch set (stretch) | at most -50 | -26.5 | dBc | tt | missed, schematic |
-| noise at tt (stretch) | at most 7 | 6.24 | pA/rtHz | tt | met, schematic |
+| smallest step between codes, transient, tt | at least 0.5 | 1.85 | dB | tt | met, extracted |
+| smallest step between codes, transient | at least 0.5 | 1.53 | dB | ss_hot | met, extracted |
+| power-up settling | at most 200 | @@SETTLE@@ | us | @@SETTLEAT@@ | met, extracted |
+| supply margin of the 10 MHz loop gain | at least 50 | 51.4 | mV | ss_cold | met, extracted |
+| HD2, 20-sample mismatch set (stretch) | at most -50 | @@HD2@@ | dBc | tt | missed, extracted |
+| noise at tt (stretch) | at most 7 | 6.37 | pA/rtHz | tt | met, extracted |
+| input-pair oxide during a 1 V/ms bias ramp, supply off (project) | at most 1.8 | @@VOX@@ | V | @@VOXAT@@ | met, extracted |
+| load gate ahead of switch gate, falling bit (project) | at least 50 | 134 | ps | ff_cold | met, extracted |
+| switch gate ahead of load gate, rising bit (project) | at least 50 | 259 | ps | ff_cold | met, extracted |
+| output common mode less `vcm` (project) | within 10 | -2.27 | mV | ss_hot | met, extracted |
+| `cmctl` distance from either rail (project) | at least 100 | 850 | mV | ss_hot | met, extracted |
+| return from the high common-mode state, a supply dip and a bias step (project) | at most 200 | @@RECOVER@@ | us | @@RECOVERAT@@ | met, extracted |
 
-The transimpedance at 100 MHz of each code at tt, from the ac bench of the same run, is given below.
+The supply current is 25.9 mA at ff_cold, where the specification sets no limit. The transimpedance at 100 MHz of each code at tt, from the ac bench of the same run, is given below.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| dBohm | 33.3 | 35.5 | 37.8 | 40.4 | 42.7 | 46.5 | 51.8 | 62.4 |
+| dBohm | 33.1 | 35.4 | 37.6 | 40.4 | 42.5 | 46.5 | 51.7 | 62.5 |
 
 ![Transimpedance at tt, every code](doc/response_tt.png)
 
-The plot is written by `scripts/plot_ac.py` from the ac bench of that run (`make tia CORNER=tt CODE=7` writes the same plot into `build/`).
+The plot is written by `scripts/plot_ac.py` from the ac bench at tt (`make tia CORNER=tt CODE=7` writes the same plot into `build/`).
+
+Two rows are missed on the extracted core and stand in `signoff/pending` with their attempts in `doc/design_notes.rst`. The flatness misses by 0.01 dB at ss_hot, because the extracted stage-1 outputs carry 138 fF and the mid codes lose damping slow. IM3 misses by 0.9 dB at ss_cold, where the supply stack leaves the second pair a load drop of 0.25 V.
 
 ## 4. Power-up and photodiode bias
 
-The photodiode bias must not move faster than 1 V/ms, with the supply on or off. The 10 nF coupling capacitors pass a bias step to the inputs. The start-up bench shows that a 1 us bias ramp to 3.3 V lifts an unpowered input to 2.82 V at tt, which puts more than the 1.8 V rating across the input-pair gate oxide. A ramp of 1 V/ms moves the inputs by 15 mV with the supply off and by 14 mV with it on. After the supply comes up with the bias present, the inputs and outputs settle within 10 mV in 69 us at tt and 79 us at ss_hot.
+The photodiode bias must not move faster than 1 V/ms, with the supply on or off. The 10 nF coupling capacitors pass a bias step to the inputs, and a 1 us bias ramp to 3.3 V puts more than the 1.8 V rating across an unpowered input-pair gate oxide. The start-up bench ramps the supply from 0 V, starts from the high common-mode state (stage 2 off, outputs and inputs near 1.2 V), dips the supply to 0 V for 10 us and steps the bias in 1 us with the supply up. Each case returns within 10 mV of the operating point. The `make corners` run gives the figures below.
 
-## 5. Use
+| Case | Figure | Worst over the four corners |
+|---|---|---|
+| power-up from 0 V | settling within 10 mV | @@SETTLE@@ us (@@SETTLEAT@@) |
+| start from the high common-mode state, supply dip, bias step | settling within 10 mV | @@RECOVER@@ us (@@RECOVERAT@@) |
+| 1 V/ms bias ramp, supply off | input-pair oxide | @@VOX@@ V (@@VOXAT@@) |
 
-Two commands cover normal work. `make tia CORNER=tt CODE=7` runs the whole amplifier with the photodiode bench at one corner, prints the main figures of that code and writes a response plot into `build/`. `make test` runs the library tests, then `signoff run signoff/tia.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which installs what the project uses and calls `make test`.
+## 5. Layout
+
+The core is drawn by `layout/core.py` with klayout.db and is clean in Magic's and KLayout's DRC, and netgen matches it to `cells/tia_core.spice` (`signoff/tia_core.toml`). The input pair and the second pair are common centroid with dummies, the switch and load arrays are built from unit devices, the two feedback networks are mirror images, and the isolated p-wells sit in one deep n-well with their taps. Every port is labelled on metal 3 in the top cell.
+
+![The drawn core](doc/core_layout.png)
+
+The wiring capacitance of the main nets, from the extracted netlist, is given below.
+
+| Net | inp, inn | stage-1 outputs | stage-2 outputs | outp, outn | stage-2 sources | stage-1 tail |
+|---|---|---|---|---|---|---|
+| fF | 57 | 138 | 103 | 30 | 277, 289 | 297 |
+
+The figures are from the extraction of commit d4b2d2d (`signoff run signoff/tia_core.toml --only drc,lvs,pex`); the later change of the load weights and the bypass capacitor was checked again for DRC and LVS, and its wiring was not tabulated again.
+
+## 6. Use
+
+`make tia CORNER=tt CODE=7` runs the whole amplifier with the photodiode bench at one corner and writes a response plot into `build/`. `make test` runs the library tests, draws the core (`make layout`), runs `signoff run signoff/tia.toml` and `signoff run signoff/tia_core.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which installs what the project uses and calls `make test`. Only SIGNOFF PASS on the last line of a `signoff run` is signed off.
+
+The targets below run outside CI and write generated files into `doc/`.
+
+| Target | Runs | Writes |
+|---|---|---|
+| `make corners` | every bench at the four sign-off corners and the crossings ss_reslow_hot, ff_reshigh_cold and ff_hot_lowv, and the headroom, stab and im3 benches with a 90 and a 110 uA reference | `doc/corners.rst` |
+| `make mismatch` | 100 fixed-seed mismatch samples at tt, on the schematic: offset, code-7 transimpedance and HD2 | `doc/mismatch.rst` |
+| `make layout`, `make extract` | the core's GDS, and Magic's extraction with netgen's match | `build/` |
+| `make picture` | the layout picture | `doc/core_layout.png` |
 
 The project needs the tools below.
 
@@ -94,18 +133,21 @@ The project needs the tools below.
 |---|---|
 | `signoff` | the project's sign-off command; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 | every bench |
-| Python 3.11 with numpy, matplotlib and pytest | the measurement library `lestia`, the post scripts and the plot |
-| SKY130 PDK in `$PDK_ROOT/sky130A` | device models |
+| Magic, netgen and KLayout | DRC, LVS and extraction of the core, through `signoff` |
+| Python 3.11 with numpy, matplotlib, pytest and klayout | the measurement library `lestia`, the post scripts, the layout script and the plots |
+| SKY130 PDK in `$PDK_ROOT/sky130A` | device models and layer rules |
 
-`signoff` judges every row of the specification at the corners tt, ss_cold, ss_hot and ff_cold, and the rows and corners come from the locked `signoff/tia.limits.toml`. A row that is not met yet stands in `signoff/pending` with its best figure, and the run then ends in SIGNOFF OPEN. The list also names the parts not built yet: the drawn and extracted core, the Verilog-A model, the datasheet, the layout fault and the fault that must move a model figure.
+`signoff` judges every row at the corners tt, ss_cold, ss_hot and ff_cold, and the rows and corners come from the locked `signoff/tia.limits.toml`. A row that is not met yet stands in `signoff/pending` with its best figure, and the run then ends in SIGNOFF OPEN. The list also names the parts not built yet: the Verilog-A model, the datasheet and the fault that must move a model figure.
 
-## 6. Files
+## 7. Files
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block, and the top level |
-| `benches/` | ngspice decks, one a bench, with the shared photodiode front end and the loop-probe composition |
+| `cells/` | one SPICE subcircuit a block, the drawn core and the top level |
+| `layout/` | the core's layout script and its picture script |
+| `benches/` | ngspice decks, one a bench, with the shared photodiode front end, the loop-probe composition and the design-time configuration `design.toml` |
 | `lestia/` | raw-file reader, measurements and one post script a bench |
+| `scripts/` | the response plot and the generator of the corner and mismatch tables |
 | `tests/` | pytest tests, their generated inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | configuration, locked limits and the pending list |
-| `doc/` | design review table, design notes and the response plot |
+| `signoff/` | configurations, locked limits and the pending list |
+| `doc/` | design review table, design notes, generated corner and mismatch tables, response plot and layout picture |
