@@ -11,6 +11,7 @@ ipd  pdk 0 dc 0 ac 1
 .control
 set num_threads=1
 set appendwrite
+* every reset drops the save list, so it is given again after each one
 save v(outp) v(outn) v(inp) i(vinp)
 
 * response, codes 0 to 7
@@ -26,6 +27,7 @@ while code < 8
   alterparam n1 = $&bit1
   alterparam n2 = $&bit2
   reset
+  save v(outp) v(outn) v(inp) i(vinp)
   ac dec 40 10meg 5g
   write ac.raw
   let code = code + 1
@@ -34,6 +36,7 @@ end
 * input capacitance, code 7, outputs at AC ground
 alterparam chold = 1
 reset
+save v(outp) v(outn) v(inp) i(vinp)
 ac lin 3 400meg 600meg
 write ac.raw
 .endc

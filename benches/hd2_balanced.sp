@@ -13,6 +13,7 @@ ipdd pdkd 0 dc 0 ac 0.5 180 sin(0 {-amp/2} 400meg)
 .control
 set num_threads=1
 set appendwrite
+* every reset drops the save list, so it is given again after each one
 save v(outp) v(outn)
 
 * transimpedance at the tone
@@ -24,6 +25,7 @@ let zt = mag(v(outp) - v(outn))
 let current = 0.125 / zt
 alterparam amp = $&current
 reset
+save v(outp) v(outn)
 
 * 20 ns to settle, then 40 periods
 tran 5p 120n 0 5p

@@ -11,6 +11,7 @@ ipd  pdk 0 dc 0
 .control
 set num_threads=1
 set appendwrite
+* every reset drops the save list, so it is given again after each one
 save v(vdd) v(fop) v(fon) i(vprp) i(vprn) v(outp) v(outn) v(vcm) v(cmctl)
 
 * corner supply, from the deck's own operating point
@@ -31,6 +32,7 @@ while k < 41
   alterparam aip = 0
   alterparam ain = 0
   reset
+  save v(vdd) v(fop) v(fon) i(vprp) i(vprn) v(outp) v(outn) v(vcm) v(cmctl)
   op
   echo "headroom: step $&k supply $&v(vdd) V"
   write headroom.raw
@@ -38,6 +40,7 @@ while k < 41
   alterparam acp = 1
   alterparam acn = -1
   reset
+  save v(vdd) v(fop) v(fon) i(vprp) i(vprn) v(outp) v(outn) v(vcm) v(cmctl)
   ac dec 20 5meg 20meg
   write headroom.raw
 
@@ -46,6 +49,7 @@ while k < 41
   alterparam aip = 1
   alterparam ain = -1
   reset
+  save v(vdd) v(fop) v(fon) i(vprp) i(vprn) v(outp) v(outn) v(vcm) v(cmctl)
   ac dec 20 5meg 20meg
   write headroom.raw
 

@@ -13,6 +13,7 @@ ipd2 pdk 0 dc 0 ac 0 sin(0 {amp2} 410meg)
 .control
 set num_threads=1
 set appendwrite
+* every reset drops the save list, so it is given again after each one
 save v(outp) v(outn)
 
 * transimpedance at both tones
@@ -26,6 +27,7 @@ let current2 = 0.125 / zt[10]
 alterparam amp1 = $&current1
 alterparam amp2 = $&current2
 reset
+save v(outp) v(outn)
 
 * 20 ns to settle, then 40 and 41 periods
 tran 5p 120n 0 5p

@@ -12,6 +12,7 @@ ipd  pdk 0 dc 0 ac 1 sin(0 {amp} 400meg)
 .control
 set num_threads=1
 set appendwrite
+* every reset drops the save list, so it is given again after each one
 save v(outp) v(outn)
 
 * output offset
@@ -27,6 +28,7 @@ let zt = mag(v(outp) - v(outn))
 let current = 0.125 / zt[3]
 alterparam amp = $&current
 reset
+save v(outp) v(outn)
 tran 5p 120n 0 5p
 write mismatch.raw
 .endc

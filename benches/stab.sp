@@ -11,6 +11,7 @@ ipd  pdk 0 dc 0
 .control
 set num_threads=1
 set appendwrite
+* every reset drops the save list, so it is given again after each one
 save v(fop) v(fon) i(vprp) i(vprn)
 
 * four runs a code: DM voltage, DM current, CM voltage, CM current
@@ -31,6 +32,7 @@ while code < 8
   alterparam aip = 0
   alterparam ain = 0
   reset
+  save v(fop) v(fon) i(vprp) i(vprn)
   ac dec 20 10k 20g
   write stab.raw
 
@@ -39,6 +41,7 @@ while code < 8
   alterparam aip = 1
   alterparam ain = -1
   reset
+  save v(fop) v(fon) i(vprp) i(vprn)
   ac dec 20 10k 20g
   write stab.raw
 
@@ -47,6 +50,7 @@ while code < 8
   alterparam aip = 0
   alterparam ain = 0
   reset
+  save v(fop) v(fon) i(vprp) i(vprn)
   ac dec 20 10k 20g
   write stab.raw
 
@@ -55,6 +59,7 @@ while code < 8
   alterparam aip = 1
   alterparam ain = 1
   reset
+  save v(fop) v(fon) i(vprp) i(vprn)
   ac dec 20 10k 20g
   write stab.raw
 

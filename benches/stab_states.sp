@@ -31,6 +31,7 @@ ipd  pdk 0 dc 0
 .control
 set num_threads=1
 set appendwrite
+* every reset drops the save list, so it is given again after each one
 save v(vdd) v(fop) v(fon) i(vprp) i(vprn) v(ld0) v(ld1) v(ld2) v(fb0) v(fb1) v(fb2)
 
 * gate states as load code and switch code: the eight codes, every state
@@ -61,12 +62,14 @@ while state < length(loads)
   alterparam aip = 0
   alterparam ain = 0
   reset
+  save v(vdd) v(fop) v(fon) i(vprp) i(vprn) v(ld0) v(ld1) v(ld2) v(fb0) v(fb1) v(fb2)
   op
   write stab_states.raw
 
   alterparam acp = 1
   alterparam acn = -1
   reset
+  save v(vdd) v(fop) v(fon) i(vprp) i(vprn) v(ld0) v(ld1) v(ld2) v(fb0) v(fb1) v(fb2)
   ac dec 20 10k 20g
   write stab_states.raw
 
@@ -75,6 +78,7 @@ while state < length(loads)
   alterparam aip = 1
   alterparam ain = -1
   reset
+  save v(vdd) v(fop) v(fon) i(vprp) i(vprn) v(ld0) v(ld1) v(ld2) v(fb0) v(fb1) v(fb2)
   ac dec 20 10k 20g
   write stab_states.raw
 
@@ -83,6 +87,7 @@ while state < length(loads)
   alterparam aip = 0
   alterparam ain = 0
   reset
+  save v(vdd) v(fop) v(fon) i(vprp) i(vprn) v(ld0) v(ld1) v(ld2) v(fb0) v(fb1) v(fb2)
   ac dec 20 10k 20g
   write stab_states.raw
 
@@ -91,6 +96,7 @@ while state < length(loads)
   alterparam aip = 1
   alterparam ain = 1
   reset
+  save v(vdd) v(fop) v(fon) i(vprp) i(vprn) v(ld0) v(ld1) v(ld2) v(fb0) v(fb1) v(fb2)
   ac dec 20 10k 20g
   write stab_states.raw
 

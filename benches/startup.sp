@@ -23,6 +23,7 @@ set num_threads=1
 set appendwrite
 * The core's stage-1 nets go by their extracted names. A --schematic run
 * finds no such vector, so ngspice saves every node there instead.
+* every reset drops the save list, so it is given again after each one
 save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1_tail) v(xdut.xcore.xs1_dn) v(xdut.xcore.xs1_dp) v(xdut.o2p) v(xdut.o2n)
 
 * operating point at the full supply
@@ -39,6 +40,7 @@ write startup.raw
 alterparam vpd0 = 0
 alterparam tpd = 300u
 reset
+save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1_tail) v(xdut.xcore.xs1_dn) v(xdut.xcore.xs1_dp) v(xdut.o2p) v(xdut.o2n)
 tran 20n 500u 0 20n
 write startup.raw
 
@@ -46,12 +48,14 @@ write startup.raw
 alterparam tramp = 1k
 alterparam tpd = 1u
 reset
+save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1_tail) v(xdut.xcore.xs1_dn) v(xdut.xcore.xs1_dp) v(xdut.o2p) v(xdut.o2n)
 tran 20n 30u 0 20n
 write startup.raw
 
 * bias at the datasheet's slowest edge, 1 V/ms, supply held at 0 V
 alterparam tbias = 3.3m
 reset
+save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1_tail) v(xdut.xcore.xs1_dn) v(xdut.xcore.xs1_dp) v(xdut.o2p) v(xdut.o2n)
 tran 1u 3.4m 0 1u
 write startup.raw
 
@@ -59,6 +63,7 @@ write startup.raw
 alterparam tramp = 1u
 alterparam tpd = 300u
 reset
+save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1_tail) v(xdut.xcore.xs1_dn) v(xdut.xcore.xs1_dp) v(xdut.o2p) v(xdut.o2n)
 tran 1u 3.7m 0 1u
 write startup.raw
 
@@ -70,6 +75,7 @@ alterparam tpd = 1n
 alterparam tbias = 1u
 alterparam glatch = 1
 reset
+save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1_tail) v(xdut.xcore.xs1_dn) v(xdut.xcore.xs1_dp) v(xdut.o2p) v(xdut.o2n)
 tran 50n 200u 0 50n
 write startup.raw
 
@@ -77,6 +83,7 @@ write startup.raw
 alterparam glatch = 0
 alterparam tdip = 5u
 reset
+save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1_tail) v(xdut.xcore.xs1_dn) v(xdut.xcore.xs1_dp) v(xdut.o2p) v(xdut.o2n)
 tran 50n 220u 0 50n
 write startup.raw
 .endc
