@@ -678,3 +678,43 @@ at ff_hot_lowv.
      - 518
      - 385
 
+28. Benches that saved every node after a reset
+-----------------------------------------------
+
+ngspice drops a deck's ``save`` list on every ``reset``, so each run
+after the first saved every node. On the schematic this went unseen. On
+the extracted core the im3 raw file grew to 446 MB and the start-up raw
+file to 788 MB at tt, and two start-up runs of ``make corners`` passed
+``signoff``'s 30 minute limit. Each deck now gives its save list again
+after every ``reset``. The figures at tt are unchanged (ac, stab,
+headroom, im3 and startup benches), and the raw files are 0.07 to 5 MB.
+
+29. Crossings and reference current
+-----------------------------------
+
+``make corners`` runs every bench at the three crossings and the
+headroom, stab and im3 benches with a 90 and a 110 uA reference at the
+four sign-off corners (``doc/corners.rst``, extracted core). The cases
+below miss a row there and are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - ff_hot_lowv
+     - No code-0 loop crossover, so the stab bench fails (note 20). IM3
+       -43.6 dBc.
+   * - ss_reslow_hot
+     - IM3 -42.9 dBc. The code-7 transimpedance is 61.04 dBohm, 1.04 dB
+       over the limit.
+   * - 90 uA reference
+     - No code-0 loop crossover at ff_cold. IM3 -44.96 dBc at ss_hot and
+       -43.7 at ss_cold.
+   * - 110 uA reference
+     - IM3 -44.0 dBc at ss_cold. @@HEADROOM110@@
+
+The other rows hold at these cases. The lowest common-mode margin is
+49.8 degrees at ff_reshigh_cold, and the noise is 7.7 pA/rtHz at
+ss_reslow_hot.
+

@@ -234,7 +234,7 @@ extracted, over the four sign-off corners.
      - info
      - None; a balanced photodiode connection is a candidate mode.
      - ``hd2_balanced`` at tt: -88.6 dBc with the photocurrent split into
-       equal and opposite halves, against @@HD2SE@@ dBc single-ended (``make mismatch``, mean of the samples).
+       equal and opposite halves, against -27.6 dBc single-ended (mean of the 100 samples of ``make mismatch``, schematic).
    * - Case 2 of the plan review, the core never checked as one layout
      - Two crossed wires between drawn leaves pass every leaf LVS.
      - high
