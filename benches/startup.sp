@@ -33,7 +33,7 @@ let vcorner = v(vdd)
 set vnom = "$&vcorner"
 
 * supply ramp from 0 V in 1 us, bias present
-tran 20n 300u 0 20n
+tran 100n 300u 0 100n
 write startup.raw
 
 * supply first, bias ramp at 300 us once the supply has settled, then recovery
@@ -41,7 +41,7 @@ alterparam vpd0 = 0
 alterparam tpd = 300u
 reset
 save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1_tail) v(xdut.xcore.xs1_dn) v(xdut.xcore.xs1_dp) v(xdut.o2p) v(xdut.o2n)
-tran 20n 500u 0 20n
+tran 100n 500u 0 100n
 write startup.raw
 
 * bias ramp at 1 us, supply held at 0 V
@@ -76,7 +76,7 @@ alterparam tbias = 1u
 alterparam glatch = 1
 reset
 save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1_tail) v(xdut.xcore.xs1_dn) v(xdut.xcore.xs1_dp) v(xdut.o2p) v(xdut.o2n)
-tran 50n 200u 0 50n
+tran 100n 200u 0 100n
 write startup.raw
 
 * supply dip to 0 V for 10 us at 5 us
@@ -84,7 +84,7 @@ alterparam glatch = 0
 alterparam tdip = 5u
 reset
 save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1_tail) v(xdut.xcore.xs1_dn) v(xdut.xcore.xs1_dp) v(xdut.o2p) v(xdut.o2n)
-tran 50n 220u 0 50n
+tran 100n 220u 0 100n
 write startup.raw
 .endc
 .end
