@@ -167,7 +167,7 @@ def write_mismatch(args):
              f" {len(runs)} samples with fixed seeds 1 to {len(runs)}. The offset is"
              " the DC differential output at code 7, the transimpedance is at"
              " 100 MHz and code 7, and HD2 is one 400 MHz tone of 0.25 Vpp"
-             " differential at the output.",
+             " differential at the output." + (f" {args.note}" if args.note else ""),
              "",
              "The statistics of each figure over the samples that printed it are listed below.",
              ""]
