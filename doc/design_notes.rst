@@ -712,7 +712,7 @@ below miss a row there and are listed in ``signoff/pending``.
      - No code-0 loop crossover at ff_cold. IM3 -44.96 dBc at ss_hot and
        -43.7 at ss_cold.
    * - 110 uA reference
-     - IM3 -44.0 dBc at ss_cold. @@HEADROOM110@@
+     - IM3 -44.0 dBc at ss_cold. The supply margin of the 10 MHz loop gain is 46.9 mV at ss_cold, under its 50 mV limit (56.2 mV with 90 uA).
 
 The other rows hold at these cases. The lowest common-mode margin is
 49.8 degrees at ff_reshigh_cold, and the noise is 7.7 pA/rtHz at

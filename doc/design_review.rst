@@ -124,7 +124,7 @@ over the corners tt, ss_cold, ss_hot and ff_cold.
        corner).
 
 Case 1 was superseded by finding F1 below, and case 2 was closed by the
-drawn core (F-table, last row).
+drawn core (section 2, last row).
 
 2. Findings on the first cut
 ============================
@@ -163,7 +163,11 @@ extracted, over the four sign-off corners.
      - 10 Mohm across the source; the current is the deck parameter
        ``iref_dc``.
      - Every row is run with the corrected source. The headroom, stab
-       and im3 benches at 90 and 110 uA: @@IREF@@
+       and im3 benches at 90 and 110 uA: the supply margin is 46.9 mV at ss_cold with 110 uA, under
+       its 50 mV limit, code 0 has no loop crossover at ff_cold with
+       90 uA, and IM3 misses at ss_cold with both currents and at ss_hot
+       with 90 uA (-44.96 dBc). Listed in ``signoff/pending`` (design
+       notes, section 29).
    * - F3 The stage-1 replica had no cascode
      - tt, 1.70 to 1.90 V: stage-1 current +16.9%.
      - medium
@@ -216,7 +220,7 @@ extracted, over the four sign-off corners.
      - LVT escape devices from each stage-2 drain to its pair source,
        gated by ``cmctl`` (design notes, section 18); row ``recovery``.
      - ``startup``: start from the high state, a 10 us supply dip and a
-       1 us bias step each return within @@RECOVER@@ us (@@RECOVERAT@@),
+       1 us bias step each return within 107.0 us (ss_hot),
        met.
    * - F10 Forward-biased follower wells cost the code-7 margin
      - ss with res low at 85 C: code 7 near 60.0 dBohm.

@@ -52,7 +52,7 @@ The top-level subcircuit `tia` has the pins below.
 
 ## 3. Electrical characteristics
 
-The figures below are the specification's rows and the project's rows over the four sign-off corners, from the `make corners` run recorded in `doc/corners.rst` (circuits and layout of commit f5071ea, unchanged since). Every figure is from the extracted core, with the other blocks from their schematics. The HD2 row is from @@HD2RUN@@.
+The figures below are the specification's rows and the project's rows over the four sign-off corners, from the `make corners` runs recorded in `doc/corners.rst` (circuits and layout of commit f5071ea, unchanged since, and the start-up bench of commit cce1076). Every figure is from the extracted core, with the other blocks from their schematics. The HD2 row is from @@HD2RUN@@.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -67,16 +67,16 @@ The figures below are the specification's rows and the project's rows over the f
 | Verilog-A model against transistors | at most 0.5 | | dB | | not built |
 | smallest step between codes, transient, tt | at least 0.5 | 1.85 | dB | tt | met, extracted |
 | smallest step between codes, transient | at least 0.5 | 1.53 | dB | ss_hot | met, extracted |
-| power-up settling | at most 200 | @@SETTLE@@ | us | @@SETTLEAT@@ | met, extracted |
+| power-up settling | at most 200 | 78.7 | us | ss_hot | met, extracted |
 | supply margin of the 10 MHz loop gain | at least 50 | 51.4 | mV | ss_cold | met, extracted |
 | HD2, 20-sample mismatch set (stretch) | at most -50 | @@HD2@@ | dBc | tt | missed, extracted |
 | noise at tt (stretch) | at most 7 | 6.37 | pA/rtHz | tt | met, extracted |
-| input-pair oxide during a 1 V/ms bias ramp, supply off (project) | at most 1.8 | @@VOX@@ | V | @@VOXAT@@ | met, extracted |
+| input-pair oxide during a 1 V/ms bias ramp, supply off (project) | at most 1.8 | 0.017 | V | ss_hot | met, extracted |
 | load gate ahead of switch gate, falling bit (project) | at least 50 | 134 | ps | ff_cold | met, extracted |
 | switch gate ahead of load gate, rising bit (project) | at least 50 | 259 | ps | ff_cold | met, extracted |
 | output common mode less `vcm` (project) | within 10 | -2.27 | mV | ss_hot | met, extracted |
 | `cmctl` distance from either rail (project) | at least 100 | 850 | mV | ss_hot | met, extracted |
-| return from the high common-mode state, a supply dip and a bias step (project) | at most 200 | @@RECOVER@@ | us | @@RECOVERAT@@ | met, extracted |
+| return from the high common-mode state, a supply dip and a bias step (project) | at most 200 | 107.0 | us | ss_hot | met, extracted |
 
 The supply current is 25.9 mA at ff_cold, where the specification sets no limit. The transimpedance at 100 MHz of each code at tt, from the ac bench of the same run, is given below.
 
@@ -96,9 +96,9 @@ The photodiode bias must not move faster than 1 V/ms, with the supply on or off.
 
 | Case | Figure | Worst over the four corners |
 |---|---|---|
-| power-up from 0 V | settling within 10 mV | @@SETTLE@@ us (@@SETTLEAT@@) |
-| start from the high common-mode state, supply dip, bias step | settling within 10 mV | @@RECOVER@@ us (@@RECOVERAT@@) |
-| 1 V/ms bias ramp, supply off | input-pair oxide | @@VOX@@ V (@@VOXAT@@) |
+| power-up from 0 V | settling within 10 mV | 78.7 us (ss_hot) |
+| start from the high common-mode state, supply dip, bias step | settling within 10 mV | 107.0 us (ss_hot) |
+| 1 V/ms bias ramp, supply off | input-pair oxide | 0.017 V (ss_hot) |
 
 ## 5. Layout
 
