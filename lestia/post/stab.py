@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------
 
 from lestia import find_plots, read_raw
-from lestia.measure import MeasureError, crossings, gain_at_db, phase_margin
-from lestia.post import probe_loop_gain, run_dir
+from lestia.measure import MeasureError, crossings, gain_at_db
+from lestia.post import loop_margins, run_dir
 from lestia.report import emit
 
 CODES = 8
@@ -21,12 +21,9 @@ def main():
     missing = []
     for code in range(CODES):
         runs = plots[4 * code:4 * code + 4]
-        for mode, sign, pair in (("dm", -1, runs[0:2]), ("cm", +1, runs[2:4])):
-            freq, loop = probe_loop_gain(*pair, sign)
+        for mode, freq, loop, pm, fc, error in loop_margins(runs):
             emit(f"t10_{mode}_c{code}_db", gain_at_db(freq, loop, 10e6))
-            try:
-                pm, fc = phase_margin(freq, loop)
-            except MeasureError as error:
+            if error:
                 missing.append(f"{mode} code {code}: {error}")
                 continue
             emit(f"pm_{mode}_c{code}_deg", pm)

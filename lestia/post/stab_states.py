@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------
 
 from lestia import find_plots, read_raw
-from lestia.measure import MeasureError, phase_margin
-from lestia.post import probe_loop_gain, run_dir
+from lestia.measure import MeasureError
+from lestia.post import loop_margins, run_dir
 from lestia.report import emit
 
 BITS = 3
@@ -42,11 +42,8 @@ def main():
     for index, op in enumerate(points):
         loads, switches = gate_state(op)
         runs = sweeps[4 * index:4 * index + 4]
-        for mode, sign, pair in (("dm", -1, runs[0:2]), ("cm", +1, runs[2:4])):
-            freq, loop = probe_loop_gain(*pair, sign)
-            try:
-                pm, fc = phase_margin(freq, loop)
-            except MeasureError as error:
+        for mode, _, _, pm, fc, error in loop_margins(runs):
+            if error:
                 missing.append(f"{mode} loads {loads} switches {switches}: {error}")
                 continue
             emit(f"pm_{mode}_l{loads}_s{switches}_deg", pm)
