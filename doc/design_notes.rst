@@ -718,3 +718,26 @@ The other rows hold at these cases. The lowest common-mode margin is
 49.8 degrees at ff_reshigh_cold, and the noise is 7.7 pA/rtHz at
 ss_reslow_hot.
 
+30. Second harmonic of the single-ended drive
+---------------------------------------------
+
+With the photodiode on ``inp`` alone, one 400 MHz tone of 0.25 Vpp
+differential gives -27.6 dBc of second harmonic (mean of the 100 samples
+of ``make mismatch``, schematic). The same tone split into equal and
+opposite halves on both inputs gives -88.6 dBc at tt (``hd2_balanced``
+bench in ``make corners``, extracted core).
+
+A current into one input is half differential and half common mode. The
+loop holds the differential half, but nothing holds the common-mode half
+at RF, and it flows through RF into the output common mode, so the input
+common mode moves by about half the differential output. The first pair
+sits on a 16 ohm resistor tail, so its tail current, and with it the
+transconductance of both devices, follows that common-mode swing at the
+signal frequency. The differential signal is therefore multiplied by a
+copy of itself, which is a second-order product that appears in the
+differential output. The balanced drive removes the common-mode half, and
+what is left comes from the small asymmetries of the circuit. The 1.71 V
+stack leaves no room for a high-impedance tail, so the stretch HD2 row is
+not expected with the single-ended connection, and a balanced photodiode
+connection is the candidate mode.
+
