@@ -52,7 +52,7 @@ The top-level subcircuit `tia` has the pins below.
 
 ## 3. Electrical characteristics
 
-The figures below are the specification's rows and the project's rows over the four sign-off corners, from the `make corners` runs recorded in `doc/corners.rst` (circuits and layout of commit f5071ea, unchanged since, and the start-up bench of commit cce1076). Every figure is from the extracted core, with the other blocks from their schematics. The HD2 row is from @@HD2RUN@@.
+The figures below are the specification's rows and the project's rows over the four sign-off corners, from the `make corners` runs recorded in `doc/corners.rst` (circuits and layout of commit f5071ea, unchanged since, and the start-up bench of commit cce1076). Every figure is from the extracted core, with the other blocks from their schematics. The HD2 row is from the 20 samples of `signoff run signoff/tia.toml` in the clean-clone run of `.ci/run` at commit cce1076 on the development machine.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The figures below are the specification's rows and the project's rows over the f
 | smallest step between codes, transient | at least 0.5 | 1.53 | dB | ss_hot | met, extracted |
 | power-up settling | at most 200 | 78.7 | us | ss_hot | met, extracted |
 | supply margin of the 10 MHz loop gain | at least 50 | 51.4 | mV | ss_cold | met, extracted |
-| HD2, 20-sample mismatch set (stretch) | at most -50 | @@HD2@@ | dBc | tt | missed, extracted |
+| HD2, 20-sample mismatch set (stretch) | at most -50 | -25.9 | dBc | tt | missed, extracted |
 | noise at tt (stretch) | at most 7 | 6.37 | pA/rtHz | tt | met, extracted |
 | input-pair oxide during a 1 V/ms bias ramp, supply off (project) | at most 1.8 | 0.017 | V | ss_hot | met, extracted |
 | load gate ahead of switch gate, falling bit (project) | at least 50 | 134 | ps | ff_cold | met, extracted |
