@@ -8,11 +8,12 @@ lestia ac response at every code
 xdut inp inn outp outn c0 c1 c2 iref vdd 0 tia
 ipd  pdk 0 dc 0 ac 1
 
+* saved by a netlist line, which outlasts every reset in the control block
+.save v(outp) v(outn) v(inp) i(vinp)
+
 .control
 set num_threads=1
 set appendwrite
-* every reset drops the save list, so it is given again after each one
-save v(outp) v(outn) v(inp) i(vinp)
 
 * response, codes 0 to 7
 let code = 0
@@ -27,7 +28,6 @@ while code < 8
   alterparam n1 = $&bit1
   alterparam n2 = $&bit2
   reset
-  save v(outp) v(outn) v(inp) i(vinp)
   ac dec 40 10meg 5g
   write ac.raw
   let code = code + 1
@@ -36,7 +36,6 @@ end
 * input capacitance, code 7, outputs at AC ground
 alterparam chold = 1
 reset
-save v(outp) v(outn) v(inp) i(vinp)
 ac lin 3 400meg 600meg
 write ac.raw
 .endc

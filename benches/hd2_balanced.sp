@@ -10,11 +10,12 @@ xdut inp inn outp outn c0 c1 c2 iref vdd 0 tia
 ipd  pdk  0 dc 0 ac 0.5  sin(0 {amp/2} 400meg)
 ipdd pdkd 0 dc 0 ac 0.5 180 sin(0 {-amp/2} 400meg)
 
+* saved by a netlist line, which outlasts every reset in the control block
+.save v(outp) v(outn)
+
 .control
 set num_threads=1
 set appendwrite
-* every reset drops the save list, so it is given again after each one
-save v(outp) v(outn)
 
 * transimpedance at the tone
 ac lin 1 400meg 400meg
@@ -25,7 +26,6 @@ let zt = mag(v(outp) - v(outn))
 let current = 0.125 / zt
 alterparam amp = $&current
 reset
-save v(outp) v(outn)
 
 * 20 ns to settle, then 40 periods
 tran 5p 120n 0 5p

@@ -8,11 +8,12 @@ lestia headroom 10 MHz differential loop gain as the supply falls, code 7
 * photodiode at rest
 ipd  pdk 0 dc 0
 
+* saved by a netlist line, which outlasts every reset in the control block
+.save v(vdd) v(fop) v(fon) i(vprp) i(vprn) v(outp) v(outn) v(vcm) v(cmctl)
+
 .control
 set num_threads=1
 set appendwrite
-* every reset drops the save list, so it is given again after each one
-save v(vdd) v(fop) v(fon) i(vprp) i(vprn) v(outp) v(outn) v(vcm) v(cmctl)
 
 * corner supply, from the deck's own operating point
 op
@@ -32,7 +33,6 @@ while k < 41
   alterparam aip = 0
   alterparam ain = 0
   reset
-  save v(vdd) v(fop) v(fon) i(vprp) i(vprn) v(outp) v(outn) v(vcm) v(cmctl)
   op
   echo "headroom: step $&k supply $&v(vdd) V"
   write headroom.raw
@@ -40,7 +40,6 @@ while k < 41
   alterparam acp = 1
   alterparam acn = -1
   reset
-  save v(vdd) v(fop) v(fon) i(vprp) i(vprn) v(outp) v(outn) v(vcm) v(cmctl)
   ac dec 20 5meg 20meg
   write headroom.raw
 
@@ -49,7 +48,6 @@ while k < 41
   alterparam aip = 1
   alterparam ain = -1
   reset
-  save v(vdd) v(fop) v(fon) i(vprp) i(vprn) v(outp) v(outn) v(vcm) v(cmctl)
   ac dec 20 5meg 20meg
   write headroom.raw
 

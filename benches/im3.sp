@@ -10,11 +10,12 @@ xdut inp inn outp outn c0 c1 c2 iref vdd 0 tia
 ipd1 pdk 0 dc 0 ac 1 sin(0 {amp1} 400meg)
 ipd2 pdk 0 dc 0 ac 0 sin(0 {amp2} 410meg)
 
+* saved by a netlist line, which outlasts every reset in the control block
+.save v(outp) v(outn)
+
 .control
 set num_threads=1
 set appendwrite
-* every reset drops the save list, so it is given again after each one
-save v(outp) v(outn)
 
 * transimpedance at both tones
 ac lin 11 400meg 410meg
@@ -27,7 +28,6 @@ let current2 = 0.125 / zt[10]
 alterparam amp1 = $&current1
 alterparam amp2 = $&current2
 reset
-save v(outp) v(outn)
 
 * 20 ns to settle, then 40 and 41 periods
 tran 5p 120n 0 5p

@@ -9,11 +9,12 @@ lestia offset, code-7 transimpedance and second harmonic of one mismatch sample
 xdut inp inn outp outn c0 c1 c2 iref vdd 0 tia
 ipd  pdk 0 dc 0 ac 1 sin(0 {amp} 400meg)
 
+* saved by a netlist line, which outlasts every reset in the control block
+.save v(outp) v(outn)
+
 .control
 set num_threads=1
 set appendwrite
-* every reset drops the save list, so it is given again after each one
-save v(outp) v(outn)
 
 * output offset
 op
@@ -28,7 +29,6 @@ let zt = mag(v(outp) - v(outn))
 let current = 0.125 / zt[3]
 alterparam amp = $&current
 reset
-save v(outp) v(outn)
 tran 5p 120n 0 5p
 write mismatch.raw
 .endc

@@ -8,11 +8,12 @@ lestia stab loop gain by Tian probe, differential and common mode, every code
 * photodiode at rest
 ipd  pdk 0 dc 0
 
+* saved by a netlist line, which outlasts every reset in the control block
+.save v(fop) v(fon) i(vprp) i(vprn)
+
 .control
 set num_threads=1
 set appendwrite
-* every reset drops the save list, so it is given again after each one
-save v(fop) v(fon) i(vprp) i(vprn)
 
 * four runs a code: DM voltage, DM current, CM voltage, CM current
 let code = 0
@@ -32,7 +33,6 @@ while code < 8
   alterparam aip = 0
   alterparam ain = 0
   reset
-  save v(fop) v(fon) i(vprp) i(vprn)
   ac dec 20 10k 20g
   write stab.raw
 
@@ -41,7 +41,6 @@ while code < 8
   alterparam aip = 1
   alterparam ain = -1
   reset
-  save v(fop) v(fon) i(vprp) i(vprn)
   ac dec 20 10k 20g
   write stab.raw
 
@@ -50,7 +49,6 @@ while code < 8
   alterparam aip = 0
   alterparam ain = 0
   reset
-  save v(fop) v(fon) i(vprp) i(vprn)
   ac dec 20 10k 20g
   write stab.raw
 
@@ -59,7 +57,6 @@ while code < 8
   alterparam aip = 1
   alterparam ain = 1
   reset
-  save v(fop) v(fon) i(vprp) i(vprn)
   ac dec 20 10k 20g
   write stab.raw
 

@@ -28,11 +28,12 @@ vfb2   fb2  0     {vdd*(1-s2)}
 * photodiode at rest
 ipd  pdk 0 dc 0
 
+* saved by a netlist line, which outlasts every reset in the control block
+.save v(vdd) v(fop) v(fon) i(vprp) i(vprn) v(ld0) v(ld1) v(ld2) v(fb0) v(fb1) v(fb2)
+
 .control
 set num_threads=1
 set appendwrite
-* every reset drops the save list, so it is given again after each one
-save v(vdd) v(fop) v(fon) i(vprp) i(vprn) v(ld0) v(ld1) v(ld2) v(fb0) v(fb1) v(fb2)
 
 * gate states as load code and switch code: the eight codes, every state
 * the break-before-make driver allows, then switches on over loads at 7
@@ -62,14 +63,12 @@ while state < length(loads)
   alterparam aip = 0
   alterparam ain = 0
   reset
-  save v(vdd) v(fop) v(fon) i(vprp) i(vprn) v(ld0) v(ld1) v(ld2) v(fb0) v(fb1) v(fb2)
   op
   write stab_states.raw
 
   alterparam acp = 1
   alterparam acn = -1
   reset
-  save v(vdd) v(fop) v(fon) i(vprp) i(vprn) v(ld0) v(ld1) v(ld2) v(fb0) v(fb1) v(fb2)
   ac dec 20 10k 20g
   write stab_states.raw
 
@@ -78,7 +77,6 @@ while state < length(loads)
   alterparam aip = 1
   alterparam ain = -1
   reset
-  save v(vdd) v(fop) v(fon) i(vprp) i(vprn) v(ld0) v(ld1) v(ld2) v(fb0) v(fb1) v(fb2)
   ac dec 20 10k 20g
   write stab_states.raw
 
@@ -87,7 +85,6 @@ while state < length(loads)
   alterparam aip = 0
   alterparam ain = 0
   reset
-  save v(vdd) v(fop) v(fon) i(vprp) i(vprn) v(ld0) v(ld1) v(ld2) v(fb0) v(fb1) v(fb2)
   ac dec 20 10k 20g
   write stab_states.raw
 
@@ -96,7 +93,6 @@ while state < length(loads)
   alterparam aip = 1
   alterparam ain = 1
   reset
-  save v(vdd) v(fop) v(fon) i(vprp) i(vprn) v(ld0) v(ld1) v(ld2) v(fb0) v(fb1) v(fb2)
   ac dec 20 10k 20g
   write stab_states.raw
 

@@ -18,13 +18,13 @@ bcin inn      0 i={glatch}*(v(inn)-{vlatch})*max(0,1-time/{tlatch})
 bcdp xdut.o2p 0 i={glatch}*(v(xdut.o2p)-v(vdd))*max(0,1-time/{tlatch})
 bcdn xdut.o2n 0 i={glatch}*(v(xdut.o2n)-v(vdd))*max(0,1-time/{tlatch})
 
+* saved by a netlist line, which outlasts every reset in the control block;
+* the core's stage-1 nets go by their extracted names
+.save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1_tail) v(xdut.xcore.xs1_dn) v(xdut.xcore.xs1_dp) v(xdut.o2p) v(xdut.o2n)
+
 .control
 set num_threads=1
 set appendwrite
-* The core's stage-1 nets go by their extracted names. A --schematic run
-* finds no such vector, so ngspice saves every node there instead.
-* every reset drops the save list, so it is given again after each one
-save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1_tail) v(xdut.xcore.xs1_dn) v(xdut.xcore.xs1_dp) v(xdut.o2p) v(xdut.o2n)
 
 * operating point at the full supply
 op
@@ -40,7 +40,6 @@ write startup.raw
 alterparam vpd0 = 0
 alterparam tpd = 300u
 reset
-save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1_tail) v(xdut.xcore.xs1_dn) v(xdut.xcore.xs1_dp) v(xdut.o2p) v(xdut.o2n)
 tran 100n 500u 0 100n
 write startup.raw
 
@@ -48,14 +47,12 @@ write startup.raw
 alterparam tramp = 1k
 alterparam tpd = 1u
 reset
-save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1_tail) v(xdut.xcore.xs1_dn) v(xdut.xcore.xs1_dp) v(xdut.o2p) v(xdut.o2n)
 tran 20n 30u 0 20n
 write startup.raw
 
 * bias at the datasheet's slowest edge, 1 V/ms, supply held at 0 V
 alterparam tbias = 3.3m
 reset
-save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1_tail) v(xdut.xcore.xs1_dn) v(xdut.xcore.xs1_dp) v(xdut.o2p) v(xdut.o2n)
 tran 1u 3.4m 0 1u
 write startup.raw
 
@@ -63,7 +60,6 @@ write startup.raw
 alterparam tramp = 1u
 alterparam tpd = 300u
 reset
-save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1_tail) v(xdut.xcore.xs1_dn) v(xdut.xcore.xs1_dp) v(xdut.o2p) v(xdut.o2n)
 tran 1u 3.7m 0 1u
 write startup.raw
 
@@ -75,7 +71,6 @@ alterparam tpd = 1n
 alterparam tbias = 1u
 alterparam glatch = 1
 reset
-save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1_tail) v(xdut.xcore.xs1_dn) v(xdut.xcore.xs1_dp) v(xdut.o2p) v(xdut.o2n)
 tran 100n 200u 0 100n
 write startup.raw
 
@@ -83,7 +78,6 @@ write startup.raw
 alterparam glatch = 0
 alterparam tdip = 5u
 reset
-save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1_tail) v(xdut.xcore.xs1_dn) v(xdut.xcore.xs1_dp) v(xdut.o2p) v(xdut.o2n)
 tran 100n 220u 0 100n
 write startup.raw
 .endc

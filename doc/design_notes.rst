@@ -685,8 +685,8 @@ ngspice drops a deck's ``save`` list on every ``reset``, so each run
 after the first saved every node. On the schematic this went unseen. On
 the extracted core the im3 raw file grew to 446 MB and the start-up raw
 file to 788 MB at tt, and two start-up runs of ``make corners`` passed
-``signoff``'s 30 minute limit. Each deck now gives its save list again
-after every ``reset``. The figures at tt are unchanged (ac, stab,
+``signoff``'s 30 minute limit. Each deck now saves through a netlist
+``.save`` line, which every ``reset`` keeps. The figures at tt are unchanged (ac, stab,
 headroom, im3 and startup benches), and the raw files are 0.07 to 5 MB.
 
 29. Crossings and reference current
