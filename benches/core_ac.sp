@@ -8,9 +8,9 @@ vdd   vdd  0    {vdd}
 iref  0    iref 100u
 
 * device under test at code 7, loads and switches off
-xbias iref nbias pbias vcm vdd 0                                tia_bias
-xdut  inp inn o2p o2n outp outn ld0 ld1 ld2 fb0 fb1 fb2 cmctl vdd 0 tia_core
-xfol  o2p o2n fop fon nbias vdd 0                               tia_follower
+xbias iref nbias pbias ntail pwell vcm vdd 0                                tia_bias
+xdut  inp inn o2p o2n outp outn ld0 ld1 ld2 fb0 fb1 fb2 cmctl ntail pwell vdd 0 tia_core
+xfol  o2p o2n fop fon nbias pbias vdd 0                               tia_follower
 vld0  ld0  0    {vdd}
 vld1  ld1  0    {vdd}
 vld2  ld2  0    {vdd}

@@ -9,10 +9,10 @@
 * injection current flows from ground into that node. The deck sets
 * acp, acn, aip, ain.
 
-xbias  iref nbias pbias vcm vdd 0                      tia_bias
+xbias  iref nbias pbias ntail pwell vcm vdd 0                      tia_bias
 xdrv   c0 c1 c2 fb0 fb1 fb2 ld0 ld1 ld2 vdd 0          tia_driver
-xcore  inp inn o2p o2n outp outn ld0 ld1 ld2 fb0 fb1 fb2 cmctl vdd 0 tia_core
-xfol   o2p o2n fop fon nbias vdd 0                     tia_follower
+xcore  inp inn o2p o2n outp outn ld0 ld1 ld2 fb0 fb1 fb2 cmctl ntail pwell vdd 0 tia_core
+xfol   o2p o2n fop fon nbias pbias vdd 0                     tia_follower
 xcmfb  outp outn vcm cmctl pbias vdd 0                 tia_cmfb
 
 * probes, + on the follower side

@@ -5,10 +5,10 @@ lestia model blocks, two-port parameters of the forward amplifier and feedback a
 .param b0=1 b1=1 b2=1 aip=0 ain=0 aop=0 aon=0
 
 * blocks, wired as in cells/tia.spice
-xbias  iref nbias pbias vcm vdd 0                      tia_bias
+xbias  iref nbias pbias ntail pwell vcm vdd 0                      tia_bias
 xdrv   c0 c1 c2 fb0 fb1 fb2 ld0 ld1 ld2 vdd 0          tia_driver
-xcore  inp inn o2p o2n outp outn ld0 ld1 ld2 fb0 fb1 fb2 cmctl vdd 0 tia_core
-xfol   o2p o2n outp outn nbias vdd 0                   tia_follower
+xcore  inp inn o2p o2n outp outn ld0 ld1 ld2 fb0 fb1 fb2 cmctl ntail pwell vdd 0 tia_core
+xfol   o2p o2n outp outn nbias pbias vdd 0                   tia_follower
 xcmfb  outp outn vcm cmctl pbias vdd 0                 tia_cmfb
 
 * supply, reference and code pins

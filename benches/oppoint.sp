@@ -12,7 +12,8 @@ ipd  pdk 0 dc 0
 * stays in benches/design.toml and out of the sign-off configuration.
 .control
 set num_threads=1
-save v(vdd) v(outp) v(outn) v(xdut.vcm) v(xdut.cmctl) v(xdut.o2p) v(xdut.o2n) v(xdut.o1p)
+save v(vdd) v(outp) v(outn) v(inp) v(xdut.vcm) v(xdut.cmctl) v(xdut.o2p) v(xdut.o2n) v(xdut.o1p)
+save v(xdut.xcore.xs1.tail) v(xdut.xcore.xs1.ts) v(xdut.pwell) v(xdut.xbias.rs) v(xdut.xbias.rw) v(xdut.ntail) v(xdut.xfol.wp)
 save @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xbias.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xm2.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xbias.xm3.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xm3.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xm3.msky130_fd_pr__pfet_01v8[id]
@@ -21,6 +22,11 @@ save @m.xdut.xbias.xm5.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xm5.msky1
 save @m.xdut.xbias.xm6.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xm6.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xbias.xm8.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xm8.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xm8.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xbias.xm9.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xm9.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xm9.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xbias.xm10.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xm10.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xm10.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xbias.xm11.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xm11.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xbias.xm11.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xbias.xm12.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xm12.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xm12.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xcore.xs1.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xs1.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xs1.xmt.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xcore.xs1.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xs1.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xs1.xm1a.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xdut.xcore.xs1.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xs1.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xs1.xm2a.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xdut.xcore.xs2.xm1a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xs2.xm1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xs2.xm1a.msky130_fd_pr__nfet_01v8[id]

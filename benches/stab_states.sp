@@ -6,9 +6,9 @@ lestia stab with the load and switch gates driven apart, every gate state
 .include $ROOT/benches/frontend.inc
 
 * amplifier as in benches/loop.inc, without the driver; change the two together
-xbias  iref nbias pbias vcm vdd 0                      tia_bias
-xcore  inp inn o2p o2n outp outn ld0 ld1 ld2 fb0 fb1 fb2 cmctl vdd 0 tia_core
-xfol   o2p o2n fop fon nbias vdd 0                     tia_follower
+xbias  iref nbias pbias ntail pwell vcm vdd 0                      tia_bias
+xcore  inp inn o2p o2n outp outn ld0 ld1 ld2 fb0 fb1 fb2 cmctl ntail pwell vdd 0 tia_core
+xfol   o2p o2n fop fon nbias pbias vdd 0                     tia_follower
 xcmfb  outp outn vcm cmctl pbias vdd 0                 tia_cmfb
 
 * probes, + on the follower side

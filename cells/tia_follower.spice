@@ -1,13 +1,21 @@
 * ------------------------------------------------------------------
 * tia_follower.spice    output source followers
 * ------------------------------------------------------------------
-.subckt tia_follower inp inn outp outn nbias vdd vss
+.subckt tia_follower inp inn outp outn nbias pbias vdd vss
 
 * followers, each in its own isolated p-well
-xm1a vdd  inp  outp outp sky130_fd_pr__nfet_01v8_lvt w=800  l=0.15 nf=160 ad=116  as=117  pd=46.4 ps=57.3  $ 3 mA at 3.8 uA/um, the lowest VGS the stage-2 pole allows
-xm1b vdd  inn  outn outn sky130_fd_pr__nfet_01v8_lvt w=800  l=0.15 nf=160 ad=116  as=117  pd=46.4 ps=57.3
-cwella outp vdd 350f   $ p-well to deep n-well junction, estimate from 1050 um2
-cwellb outn vdd 350f   $ p-well to deep n-well junction, estimate from 1050 um2
+xm1a vdd  inp  outp wp   sky130_fd_pr__nfet_01v8_lvt w=800  l=0.15 nf=160 ad=116  as=117  pd=46.4 ps=57.3  $ 3 mA at 3.8 uA/um, the lowest VGS the stage-2 pole allows
+xm1b vdd  inn  outn wn   sky130_fd_pr__nfet_01v8_lvt w=800  l=0.15 nf=160 ad=116  as=117  pd=46.4 ps=57.3
+cwella wp vdd 350f   $ p-well to deep n-well junction, estimate from 1050 um2
+cwellb wn vdd 350f   $ p-well to deep n-well junction, estimate from 1050 um2
+
+* well bias, 25 uA into 16 kohm a side
+xm3a wp   pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=40  l=1   nf=4  ad=5.8  as=8.7  pd=1.16 ps=21.7
+xm3b wn   pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=40  l=1   nf=4  ad=5.8  as=8.7  pd=1.16 ps=21.7
+xrwa wp   outp vss sky130_fd_pr__res_high_po w=0.69 l=31                                       $ 0.4 V gives the stage-2 loads about 40 mV more drop slow and cold
+xrwb wn   outn vss sky130_fd_pr__res_high_po w=0.69 l=31
+xcwa wp   outp sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                           $ the well follows the source at RF, so the body stays bootstrapped
+xcwb wn   outn sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * sinks, 3 mA from 30 bias units
 xm2a outp nbias vss vss  sky130_fd_pr__nfet_01v8 w=240 l=0.5  nf=60 ad=34.8 as=35.4 pd=17.4 ps=26.4

@@ -1,25 +1,67 @@
 * ------------------------------------------------------------------
 * tia_stage1.spice    input pair, cascodes and switched loads
 * ------------------------------------------------------------------
-.subckt tia_stage1 inp inn outp outn ld0 ld1 ld2 vdd vss
+.subckt tia_stage1 inp inn outp outn ld0 ld1 ld2 ntail pw vdd vss
 
-* input pair, isolated p-well, body on the common source
-xm1a dn   inp  tail tail sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=64 ad=46.4 as=47.8 pd=18.6 ps=29.1   $ 2 mA at 6 uA/um keeps VGS low slow and cold
-xm1b dp   inn  tail tail sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=64 ad=46.4 as=47.8 pd=18.6 ps=29.1
+* input pair, isolated p-well 0.4 V above the tail
+xm1a dn   ga   tail pw   sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=64 ad=46.4 as=47.8 pd=18.6 ps=29.1   $ 2 mA at 6 uA/um keeps VGS low slow and cold
+xm1b dp   gb   tail pw   sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=64 ad=46.4 as=47.8 pd=18.6 ps=29.1
+
+* gate resistors, 10 ohm a side
+xrga0 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51                                       $ damp the bond wire with the photodiode and input capacitance near 9 GHz, which rings in common mode over a high-impedance tail
+xrga1 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrga2 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrga3 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrga4 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrga5 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrga6 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrga7 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrga8 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrga9 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrgb0 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrgb1 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrgb2 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrgb3 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrgb4 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrgb5 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrgb6 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrgb7 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrgb8 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrgb9 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * cascodes
 xm2a outn vdd  dn   vss  sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=64 ad=46.4 as=47.8 pd=18.6 ps=29.1   $ removes the Miller multiplication of the input Cgd
 xm2b outp vdd  dp   vss  sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=64 ad=46.4 as=47.8 pd=18.6 ps=29.1
 
-* tail, 16 ohm
-xrt1 tail vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
-xrt2 tail vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
-xrt3 tail vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
-xrt4 tail vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
-xrt5 tail vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
-xrt6 tail vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
-xrt7 tail vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
-xrt8 tail vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+* tail source, 40 reference units
+xmt  tail ntail ts   vss  sky130_fd_pr__nfet_01v8     w=1280 l=0.5 nf=320 ad=186 as=187 pd=92.8 ps=101
+xcnt ntail vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* degeneration, 6.4 ohm
+xrt1 ts vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xrt2 ts vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xrt3 ts vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xrt4 ts vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xrt5 ts vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xrt6 ts vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xrt7 ts vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xrt8 ts vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xrt9 ts vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xrt10 ts vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xrt11 ts vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xrt12 ts vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xrt13 ts vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xrt14 ts vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xrt15 ts vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xrt16 ts vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xrt17 ts vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xrt18 ts vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xrt19 ts vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xrt20 ts vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+
+* well bias, 25 uA from the bias block into 16 kohm
+xrw  pw   tail vss sky130_fd_pr__res_high_po w=0.69 l=31                                         $ 0.4 V lowers the pair threshold by about 40 mV slow and cold
+xcw  pw   tail sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                              $ the well follows the tail at RF, or the body transconductance would load the tail
 
 * loads, 194 ohm
 xrla vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=2.15                                         $ forward gain near 10 at code 7. Was w=2.85 l=0.45, too short for Magic's DRC

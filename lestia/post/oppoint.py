@@ -41,6 +41,15 @@ def main():
     emit("vcm_v", value("v(xdut.vcm)"))
     emit("cmctl_v", value("v(xdut.cmctl)"))
 
+    # stage-1 tail and well bias
+    tail = value("v(xdut.xcore.xs1.tail)")
+    emit("tail_v", tail)
+    emit("tail_source_v", value("v(xdut.xcore.xs1.ts)"))
+    emit("well_bias_v", value("v(xdut.pwell)") - tail)
+    emit("replica_well_bias_v", value("v(xdut.xbias.rw)") - value("v(xdut.xbias.rs)"))
+    emit("replica_tail_v", value("v(xdut.xbias.rs)"))
+    emit("follower_well_bias_v", value("v(xdut.xfol.wp)") - value("v(outp)"))
+
 
 if __name__ == "__main__":
     main()
