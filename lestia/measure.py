@@ -366,14 +366,46 @@ def im3_dbc(t, v, f1: float, f2: float, t_start: float, t_stop: float,
     return db20(worse / weaker)
 
 
-def hd2_dbc(t, v, f0: float, t_start: float, t_stop: float,
-            n: int = 4096) -> float:
+def harmonic_dbc(t, v, f0: float, order: int, t_start: float, t_stop: float,
+                 n: int = 4096) -> float:
+    """Harmonic of the given order, in dB under the fundamental."""
+    if int(order) != order or order < 2:
+        raise MeasureError(f"harmonic order {order} is not a whole number "
+                           f"of 2 or more")
+    order = int(order)
     _, amplitude = coherent_spectrum(t, v, t_start, t_stop, n)
     span = t_stop - t_start
     fundamental = _bin(f0, span, n, "fundamental")
-    second = _bin(2 * f0, span, n, "second harmonic")
+    harmonic = _bin(order * f0, span, n, f"harmonic {order}")
     level = _tone_level(amplitude, fundamental, "fundamental")
-    return db20(amplitude[second] / level)
+    return db20(amplitude[harmonic] / level)
+
+
+def hd2_dbc(t, v, f0: float, t_start: float, t_stop: float,
+            n: int = 4096) -> float:
+    return harmonic_dbc(t, v, f0, 2, t_start, t_stop, n)
+
+
+def compression_db(t, out, ref, f0: float, linear_gain: float,
+                   t_start: float, t_stop: float, n: int = 4096) -> float:
+    """Tone of out under linear_gain times the tone of ref, in dB.
+
+    linear_gain is the magnitude of out over ref at f0 from a small-signal
+    run, so the figure is positive for compression and negative for
+    expansion.
+    """
+    try:
+        gain = abs(complex(linear_gain))
+    except (TypeError, ValueError):
+        raise MeasureError(f"linear gain {linear_gain!r} is not a number") from None
+    if not np.isfinite(gain) or gain == 0.0:
+        raise MeasureError(f"linear gain {linear_gain!r} is zero or not finite")
+    _, output = coherent_spectrum(t, out, t_start, t_stop, n)
+    _, source = coherent_spectrum(t, ref, t_start, t_stop, n)
+    tone = _bin(f0, t_stop - t_start, n, "tone")
+    drive = _tone_level(source, tone, "tone at the source")
+    level = _tone_level(output, tone, "tone at the output")
+    return db20(gain * drive / level)
 
 
 def tone_gain_db(t, out, ref, f0: float, t_start: float, t_stop: float,
@@ -418,6 +450,15 @@ def mean_current(t, i, t_start: float, t_stop: float) -> float:
     times, values = _clip(t, i, t_start, t_stop)
     area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
     return float(area / (t_stop - t_start))
+
+
+def peak_to_peak(t, v, t_start: float, t_stop: float) -> float:
+    """Highest less lowest value of v over the window, edges interpolated."""
+    t = _real_axis(t, "time", strict=False)
+    v = _trace(np.asarray(v, dtype=float), t.size, "waveform")
+    _window(t, t_start, t_stop)
+    _, values = _clip(t, v, t_start, t_stop)
+    return float(np.max(values) - np.min(values))
 
 
 def crossing_times(t, v, level: float, rising: bool) -> np.ndarray:

@@ -10,12 +10,13 @@ import numpy as np
 import pytest
 
 import make_cases as mc
-from lestia.measure import (MeasureError, coherent_spectrum, crossings,
-                            crossover, crossing_times, db20, edge_gaps,
-                            flatness_db, gain_at_db, hd2_dbc, im3_dbc,
-                            mean_current, phase_margin, settle_time,
-                            step_min_db, supply_margin, tian_loop_gain,
-                            tone_gain_db, transimpedance_db, value_at)
+from lestia.measure import (MeasureError, coherent_spectrum, compression_db,
+                            crossings, crossover, crossing_times, db20,
+                            edge_gaps, flatness_db, gain_at_db, harmonic_dbc,
+                            hd2_dbc, im3_dbc, mean_current, peak_to_peak,
+                            phase_margin, settle_time, step_min_db,
+                            supply_margin, tian_loop_gain, tone_gain_db,
+                            transimpedance_db, value_at)
 from lestia.raw import read_raw
 from lestia.report import emit
 
@@ -237,6 +238,71 @@ def test_hd2_level():
     assert level == pytest.approx(mc.HD2_DBC, abs=0.2)
 
 
+def test_harmonic_levels_by_order():
+    plot = read_raw(CASES / "hd2_binary.raw")[0]
+    time, wave = plot.scale, plot.vector("v(out)")
+    stop = mc.TONE_START + mc.TONE_SPAN
+    second = harmonic_dbc(time, wave, mc.HD_F0, 2, mc.TONE_START, stop)
+    third = harmonic_dbc(time, wave, mc.HD_F0, 3, mc.TONE_START, stop)
+    assert second == pytest.approx(mc.HD2_DBC, abs=0.2)
+    assert third == pytest.approx(mc.HD3_DBC, abs=0.2)
+
+
+def test_harmonic_refuses_bad_order_and_input():
+    plot = read_raw(CASES / "hd2_binary.raw")[0]
+    time, wave = plot.scale, plot.vector("v(out)")
+    stop = mc.TONE_START + mc.TONE_SPAN
+    for order in (1, 2.5):
+        with pytest.raises(MeasureError):
+            harmonic_dbc(time, wave, mc.HD_F0, order, mc.TONE_START, stop)
+    with pytest.raises(MeasureError):                        # above the spectrum
+        harmonic_dbc(time, wave, mc.HD_F0, 3, mc.TONE_START, stop, n=128)
+    with pytest.raises(MeasureError):                        # no fundamental
+        harmonic_dbc(time, 0.01 * np.sin(4 * np.pi * mc.HD_F0 * time), mc.HD_F0, 3,
+                     mc.TONE_START, stop)
+    with pytest.raises(MeasureError):
+        harmonic_dbc(time, wave[:-1], mc.HD_F0, 3, mc.TONE_START, stop)
+    garbled = wave.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        harmonic_dbc(time, garbled, mc.HD_F0, 3, mc.TONE_START, stop)
+
+
+def compressed_tone(loss_db):
+    # 1 kohm transimpedance, the output tone loss_db under it and a third harmonic
+    time = np.linspace(0, 64e-9, 6401)
+    current = 90e-6 * np.sin(2 * np.pi * 62.5e6 * time + 0.4)
+    level = 0.09 * 10 ** (-loss_db / 20)
+    out = (level * np.sin(2 * np.pi * 62.5e6 * time + 1.1)
+           + 0.01 * np.sin(2 * np.pi * 187.5e6 * time))
+    return time, out, current
+
+
+@pytest.mark.parametrize("loss_db", [1.28, -0.5, 0.0])
+def test_compression_sign_and_level(loss_db):
+    time, out, current = compressed_tone(loss_db)
+    assert compression_db(time, out, current, 62.5e6, 1e3, 16e-9, 64e-9) \
+        == pytest.approx(loss_db, abs=0.01)
+    assert compression_db(time, out, current, 62.5e6, -2e3j, 16e-9, 64e-9) \
+        == pytest.approx(loss_db + 6.02, abs=0.01)
+
+
+def test_compression_refuses_missing_tone_and_gain():
+    time, out, current = compressed_tone(1.0)
+    for gain in (0.0, np.nan, "fast"):
+        with pytest.raises(MeasureError):
+            compression_db(time, out, current, 62.5e6, gain, 16e-9, 64e-9)
+    with pytest.raises(MeasureError):
+        compression_db(time, out, 0 * current, 62.5e6, 1e3, 16e-9, 64e-9)
+    with pytest.raises(MeasureError):
+        compression_db(time, 0.01 * np.sin(2 * np.pi * 187.5e6 * time), current,
+                       62.5e6, 1e3, 16e-9, 64e-9)
+    with pytest.raises(MeasureError):                        # 1.5 periods
+        compression_db(time, out, current, 62.5e6, 1e3, 16e-9, 40e-9)
+    with pytest.raises(MeasureError):
+        compression_db(time, out[::2], current, 62.5e6, 1e3, 16e-9, 64e-9)
+
+
 def test_coherent_spectrum_amplitudes():
     time = np.linspace(0, 1e-6, 2001)
     wave = 0.25 + 0.3 * np.cos(2 * np.pi * 5e6 * time)
@@ -396,6 +462,47 @@ def test_mean_current():
     assert mean_current(time, ripple, 1e-9, 9e-9) == pytest.approx(1e-3, rel=1e-3)
     with pytest.raises(MeasureError):
         mean_current(time, ripple, 0, 30e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_peak_to_peak(sign):
+    # peaks and troughs fall on the 10 ps grid
+    time = np.linspace(0, 32e-9, 3201)
+    tone = 0.15 * np.sin(2 * np.pi * 62.5e6 * time)
+    assert peak_to_peak(time, 0.68 + sign * tone, 0, 32e-9) == pytest.approx(0.3, rel=1e-9)
+
+    # half-wave rectified, so twice the largest excursion from the mean is wrong
+    rectified = 0.68 + sign * np.maximum(tone, 0.0)
+    assert peak_to_peak(time, rectified, 0, 32e-9) == pytest.approx(0.15, rel=1e-9)
+
+    # a spike inside the window counts, one outside does not
+    spike = rectified.copy()
+    spike[1000] += sign * 0.5
+    spike[3100] -= sign * 0.5
+    assert peak_to_peak(time, spike, 0, 30e-9) == pytest.approx(0.5, rel=1e-9)
+
+
+def test_peak_to_peak_interpolates_the_edges():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    trace = np.array([0.0, -1.0, 2.0, 0.0, 4.0])
+    assert peak_to_peak(time, trace, 0.5e-9, 2.25e-9) == pytest.approx(3.0)
+    assert peak_to_peak(time, trace, 2.5e-9, 3.5e-9) == pytest.approx(2.0)
+    assert peak_to_peak(time, trace, 3.25e-9, 3.75e-9) == pytest.approx(2.0)
+
+
+def test_peak_to_peak_refuses_bad_input():
+    time = np.linspace(0, 10e-9, 101)
+    wave = np.sin(2 * np.pi * 1e8 * time)
+    with pytest.raises(MeasureError):
+        peak_to_peak(time, wave, 5e-9, 11e-9)
+    with pytest.raises(MeasureError):
+        peak_to_peak(time, wave, 5e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        peak_to_peak(time, wave[:-1], 0, 10e-9)
+    garbled = wave.copy()
+    garbled[50] = np.inf
+    with pytest.raises(MeasureError):
+        peak_to_peak(time, garbled, 0, 10e-9)
 
 
 def settle_trace(final):

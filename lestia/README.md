@@ -48,9 +48,12 @@ The functions below are provided by `measure.py`. Frequency axes must be positiv
 | `supply_margin(supply, gain_db, step, drop_db)` | supply fall below the first point before the gain drops drop_db |
 | `coherent_spectrum(t, v, t_start, t_stop, n)` | bin frequencies and single-sided amplitudes |
 | `im3_dbc(t, v, f1, f2, t_start, t_stop, n)` | worse IM3 product under the weaker tone |
+| `harmonic_dbc(t, v, f0, order, t_start, t_stop, n)` | harmonic of the given order under the fundamental |
 | `hd2_dbc(t, v, f0, t_start, t_stop, n)` | second harmonic under the fundamental |
+| `compression_db(t, out, ref, f0, linear_gain, t_start, t_stop, n)` | tone of out under linear_gain times the tone of ref, in dB |
 | `tone_gain_db(t, out, ref, f0, t_start, t_stop, n)` | (gain of out over ref at f0 in dB, spread in dB) |
 | `mean_current(t, i, t_start, t_stop)` | trapezoidal mean over the window |
+| `peak_to_peak(t, v, t_start, t_stop)` | highest less lowest value over the window |
 | `settle_time(t, v, v_final_ref, tol, drift_window, drift_max)` | last time outside the tolerance band |
 | `crossing_times(t, v, level, rising)` | times at which v crosses level in one direction |
 | `edge_gaps(t, first, second, level, first_rising, second_rising)` | time from each edge of first to the matching edge of second |
@@ -61,7 +64,7 @@ A loop gain with no downward crossing is an error. Where abs(T) crosses 0 dB mor
 
 The spread of `tone_gain_db` is 20 log10(1 + r), where r is the rms of every line of the output but DC and the tone, over the tone. A window that still rings or oscillates therefore gives a wide level, not an error. `step_min_db` takes the holds of a transient in time order, each with its code, level and spread. Its result is the smallest of every change of code between consecutive holds (a rise for an up step, a drop for a down step, with both spreads taken against it) and, for each code held again, the smaller step between its first hold and the first holds of the neighbouring codes less the difference between the two holds of that code. Spreads always count against the figure. Without codes the levels are codes 0, 1, 2 and so on.
 
-Spectra use a rectangular window, so `t_stop - t_start` must hold a whole number of periods of every tone. A tone off the bin grid is an error, and so is a tone more than 20 dB under the strongest line, except at the output of `tone_gain_db`. The reference of `settle_time` must come from an operating point computed by the same deck.
+Spectra use a rectangular window, so `t_stop - t_start` must hold a whole number of periods of every tone. A tone off the bin grid is an error, and so is a tone more than 20 dB under the strongest line, except at the output of `tone_gain_db`. `compression_db` takes the magnitude of out over ref at f0 from a small-signal run, so a positive figure is compression and a negative one expansion. Both of its tones, at the source and at the output, must pass the 20 dB test. `peak_to_peak` interpolates v at the window edges, as `mean_current` does. The reference of `settle_time` must come from an operating point computed by the same deck.
 
 ## 4. Loop-gain probe
 
