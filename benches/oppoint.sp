@@ -40,6 +40,8 @@ save @m.xdut.xcmfb.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcmfb.xm2.msky1
 save @m.xdut.xcmfb.xm3.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcmfb.xm3.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcmfb.xm3.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xcmfb.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcmfb.xm4.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcmfb.xm4.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xcmfb.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcmfb.xm5.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcmfb.xm5.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xfol.xm3a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfol.xm3a.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xfol.xm3a.msky130_fd_pr__pfet_01v8[id]
+save @r.xdut.xcore.xs1.xrw.rbody[i] @r.xdut.xfol.xrwa.rbody[i] @r.xdut.xbias.xrw.rbody[i]
 op
 write oppoint.raw
 .endc

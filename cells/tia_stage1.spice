@@ -7,27 +7,17 @@
 xm1a dn   ga   tail pw   sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=64 ad=46.4 as=47.8 pd=18.6 ps=29.1   $ 2 mA at 6 uA/um keeps VGS low slow and cold
 xm1b dp   gb   tail pw   sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=64 ad=46.4 as=47.8 pd=18.6 ps=29.1
 
-* gate resistors, 10 ohm a side
-xrga0 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51                                       $ damp the bond wire with the photodiode and input capacitance near 9 GHz, which rings in common mode over a high-impedance tail
+* gate resistors, 20 ohm a side
+xrga0 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51                                       $ damp the bond wire with the photodiode and input capacitance near 9.7 GHz, where the pair over a capacitive tail shows a negative input resistance in common mode
 xrga1 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrga2 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrga3 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrga4 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrga5 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrga6 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrga7 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrga8 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrga9 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrgb0 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrgb1 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrgb2 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrgb3 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrgb4 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrgb5 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrgb6 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrgb7 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrgb8 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrgb9 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * cascodes
 xm2a outn vdd  dn   vss  sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=64 ad=46.4 as=47.8 pd=18.6 ps=29.1   $ removes the Miller multiplication of the input Cgd

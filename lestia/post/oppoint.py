@@ -50,6 +50,14 @@ def main():
     emit("replica_tail_v", value("v(xdut.xbias.rs)"))
     emit("follower_well_bias_v", value("v(xdut.xfol.wp)") - value("v(outp)"))
 
+    # junction current of each forward-biased well: the 25 uA source less its resistor's share
+    wells = {"pair": ("xbias.xm10", "xcore.xs1.xrw"), "replica": ("xbias.xm9", "xbias.xrw"),
+             "follower": ("xfol.xm3a", "xfol.xrwa")}
+    for label, (source, resistor) in wells.items():
+        supplied = abs(value(f"i(@m.xdut.{source}.msky130_fd_pr__pfet_01v8[id])"))
+        shunted = abs(value(f"i(@r.xdut.{resistor}.rbody[i])"))
+        emit(f"well_junction_{label}_na", (supplied - shunted) * 1e9)
+
 
 if __name__ == "__main__":
     main()
