@@ -28,7 +28,7 @@ while code < 8
   alterparam n1 = $&bit1
   alterparam n2 = $&bit2
   reset
-  ac dec 40 10meg 5g
+  ac dec 40 10meg 6.5g
   write ac.raw
   let code = code + 1
 end

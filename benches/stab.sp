@@ -15,7 +15,8 @@ ipd  pdk 0 dc 0
 set num_threads=1
 set appendwrite
 
-* four runs a code: DM voltage, DM current, CM voltage, CM current
+* four runs a code: DM voltage, DM current, CM voltage, CM current;
+* each sweeps densely from 2 GHz, where the input bond wire makes |T| peak
 let code = 0
 while code < 8
   let bit2 = floor(code / 4)
@@ -33,7 +34,9 @@ while code < 8
   alterparam aip = 0
   alterparam ain = 0
   reset
-  ac dec 20 10k 20g
+  ac dec 20 10k 2g
+  write stab.raw
+  ac dec 200 2g 15g
   write stab.raw
 
   alterparam acp = 0
@@ -41,7 +44,9 @@ while code < 8
   alterparam aip = 1
   alterparam ain = -1
   reset
-  ac dec 20 10k 20g
+  ac dec 20 10k 2g
+  write stab.raw
+  ac dec 200 2g 15g
   write stab.raw
 
   alterparam acp = 1
@@ -49,7 +54,9 @@ while code < 8
   alterparam aip = 0
   alterparam ain = 0
   reset
-  ac dec 20 10k 20g
+  ac dec 20 10k 2g
+  write stab.raw
+  ac dec 200 2g 15g
   write stab.raw
 
   alterparam acp = 0
@@ -57,7 +64,9 @@ while code < 8
   alterparam aip = 1
   alterparam ain = 1
   reset
-  ac dec 20 10k 20g
+  ac dec 20 10k 2g
+  write stab.raw
+  ac dec 200 2g 15g
   write stab.raw
 
   let code = code + 1

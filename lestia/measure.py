@@ -118,6 +118,31 @@ def flatness_db(freq, zt_db_trace, f_ref: float = 100e6,
     return float(np.max(np.abs(band - reference)))
 
 
+def peaking_db(freq, zt_db_trace, f_ref: float = 100e6,
+               f_lo: float = 870e6, f_hi: float = 6e9) -> tuple[float, float]:
+    """(rise_db, f_hz): largest rise over the value at f_ref within [f_lo, f_hi].
+
+    A response that stays under its f_ref value over the whole window
+    gives a negative rise, the least fall.
+    """
+    freq = _frequency(freq)
+    trace = _trace(np.asarray(zt_db_trace, dtype=float), freq.size, "dB trace")
+    if not f_lo < f_hi:
+        raise MeasureError(f"window [{f_lo:g}, {f_hi:g}] Hz is empty")
+    if freq[0] > min(f_ref, f_lo) or freq[-1] < max(f_ref, f_hi):
+        raise MeasureError(f"sweep [{freq[0]:g}, {freq[-1]:g}] Hz does not "
+                           f"cover {f_ref:g} Hz and the window "
+                           f"[{f_lo:g}, {f_hi:g}] Hz")
+
+    reference = value_at(freq, trace, f_ref)
+    inside = (freq > f_lo) & (freq < f_hi)
+    points = np.concatenate([[f_lo], freq[inside], [f_hi]])
+    band = np.concatenate([[value_at(freq, trace, f_lo)], trace[inside],
+                           [value_at(freq, trace, f_hi)]])
+    worst = int(np.argmax(band))
+    return float(band[worst] - reference), float(points[worst])
+
+
 def step_min_db(levels, codes=None, spreads=None) -> float:
     """Smallest step between codes over a sequence of holds, in dB.
 
@@ -177,6 +202,48 @@ def step_min_db(levels, codes=None, spreads=None) -> float:
             + spreads[index] + spreads[reference]
         steps.append(min(neighbours) - apart)
     return float(min(steps))
+
+
+# ------------------------------------------------------------------
+# Sweeps
+# ------------------------------------------------------------------
+
+def join_sweeps(segments):
+    """(freq, data) of consecutive frequency sweeps run as one.
+
+    Each segment is (freq, data) with one row of data a point. A segment
+    must start where the one before ended, or one step of the coarser of
+    the two sweeps after it, and a point shared by both is kept once.
+    Segments that overlap, leave a wider gap or disagree in their
+    vectors raise MeasureError.
+    """
+    if len(segments) == 0:
+        raise MeasureError("no sweep to join")
+    freqs, blocks = [], []
+    for number, (freq, data) in enumerate(segments):
+        freq = _frequency(freq)
+        data = np.asarray(data)
+        if data.ndim != 2 or data.shape[0] != freq.size:
+            raise MeasureError(f"segment {number} has {freq.size} frequencies "
+                               f"but data of shape {data.shape}")
+        if blocks and data.shape[1] != blocks[0].shape[1]:
+            raise MeasureError(f"segment {number} holds {data.shape[1]} vectors, "
+                               f"segment 0 holds {blocks[0].shape[1]}")
+        if freqs:
+            end = freqs[-1][-1]
+            step = max(freqs[-1][-1] / freqs[-1][-2], freq[1] / freq[0])
+            if np.isclose(freq[0], end, rtol=1e-9, atol=0.0):
+                freq, data = freq[1:], data[1:]
+            elif freq[0] < end:
+                raise MeasureError(f"segment {number} starts at {freq[0]:g} Hz, "
+                                   f"inside the sweep before it, which ends at {end:g} Hz")
+            elif freq[0] > end * step * (1.0 + 1e-9):
+                raise MeasureError(f"segment {number} starts at {freq[0]:g} Hz, "
+                                   f"more than one step after the sweep before it, "
+                                   f"which ends at {end:g} Hz")
+        freqs.append(freq)
+        blocks.append(data)
+    return np.concatenate(freqs), np.concatenate(blocks)
 
 
 # ------------------------------------------------------------------
@@ -241,6 +308,44 @@ def crossings(freq, loop_gain) -> list[tuple[float, float]]:
 def phase_margin(freq, loop_gain) -> tuple[float, float]:
     """(pm_deg, f_cross_hz) at the downward 0 dB crossing of least margin."""
     return min(crossings(freq, loop_gain))
+
+
+def phase_crossings(freq, loop_gain) -> list[tuple[float, float]]:
+    """(gm_db, f_hz) wherever the phase of T crosses an odd multiple of 180 degrees.
+
+    The phase is unwrapped from the lowest frequency, the crossing is
+    interpolated in phase and the margin, -20 log10 abs(T), in dB at the
+    same point. A phase that never reaches an odd multiple of 180 degrees
+    raises MeasureError, because no gain margin can be read from the sweep.
+    """
+    freq = _frequency(freq)
+    loop_gain = _trace(np.asarray(loop_gain, dtype=complex), freq.size,
+                       "loop gain")
+    level = db20(loop_gain)
+    axis = np.log(freq)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+
+    # odd multiples of 180 degrees are the whole numbers of turns
+    turns = (phase + 180.0) / 360.0
+    found = []
+    for index in np.flatnonzero(np.floor(turns[:-1]) != np.floor(turns[1:])):
+        start, stop = turns[index], turns[index + 1]
+        low, high = sorted((start, stop))
+        for whole in range(int(np.floor(low)) + 1, int(np.floor(high)) + 1):
+            fraction = (whole - start) / (stop - start)
+            x = axis[index] + fraction * (axis[index + 1] - axis[index])
+            at_cross = level[index] + fraction * (level[index + 1] - level[index])
+            found.append((float(-at_cross), float(np.exp(x))))
+    if not found:
+        raise MeasureError(f"the phase of T does not cross an odd multiple of "
+                           f"180 degrees between {freq[0]:g} and {freq[-1]:g} Hz "
+                           f"(phase spans {phase.min():.1f} to {phase.max():.1f} deg)")
+    return found
+
+
+def gain_margin(freq, loop_gain) -> tuple[float, float]:
+    """(gm_db, f_hz) at the phase crossing of least gain margin."""
+    return min(phase_crossings(freq, loop_gain))
 
 
 def crossover(freq, loop_gain) -> float:

@@ -12,11 +12,12 @@ import pytest
 import make_cases as mc
 from lestia.measure import (MeasureError, coherent_spectrum, compression_db,
                             crossings, crossover, crossing_times, db20,
-                            edge_gaps, flatness_db, gain_at_db, harmonic_dbc,
-                            hd2_dbc, im3_dbc, mean_current, peak_to_peak,
-                            phase_margin, settle_time, step_min_db,
-                            supply_margin, tian_loop_gain, tone_gain_db,
-                            transimpedance_db, value_at)
+                            edge_gaps, flatness_db, gain_at_db, gain_margin,
+                            harmonic_dbc, hd2_dbc, im3_dbc, join_sweeps,
+                            mean_current, peak_to_peak, peaking_db,
+                            phase_crossings, phase_margin, settle_time,
+                            step_min_db, supply_margin, tian_loop_gain,
+                            tone_gain_db, transimpedance_db, value_at)
 from lestia.raw import read_raw
 from lestia.report import emit
 
@@ -150,6 +151,120 @@ def test_phase_margin_one_pole():
     pm, f_cross = phase_margin(freq, 1e3 / (1 + 1j * freq / 1e5))
     assert pm == pytest.approx(90.0, abs=0.5)
     assert f_cross == pytest.approx(1e8, rel=0.01)
+
+
+# ------------------------------------------------------------------
+# Gain margin
+# ------------------------------------------------------------------
+
+def test_gain_margin_three_poles():
+    # K/(1+s/p)^3 reaches -180 degrees at sqrt(3) p, where |T| = K/8
+    freq = np.logspace(4, 10, 301)
+    loop = 2.0 / (1 + 1j * freq / 1e7) ** 3
+    gm, f180 = gain_margin(freq, loop)
+    assert gm == pytest.approx(20 * np.log10(4.0), abs=0.01)
+    assert f180 == pytest.approx(np.sqrt(3) * 1e7, rel=0.002)
+
+    # ten times the gain is 20 dB less margin, and negative past instability
+    assert gain_margin(freq, 10 * loop)[0] == pytest.approx(20 * np.log10(0.4), abs=0.01)
+
+
+def twice_crossing_loop(first_db, second_db):
+    # the phase dips under -180 degrees from 1 to 10 MHz, with |T| in dB
+    # moving linearly from -first_db at 1 MHz to -second_db at 10 MHz
+    x = np.linspace(4.0, 9.5, 551)
+    phase = np.where(np.abs(x - 6.5) < 1.0, -180 - 30 * np.sin(np.pi * (x - 6)), -150)
+    level = -first_db + (first_db - second_db) * (x - 6)
+    return 10 ** x, 10 ** (level / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first_db, second_db, f_worst", [
+    (8.0, 15.0, 1e6),
+    (15.0, 8.0, 1e7),
+])
+def test_gain_margin_worst_of_two_crossings(first_db, second_db, f_worst):
+    freq, loop = twice_crossing_loop(first_db, second_db)
+    found = phase_crossings(freq, loop)
+    assert [f for _, f in found] == pytest.approx([1e6, 1e7], rel=0.005)
+    assert [gm for gm, _ in found] == pytest.approx([first_db, second_db], abs=0.01)
+
+    gm, f180 = gain_margin(freq, loop)
+    assert gm == pytest.approx(8.0, abs=0.01)
+    assert f180 == pytest.approx(f_worst, rel=0.005)
+
+
+def test_gain_margin_counts_every_odd_multiple():
+    # nine poles pass -180 degrees at tan(20) p and -540 at tan(60) p
+    freq = np.logspace(4, 10, 601)
+    loop = 100.0 / (1 + 1j * freq / 1e7) ** 9
+    found = phase_crossings(freq, loop)
+    angles = np.radians([20.0, 60.0])
+    assert [f for _, f in found] == pytest.approx(np.tan(angles) * 1e7, rel=0.002)
+    assert [gm for gm, _ in found] == pytest.approx(-40 - 90 * np.log10(np.cos(angles) ** 2), abs=0.02)
+    assert gain_margin(freq, loop)[0] == pytest.approx(found[0][0])
+
+
+def test_gain_margin_refuses_bad_input():
+    freq = np.logspace(4, 10, 301)
+    with pytest.raises(MeasureError):                        # phase stops at -90
+        gain_margin(freq, 1e3 / (1 + 1j * freq / 1e5))
+    loop = 2.0 / (1 + 1j * freq / 1e7) ** 3
+    with pytest.raises(MeasureError):                        # one point
+        gain_margin(freq[:1], loop[:1])
+    with pytest.raises(MeasureError):                        # lengths differ
+        gain_margin(freq, loop[:-1])
+    garbled = loop.copy()
+    garbled[150] = np.nan
+    with pytest.raises(MeasureError):
+        gain_margin(freq, garbled)
+    with pytest.raises(MeasureError):                        # falling axis
+        gain_margin(freq[::-1], loop)
+
+
+# ------------------------------------------------------------------
+# Joined sweeps
+# ------------------------------------------------------------------
+
+def sweep(start, stop, per_decade):
+    freq = np.logspace(np.log10(start), np.log10(stop),
+                       int(round(per_decade * np.log10(stop / start))) + 1)
+    data = np.column_stack([freq, 1 / (1 + 1j * freq / 1e9)])
+    return freq, data
+
+
+def test_join_sweeps_shared_point_and_gap():
+    coarse, dense = sweep(1e4, 2e9, 20), sweep(2e9, 15e9, 200)
+    freq, data = join_sweeps([coarse, dense])
+    assert freq.size == coarse[0].size + dense[0].size - 1
+    assert np.all(np.diff(freq) > 0)
+    assert data[:, 0].real == pytest.approx(freq)
+
+    # a next segment one coarse step on joins as well
+    later = sweep(2e9 * 10 ** (1 / 20), 15e9, 200)
+    freq, _ = join_sweeps([coarse, later])
+    assert freq.size == coarse[0].size + later[0].size
+
+
+@pytest.mark.parametrize("second", [
+    (2.5e9, 15e9),              # gap wider than a coarse step
+    (1.5e9, 15e9),              # overlap
+])
+def test_join_sweeps_refuses_segments_that_do_not_join(second):
+    coarse = sweep(1e4, 2e9, 20)
+    with pytest.raises(MeasureError):
+        join_sweeps([coarse, sweep(*second, 200)])
+    with pytest.raises(MeasureError):                        # in the wrong order
+        join_sweeps([sweep(2e9, 15e9, 200), coarse])
+
+
+def test_join_sweeps_refuses_garbled_segments():
+    coarse, dense = sweep(1e4, 2e9, 20), sweep(2e9, 15e9, 200)
+    with pytest.raises(MeasureError):
+        join_sweeps([])
+    with pytest.raises(MeasureError):
+        join_sweeps([coarse, (dense[0], dense[1][:-1])])
+    with pytest.raises(MeasureError):
+        join_sweeps([coarse, (dense[0], dense[1][:, :1])])
 
 
 # ------------------------------------------------------------------
@@ -328,6 +443,51 @@ def test_transimpedance_and_flatness():
     assert flatness_db(freq, trace) == pytest.approx(worst, rel=0.01)
     with pytest.raises(MeasureError):
         flatness_db(freq[freq > 50e6], trace[freq > 50e6])
+
+
+def resonance_db(freq, q, f0):
+    s = 1j * freq / f0
+    return db20(1e3 / (1 + s / q + s * s))
+
+
+def test_peaking_of_a_resonance():
+    # a second-order peak of Q over 1, at f0 sqrt(1 - 1/(2 Q^2))
+    freq = np.logspace(7, 10, 601)
+    q = 2.0
+    rise, f_peak = peaking_db(freq, resonance_db(freq, q, 3e9))
+    assert rise == pytest.approx(20 * np.log10(q / np.sqrt(1 - 1 / (4 * q * q))), abs=0.01)
+    assert f_peak == pytest.approx(3e9 * np.sqrt(1 - 1 / (2 * q * q)), rel=0.01)
+
+    # a plain roll-off gives its least fall, at the window's lower edge
+    rolloff = db20(1e3 / (1 + 1j * freq / 1e9))
+    rise, f_peak = peaking_db(freq, rolloff)
+    assert rise == pytest.approx(-10 * np.log10(1 + 0.87 ** 2) + 10 * np.log10(1.01), abs=0.01)
+    assert f_peak == pytest.approx(870e6)
+
+
+@pytest.mark.parametrize("low_db, high_db", [(2.0, 6.0), (6.0, 2.0)])
+def test_peaking_worst_of_two_bumps(low_db, high_db):
+    freq = np.logspace(7, 10, 601)
+    bumps = (low_db * np.exp(-(np.log10(freq / 1.5e9) / 0.1) ** 2)
+             + high_db * np.exp(-(np.log10(freq / 4e9) / 0.1) ** 2))
+    rise, f_peak = peaking_db(freq, 40 + bumps)
+    assert rise == pytest.approx(6.0, abs=0.01)
+    assert f_peak == pytest.approx(1.5e9 if low_db > high_db else 4e9, rel=0.01)
+
+
+def test_peaking_refuses_bad_input():
+    freq = np.logspace(7, 10, 601)
+    trace = resonance_db(freq, 2.0, 3e9)
+    with pytest.raises(MeasureError):                        # stops short of 6 GHz
+        peaking_db(freq[freq < 5e9], trace[freq < 5e9])
+    with pytest.raises(MeasureError):                        # starts above 100 MHz
+        peaking_db(freq[freq > 200e6], trace[freq > 200e6])
+    with pytest.raises(MeasureError):
+        peaking_db(freq, trace[:-1])
+    with pytest.raises(MeasureError):
+        peaking_db(freq, np.where(freq > 2e9, np.nan, trace))
+    with pytest.raises(MeasureError):
+        peaking_db(freq, trace, f_lo=6e9, f_hi=870e6)
 
 
 def test_value_at_and_levels():

@@ -3,9 +3,10 @@
 # ------------------------------------------------------------------
 
 import os
+from dataclasses import replace
 from pathlib import Path
 
-from lestia.measure import MeasureError, phase_margin, tian_loop_gain
+from lestia.measure import MeasureError, join_sweeps, phase_margin, tian_loop_gain
 
 
 def run_dir() -> Path:
@@ -14,6 +15,23 @@ def run_dir() -> Path:
     if not folder:
         raise RuntimeError("SIGNOFF_DIR is not set; post scripts run under signoff")
     return Path(folder)
+
+
+def joined_plots(plots, parts: int):
+    """Every run of parts consecutive AC plots as one plot, in order."""
+    if parts < 1 or len(plots) % parts:
+        raise MeasureError(f"{len(plots)} plots do not split into runs of {parts}")
+    joined = []
+    for first in range(0, len(plots), parts):
+        group = plots[first:first + parts]
+        for plot in group[1:]:
+            if plot.names != group[0].names or plot.flags != group[0].flags:
+                raise MeasureError(f"sweep segments of plot {first} differ in "
+                                   f"their vectors: {group[0].names} against {plot.names}")
+        freq, data = join_sweeps([(plot.scale, plot.data) for plot in group])
+        data[:, 0] = freq
+        joined.append(replace(group[0], data=data))
+    return joined
 
 
 def probe_loop_gain(run1, run2, sign: int):
