@@ -1,0 +1,48 @@
+* ------------------------------------------------------------------
+* bias_loop.inc    bias block with its replica loop opened
+* ------------------------------------------------------------------
+* Copy of cells/tia_bias.spice with the level-shift gate of xm7 on a
+* port of its own, cdg, so that a probe outside the cell can break the
+* replica loop. A test compares the copy with the cell device for
+* device; paste a changed cell in again and keep the two edits.
+.subckt tia_bias_probe iref nbias pbias vcm vdd vss cd cdg
+
+* reference diode, one 100 uA unit
+xm1  iref  iref  vss  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.5  nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74    $ wide, so every mirror keeps its saturation voltage near 0.15 V
+xrg  iref  nbias vss sky130_fd_pr__res_high_po w=0.69 l=9.49                                              $ 5 kohm, with the mirror gates it filters reference noise
+
+* PMOS bias, 100 uA
+xm2  pbias nbias vss  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.5  nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74
+xm3  pbias pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=160 l=1   nf=16 ad=23.2 as=24.6 pd=9.28 ps=19.9    $ long and wide: low gate drive for xm2, and xm4 barely follows the supply
+
+* replica current, 62.5 uA
+xm4  cd    pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=100 l=1   nf=10 ad=14.5 as=16   pd=2.9  ps=23.2
+
+* replica of one stage-1 side at 1/32 width, with its cascode
+xm6  cd    vdd   rd   vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9  pd=0.58 ps=11.2    $ gate on vdd like the stage-1 cascode, so xm5 sees the input pair's drain voltage
+xm5  rd    vcm   rs   rs   sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9  pd=0.58 ps=11.2
+cwell rs vdd 21f   $ p-well to deep n-well junction, estimate from 40 um2
+
+* level shift from the cascode drain to the replica gate, 25 uA
+xm7  vdd   cdg   vcm  vcm  sky130_fd_pr__nfet_01v8     w=20 l=0.5  nf=4 ad=2.9  as=4.35 pd=1.16 ps=11.7    $ standard threshold keeps the replica cascode saturated fast and cold
+xm8  vcm   nbias vss  vss  sky130_fd_pr__nfet_01v8     w=2  l=0.5       ad=0.58 as=0.58 pd=2.58 ps=2.58
+cwell2 vcm vdd 40f  $ p-well to deep n-well junction, estimate from 80 um2
+
+* replica tail, the stage-1 leg in series eight times
+xr1  rs  r1  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr2  r1  r2  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr3  r2  r3  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr4  r3  r4  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr5  r4  r5  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr6  r5  r6  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr7  r6  r7  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr8  r7  vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+
+* loop compensation on the high-impedance cascode drain
+xc1  cd  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* wire load estimate, removed once drawn
+cw1 nbias vss 20f
+cw2 vcm   vss 10f
+
+.ends
