@@ -5,7 +5,7 @@
 * port of its own, cdg, so that a probe outside the cell can break the
 * replica loop. A test compares the copy with the cell device for
 * device; paste a changed cell in again and keep the two edits.
-.subckt tia_bias_probe iref nbias pbias vcm vdd vss cd cdg
+.subckt tia_bias_probe iref nbias pbias ntail pw vcm vdd vss cd cdg
 
 * reference diode, one 100 uA unit
 xm1  iref  iref  vss  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.5  nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74    $ wide, so every mirror keeps its saturation voltage near 0.15 V
@@ -20,23 +20,46 @@ xm4  cd    pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=100 l=1   nf=10 ad=14.5
 
 * replica of one stage-1 side at 1/32 width, with its cascode
 xm6  cd    vdd   rd   vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9  pd=0.58 ps=11.2    $ gate on vdd like the stage-1 cascode, so xm5 sees the input pair's drain voltage
-xm5  rd    vcm   rs   rs   sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9  pd=0.58 ps=11.2
-cwell rs vdd 21f   $ p-well to deep n-well junction, estimate from 40 um2
+xm5  rd    vcm   rs   rw   sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9  pd=0.58 ps=11.2
+cwell rw vdd 21f   $ p-well to deep n-well junction, estimate from 40 um2
 
 * level shift from the cascode drain to the replica gate, 25 uA
-xm7  vdd   cdg   vcm  vcm  sky130_fd_pr__nfet_01v8     w=20 l=0.5  nf=4 ad=2.9  as=4.35 pd=1.16 ps=11.7    $ standard threshold keeps the replica cascode saturated fast and cold
+xm7  vdd   cdg   vcm  vcm  sky130_fd_pr__nfet_01v8     w=40 l=0.5  nf=8 ad=5.8  as=7.25 pd=2.32 ps=12.6    $ standard threshold keeps the replica cascode saturated fast and cold; wide, so xm4 keeps 50 mV slow and cold
 xm8  vcm   nbias vss  vss  sky130_fd_pr__nfet_01v8     w=2  l=0.5       ad=0.58 as=0.58 pd=2.58 ps=2.58
 cwell2 vcm vdd 40f  $ p-well to deep n-well junction, estimate from 80 um2
 
-* replica tail, the stage-1 leg in series eight times
-xr1  rs  r1  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
-xr2  r1  r2  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
-xr3  r2  r3  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
-xr4  r3  r4  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
-xr5  r4  r5  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
-xr6  r5  r6  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
-xr7  r6  r7  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
-xr8  r7  vss vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+* replica tail, sets the stage-1 tail voltage near 0.19 V
+xr1   rs   r1   vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr2   r1   r2   vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr3   r2   r3   vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr4   r3   r4   vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr5   r4   r5   vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr6   r5   r6   vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr7   r6   r7   vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr8   r7   r8   vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr9   r8   r9   vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr10  r9   r10  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr11  r10  r11  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr12  r11  r12  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr13  r12  r13  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr14  r13  r14  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr15  r14  r15  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr16  r15  r16  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr17  r16  vss  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+
+* replica well bias, as the stage-1 pair, so vcm falls with the pair threshold
+xm9  rw    pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=40  l=1   nf=4  ad=5.8  as=8.7  pd=1.16 ps=21.7
+xrw  rw    rs    vss sky130_fd_pr__res_high_po w=0.69 l=31
+
+* stage-1 well bias, 25 uA
+xm10 pw    pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=40  l=1   nf=4  ad=5.8  as=8.7  pd=1.16 ps=21.7
+
+* stage-1 tail reference, 7 fingers against the tail's 320, with its degeneration
+xm11 nref  pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=160 l=1   nf=16 ad=23.2 as=24.6 pd=9.28 ps=19.9
+xm12 nref  nref  sref vss  sky130_fd_pr__nfet_01v8     w=28  l=0.5 nf=7  ad=4.64 as=4.64 pd=2.32 ps=10.3    $ 1:46 in place of 1:40, because the tail runs at 0.17 V against the diode's 0.7 V
+xrd1 sref  rd1   vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xrd2 rd1   vss   vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xrn  nref  ntail vss sky130_fd_pr__res_high_po w=0.69 l=9.49                                           $ 5 kohm, with the tail gate capacitance it filters the reference noise
 
 * loop compensation on the high-impedance cascode drain
 xc1  cd  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10

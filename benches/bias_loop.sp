@@ -6,10 +6,10 @@ lestia bias_loop replica loop gain by Tian probe at the level-shift gate
 .include $ROOT/benches/bias_loop.inc
 
 * amplifier as in cells/tia.spice, the bias block opened at cd
-xbias  iref nbias pbias vcm vdd 0 cd cdg               tia_bias_probe
+xbias  iref nbias pbias ntail pwell vcm vdd 0 cd cdg   tia_bias_probe
 xdrv   c0 c1 c2 fb0 fb1 fb2 ld0 ld1 ld2 vdd 0          tia_driver
-xcore  inp inn o2p o2n outp outn ld0 ld1 ld2 fb0 fb1 fb2 cmctl vdd 0 tia_core
-xfol   o2p o2n outp outn nbias vdd 0                   tia_follower
+xcore  inp inn o2p o2n outp outn ld0 ld1 ld2 fb0 fb1 fb2 cmctl ntail pwell vdd 0 tia_core
+xfol   o2p o2n outp outn nbias pbias vdd 0             tia_follower
 xcmfb  outp outn vcm cmctl pbias vdd 0                 tia_cmfb
 
 * probe, + on the cascode drain
