@@ -310,6 +310,30 @@ def phase_margin(freq, loop_gain) -> tuple[float, float]:
     return min(crossings(freq, loop_gain))
 
 
+def check_resolved(freq, loop_gain, level_db: float = -10.0,
+                   step_deg: float = 45.0) -> None:
+    """Raise MeasureError where the sweep steps over a sharp turn of T.
+
+    Wherever abs(T) is above level_db at either end of a step, the phase
+    may move at most step_deg between two points. A faster turn is a
+    resonance that the sweep does not resolve, so neither its peak nor
+    the direction in which the phase unwraps can be trusted.
+    """
+    freq = _frequency(freq)
+    loop_gain = _trace(np.asarray(loop_gain, dtype=complex), freq.size,
+                       "loop gain")
+    level = db20(loop_gain)
+    step = np.abs(np.diff(np.degrees(np.unwrap(np.angle(loop_gain)))))
+    near = np.maximum(level[:-1], level[1:]) > level_db
+    fast = np.flatnonzero(near & (step > step_deg))
+    if fast.size:
+        worst = fast[np.argmax(step[fast])]
+        raise MeasureError(f"the sweep does not resolve T between {freq[worst]:.5g} and "
+                           f"{freq[worst + 1]:.5g} Hz: the phase moves {step[worst]:.0f} "
+                           f"degrees in one step at {max(level[worst], level[worst + 1]):.1f} dB "
+                           f"({fast.size} such steps)")
+
+
 def phase_crossings(freq, loop_gain) -> list[tuple[float, float]]:
     """(gm_db, f_hz) wherever the phase of T crosses an odd multiple of 180 degrees.
 

@@ -10,7 +10,8 @@ import numpy as np
 import pytest
 
 import make_cases as mc
-from lestia.measure import (MeasureError, coherent_spectrum, compression_db,
+from lestia.measure import (MeasureError, check_resolved, coherent_spectrum,
+                            compression_db,
                             crossings, crossover, crossing_times, db20,
                             edge_gaps, flatness_db, gain_at_db, gain_margin,
                             harmonic_dbc, hd2_dbc, im3_dbc, join_sweeps,
@@ -219,6 +220,29 @@ def test_gain_margin_refuses_bad_input():
         gain_margin(freq, garbled)
     with pytest.raises(MeasureError):                        # falling axis
         gain_margin(freq[::-1], loop)
+
+
+def sharp_resonance(freq):
+    # a loop of 0.8 under a 100 MHz pole, whose pole pair of Q 100 at
+    # 9.8 GHz brings it back to -2 dB over 1% of the frequency
+    s = 1j * freq / 9.8e9
+    return 0.8 / (1 + s / 100 + s * s) / (1 + 1j * freq / 1e8)
+
+
+def test_check_resolved_refuses_a_stepped_over_resonance():
+    coarse = np.logspace(9, 10.2, 241)                       # 200 a decade
+    with pytest.raises(MeasureError, match="9.7|9.8"):
+        check_resolved(coarse, sharp_resonance(coarse))
+    fine = np.logspace(9, 10.2, 24001)
+    check_resolved(fine, sharp_resonance(fine))
+
+    # a notch far under 0 dB may turn the phase in one step
+    notch = 1e-3 * (1 - (coarse / 5.77e9) ** 2 + 1e-4j) / (1 + 1j * coarse / 1e8)
+    check_resolved(coarse, notch)
+    with pytest.raises(MeasureError):
+        check_resolved(coarse, notch, level_db=-200.0)
+    with pytest.raises(MeasureError):
+        check_resolved(coarse[:1], notch[:1])
 
 
 # ------------------------------------------------------------------

@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------
 
 from lestia import find_plots, read_raw
-from lestia.measure import (MeasureError, crossings, gain_at_db, gain_margin,
-                            phase_margin, tian_loop_gain)
+from lestia.measure import (MeasureError, check_resolved, crossings, gain_at_db,
+                            gain_margin, phase_margin, tian_loop_gain)
 from lestia.post import run_dir
 from lestia.report import emit
 
@@ -21,6 +21,7 @@ def main():
     loop = tian_loop_gain(voltage.vector("v(cd)"), voltage.vector("i(vprb)"),
                           current.vector("v(cd)"), current.vector("i(vprb)"))
     emit("t100k_bias_db", gain_at_db(freq, loop, 100e3))
+    check_resolved(freq, loop)
 
     pm, fc = phase_margin(freq, loop)
     emit("pm_bias_deg", pm)

@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------
 
 from lestia import find_plots, read_raw
-from lestia.measure import MeasureError, crossings, gain_at_db, gain_margin
+from lestia.measure import (MeasureError, check_resolved, crossings, gain_at_db,
+                            gain_margin)
 from lestia.post import joined_plots, loop_margins, run_dir
 from lestia.report import emit
 
@@ -26,6 +27,12 @@ def main():
         runs = sweeps[4 * code:4 * code + 4]
         for mode, freq, loop, pm, fc, error in loop_margins(runs):
             emit(f"t10_{mode}_c{code}_db", gain_at_db(freq, loop, 10e6))
+            try:
+                check_resolved(freq, loop)
+            except MeasureError as reason:
+                for kind in missing:
+                    missing[kind].append((mode, f"{mode} code {code}: {reason}"))
+                continue
             if error:
                 missing["pm"].append((mode, f"{mode} code {code}: {error}"))
             else:

@@ -39,12 +39,17 @@ The functions below are provided by `measure.py`. Frequency axes must be positiv
 | `value_at(freq, y, f0)` | y at f0, complex traces in log magnitude and phase |
 | `transimpedance_db(freq, vdiff, iin, f0)` | abs(vdiff/iin) at f0 in dB ohm |
 | `flatness_db(freq, zt_db, f_ref, f_lo, f_hi)` | largest deviation from the value at f_ref over the band |
+| `peaking_db(freq, zt_db, f_ref, f_lo, f_hi)` | (largest rise over the value at f_ref within the window, its frequency) |
 | `step_min_db(levels, codes, spreads)` | smallest step between codes over a sequence of holds |
 | `tian_loop_gain(v1, i1, v2, i2)` | loop gain T from two AC runs |
 | `crossings(freq, T)` | (margin in degrees, frequency in Hz) at every 0 dB crossing of abs(T) going down |
 | `phase_margin(freq, T)` | the crossing of least margin |
 | `crossover(freq, T)` | frequency of the crossing of least margin |
+| `phase_crossings(freq, T)` | (gain margin in dB, frequency in Hz) wherever the phase of T crosses an odd multiple of 180 degrees |
+| `gain_margin(freq, T)` | the phase crossing of least gain margin |
+| `check_resolved(freq, T, level_db, step_deg)` | raises where the phase of T moves more than step_deg in one step while abs(T) is above level_db |
 | `gain_at_db(freq, T, f0)` | abs(T) at f0 in dB |
+| `join_sweeps(segments)` | (freq, data) of consecutive AC sweeps as one |
 | `supply_margin(supply, gain_db, step, drop_db)` | supply fall below the first point before the gain drops drop_db |
 | `coherent_spectrum(t, v, t_start, t_stop, n)` | bin frequencies and single-sided amplitudes |
 | `im3_dbc(t, v, f1, f2, t_start, t_stop, n)` | worse IM3 product under the weaker tone |
@@ -59,6 +64,12 @@ The functions below are provided by `measure.py`. Frequency axes must be positiv
 | `edge_gaps(t, first, second, level, first_rising, second_rising)` | time from each edge of first to the matching edge of second |
 
 `supply_margin` takes the corner point first and then any set of points on a grid of `step` below it, in any order, so a bench can search for the drop instead of sweeping every step. The first grid point whose drop reaches `drop_db` and the point one step above it give the figure by linear interpolation. That is the full sweep's figure unless the drop reaches `drop_db` and falls back again between two points that were run. A point off the grid or repeated, a drop never reached and a bracket wider than one step are errors.
+
+The gain margin is -20 log10 abs(T) wherever the phase of T, unwrapped from the lowest frequency, crosses an odd multiple of 180 degrees, interpolated at the crossing, and `gain_margin` takes the least of them. A phase that never reaches such a multiple within the sweep is an error, because the figure would depend on frequencies that were not run. A phase unwrapped the wrong way past a notch of abs(T) is off by 360 degrees, which moves no crossing, so only the gain margin read at the notch itself is spurious, and it is large.
+
+A resonance of high Q can turn the phase of T by 90 degrees or more between two points of a 200-a-decade sweep, and its peak then lies between the points and the unwrapped phase can take the wrong branch. The stab and bias_loop post scripts therefore call `check_resolved` on every loop gain first, which by default refuses a step of more than 45 degrees wherever abs(T) is above -10 dB at either end, and name the frequencies where the sweep must be denser.
+
+`peaking_db` gives the largest rise of a dB trace over its value at f_ref (100 MHz) from f_lo to f_hi (870 MHz to 6 GHz), with the window edges interpolated. A trace that stays under its f_ref value gives a negative figure, the least fall. `join_sweeps` takes segments in frequency order, each a frequency axis and one data row a point. A point shared by two segments is kept once, and a segment that starts inside the one before it, more than one step of the coarser sweep after its end, or with another number of vectors is refused. `lestia.post.joined_plots` joins runs of consecutive AC plots of a raw file in the same way.
 
 A loop gain with no downward crossing is an error. Where abs(T) crosses 0 dB more than once going down, as at the low codes where the 10 nF coupling and the 10 uH choke make a crossing near 100 kHz, the phase margin is the least of all crossings.
 
@@ -75,7 +86,7 @@ VPROBE p x dc 0 ac 1
 IINJ   0 p dc 0 ac 0
 ```
 
-The result is the return ratio, positive at low frequency for negative feedback, and the phase margin is 180 degrees plus its phase unwrapped from the lowest frequency. This orientation is checked by a test that runs ngspice on a two-stage VCCS loop with a loaded break point.
+The result is the return ratio, positive at low frequency for negative feedback, and the phase margin is 180 degrees plus its phase unwrapped from the lowest frequency. The stab bench probes the amplifier loops at the follower outputs (`benches/loop.inc`), and the bias_loop bench probes the replica loop of the bias block between the cascode drain `cd` and the level-shift gate, in a copy of the block (`benches/bias_loop.inc`) that `tests/test_benches.py` keeps equal to `cells/tia_bias.spice`. This orientation is checked by a test that runs ngspice on a two-stage VCCS loop with a loaded break point.
 
 ## 5. Model fit
 
@@ -93,4 +104,4 @@ The block deck drives each port pair through 1 F, so a port current is the curre
 
 ## 6. Tests
 
-`pytest -q` from the worktree root runs the tests, and ngspice must be on the path because three of them simulate, one through a model compiled by OpenVAF. The inputs in `tests/cases/` are written by `python3 tests/make_cases.py`. A test regenerates them into a temporary folder and compares every plot's name, title, flags, vector names and types exactly and its data within a relative tolerance of 1e-9, because numpy's last digit differs from one CPU to another. A damaged case must fail to read with the same error and keep its length.
+`pytest -q` from the worktree root runs the tests, and ngspice must be on the path because three of them simulate, one through a model compiled by OpenVAF. The inputs in `tests/cases/` are written by `python3 tests/make_cases.py`. A test regenerates them into a temporary folder and compares every plot's name, title, flags, vector names and types exactly and its data within a relative tolerance of 1e-9, because numpy's last digit differs from one CPU to another. A damaged case must fail to read with the same error and keep its length. `tests/test_benches.py` fails when the opened copy of the bias block or the blocks of the bias_loop bench no longer match `cells/tia_bias.spice` and `cells/tia.spice`, apart from the probe ports, and prints the lines that differ.
