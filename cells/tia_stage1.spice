@@ -57,12 +57,12 @@ xcw  pw   tail sky130_fd_pr__cap_mim_m3_1 w=22 l=22                             
 xrla vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=2.15                                         $ forward gain near 10 at code 7. Was w=2.85 l=0.45, too short for Magic's DRC
 xrlb vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=2.15
 
-* switched loads, on while ld[k] is low, 2 um fingers 16:25:38
-xp0a outn ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=32  l=0.15 nf=16 ad=4.64 as=5.22 pd=4.64 ps=9.22     $ bit 2 heaviest for code-3 flatness slow; the sum is held so code 0 keeps loop gain at ff_cold
-xp0b outp ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=32  l=0.15 nf=16 ad=4.64 as=5.22 pd=4.64 ps=9.22
-xp1a outn ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=50  l=0.15 nf=25 ad=6.96 as=7.54 pd=6.96 ps=11.5
-xp1b outp ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=50  l=0.15 nf=25 ad=6.96 as=7.54 pd=6.96 ps=11.5
-xp2a outn ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=76  l=0.15 nf=38 ad=11 as=11.6 pd=11 ps=15.6
-xp2b outp ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=76  l=0.15 nf=38 ad=11 as=11.6 pd=11 ps=15.6
+* switched loads, on while ld[k] is low, 2 um fingers 14:22:39
+xp0a outn ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=28  l=0.15 nf=14 ad=4.06 as=4.35 pd=4.06 ps=8.35     $ bit 2 heaviest for code-3 flatness slow; the sum is cut so code 0 keeps loop gain at ff_cold
+xp0b outp ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=28  l=0.15 nf=14 ad=4.06 as=4.35 pd=4.06 ps=8.35
+xp1a outn ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=44  l=0.15 nf=22 ad=6.38 as=6.67 pd=6.38 ps=10.7
+xp1b outp ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=44  l=0.15 nf=22 ad=6.38 as=6.67 pd=6.38 ps=10.7
+xp2a outn ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=78  l=0.15 nf=39 ad=11.3 as=11.6 pd=11.3 ps=15.6
+xp2b outp ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=78  l=0.15 nf=39 ad=11.3 as=11.6 pd=11.3 ps=15.6
 
 .ends
