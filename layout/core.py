@@ -31,15 +31,33 @@ STAGE2 = dict(
 )
 
 STAGE1 = dict(
+    pair_finger_w    = 5.0,    # um, nfet_01v8_lvt, l = 0.15
+    gate_res_w       = 5.73,   # res_high_po, inp to ga and inn to gb
+    gate_res_l       = 0.51,
+    gate_res_units   = 10,
+    tail_finger_w    = 4.0,    # um, nfet_01v8, the bias reference unit
+    tail_l           = 0.5,
+    tail_fingers     = 320,
+    tail_rows        = 5,
+    degen_w          = 5.73,   # res_high_po, ts to vss
+    degen_l          = 0.97,
+    degen_units      = 20,
+    degen_per_row    = 5,
+    well_res_w       = 0.69,   # res_high_po, pwell to tail
+    well_res_l       = 31.0,
+    well_cap         = 22.0,   # cap_mim_m3_1 side, pwell on top
+    tail_bypass      = 50.0,   # cap_mim_m3_1 side, ntail on top
     load_w           = 5.73,   # res_high_po, vdd to each output
     load_l           = 2.15,
-    switch_fingers   = (16, 25, 38),   # 2 um pfet_01v8 fingers for ld0, ld1, ld2
+    switch_finger_w  = 2.0,    # pfet_01v8, l = 0.15
+    switch_w         = (32, 50, 76),   # ld0, ld1, ld2, per side
 )
 
 FEEDBACK = dict(
     res_w            = 1.41,
     res_l            = 5.08,
     cap              = 3.32,   # cap_mim_m3_1 side
+    switch_w         = 2.0,    # nfet_01v8_lvt unit, l = 0.15
 )
 
 # ------------------------------------------------------------------
@@ -66,7 +84,7 @@ CUTS = {
 
 SD = 0.29         # source or drain strip between gates
 SIGNAL_BUS = 0.6  # met2 over the fingers, signal nets
-WIDE = ("vdd", "vss", "tail", "sa", "sb")
+WIDE = ("vdd", "vss", "tail", "ts", "sa", "sb")
 GRID = 0.005
 
 
@@ -80,7 +98,7 @@ class Drawing:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
-        self.buses = []       # (net, x0, y0, x1, y1) on met2, joined to trunks later
+        self.buses = []       # (net, x0, y0, x1, y1, reach) on met2, joined to trunks later
 
     # ------------------------------------------------------------------
     # Primitives
@@ -109,9 +127,11 @@ class Drawing:
             enc = max(enc_low, enc_high)
             self.cuts(cut, x0 + enc, y0 + enc, x1 - enc, y1 - enc, size, space)
 
-    def bus(self, net, x0, y0, x1, y1):
+    def bus(self, net, x0, y0, x1, y1, reach=None):
+        """Met2 bus, joined later to every trunk of its net, or to those on one side only
+        (reach 'left' or 'right') where another net's bus shares its track."""
         self.rect("met2", x0, y0, x1, y1)
-        self.buses.append((net, x0, y0, x1, y1))
+        self.buses.append((net, x0, y0, x1, y1, reach))
 
     # ------------------------------------------------------------------
     # Taps and wells
@@ -157,7 +177,7 @@ class Drawing:
     # MOSFET row
     # ------------------------------------------------------------------
     def mos_row(self, x0, y0, w, l, strips, gates, kind, sd_nets, x_end=None, gate_order=None, gate_span=None,
-                bands=None, trim=()):
+                bands=None, trim=(), gate_pitch=0.7, narrow=False, orders=None, wide=WIDE):
         """One row of fingers. strips holds the net of every source or drain strip,
         gates holds (net, side) for every gate with side 'top', 'bottom' or 'dummy'.
         Source and drain strips join met2 buses laid over the diffusion in the order
@@ -184,18 +204,21 @@ class Drawing:
         # gate nets per side, in bus order
         sides = {"top": [], "bottom": []}
         for net, side in gates:
-            if side in sides and net not in sides[side]:
-                sides[side].append(net)
+            for edge in (("top", "bottom") if side == "both" else (side,)):
+                if edge in sides and net not in sides[edge]:
+                    sides[edge].append(net)
         if gate_order:
             sides = {side: sorted(nets, key=gate_order.index) for side, nets in sides.items()}
+        if orders:
+            sides = {side: sorted(nets, key=orders[side].index) for side, nets in sides.items()}
         gx0, gx1 = gate_span if gate_span else (x0, x_end)
         bus_y = {}
         for side, nets in sides.items():
             for k, net in enumerate(nets):
                 if side == "top":
-                    ya = top + 0.6 + 0.7 * k
+                    ya = top + 0.6 + gate_pitch * k
                 else:
-                    ya = bottom - 0.6 - 0.7 * k - 0.4
+                    ya = bottom - 0.6 - gate_pitch * k - 0.4
                 bus_y[(side, net)] = (ya, ya + 0.4)
                 self.bus(net, gx0, ya, gx1, ya + 0.4)
 
@@ -206,7 +229,7 @@ class Drawing:
             # signal buses stay narrow, because each one crosses every strip of the other nets
             k = bands.index(net)
             ya = bottom + 0.3 + k * (band + 0.3)
-            height = band if net in WIDE else min(band, SIGNAL_BUS)
+            height = band if net in wide else min(band, SIGNAL_BUS)
             ya = snap(ya + (band - height) / 2)
             return ya, ya + height
 
@@ -249,60 +272,89 @@ class Drawing:
             else:
                 groups.append([net, side, j, j])
         for net, side, first, last in groups:
-            sign = 1 if side in ("top", "dummy") else -1
-            edge = top if sign > 0 else bottom
-
-            def yy(offset):
-                return edge + sign * offset
-
-            for j in range(first, last + 1):
-                gx = gate_x(j)
-                far = bottom - 0.13 if sign > 0 else top + 0.13
-                self.rect("poly", gx, far, gx + l, yy(0.16))
-            if first == last:
-                centres = [gate_x(first) + l / 2]
-                px0, px1 = centres[0] - 0.135, centres[0] + 0.135
-                mx0, mx1 = centres[0] - 0.13, centres[0] + 0.13
+            if side == "both":
+                for j in range(first, last + 1):
+                    self.rect("poly", gate_x(j), bottom - 0.16, gate_x(j) + l, top + 0.16)
+                heads = (1, -1)
             else:
-                centres = [strip_x(i) for i in range(first + 1, last + 1)]
-                px0, px1 = gate_x(first), gate_x(last) + l
-                mx0, mx1 = px0, px1
-            px0 = min(px0, gate_x(first))
-            px1 = max(px1, gate_x(last) + l)
-            self.rect("poly", px0, yy(0.16), px1, yy(0.49))
-            self.rect("npc", x0, yy(0.14), x0 + length, yy(0.51))
-            for c in centres:
-                self.rect("licon", c - 0.085, yy(0.24), c + 0.085, yy(0.41))
-            self.rect("li", centres[0] - 0.085, yy(0.16), centres[-1] + 0.085, yy(0.49))
-            if side == "dummy":
-                outer = first if first == 0 else first + 1
-                oc = strip_x(outer)
-                self.rect("li", min(oc, centres[0]) - 0.085, yy(0.16), max(oc, centres[0]) + 0.085, yy(0.49))
-                self.rect("li", oc - 0.085, top - 0.3, oc + 0.085, yy(0.49))
-                continue
-            for c in centres:
-                self.rect("mcon", c - 0.085, yy(0.24), c + 0.085, yy(0.41))
-            ya, yb = bus_y[(side, net)]
-            if sign > 0:
-                self.rect("met1", mx0, yy(0.18), mx1, yb)
-            else:
-                self.rect("met1", mx0, ya, mx1, yy(0.18))
-            self.cuts("via1", mx0 + 0.055, ya + 0.085, mx1 - 0.055, yb - 0.085, 0.15, 0.17)
+                heads = (1 if side in ("top", "dummy") else -1,)
+                for j in range(first, last + 1):
+                    far = bottom - 0.13 if heads[0] > 0 else top + 0.13
+                    edge = top if heads[0] > 0 else bottom
+                    self.rect("poly", gate_x(j), far, gate_x(j) + l, edge + heads[0] * 0.16)
+            for sign in heads:
+                self.gate_head(net, side, first, last, sign, top, bottom, x0, length, bus_y, gate_x, strip_x, l,
+                               narrow)
         if kind == "nlvt":
             self.rect("lvtn", x0 - 0.18, bottom - 0.18, x0 + length + 0.18, top + 0.18)
+
+    def gate_head(self, net, side, first, last, sign, top, bottom, x0, length, bus_y, gate_x, strip_x, l,
+                  narrow=False):
+        """Poly head of a group of gates on one edge of a row, contacted and joined to its bus,
+        by one riser over the group or, when narrow, one over each contact."""
+        edge = top if sign > 0 else bottom
+
+        def yy(offset):
+            return edge + sign * offset
+
+        if first == last:
+            centres = [gate_x(first) + l / 2]
+            px0, px1 = centres[0] - 0.135, centres[0] + 0.135
+            mx0, mx1 = centres[0] - 0.13, centres[0] + 0.13
+        else:
+            centres = [strip_x(i) for i in range(first + 1, last + 1)]
+            px0, px1 = gate_x(first), gate_x(last) + l
+            mx0, mx1 = px0, px1
+        px0 = min(px0, gate_x(first))
+        px1 = max(px1, gate_x(last) + l)
+        self.rect("poly", px0, yy(0.16), px1, yy(0.49))
+        self.rect("npc", x0, yy(0.14), x0 + length, yy(0.51))
+        for c in centres:
+            self.rect("licon", c - 0.085, yy(0.24), c + 0.085, yy(0.41))
+        self.rect("li", centres[0] - 0.085, yy(0.16), centres[-1] + 0.085, yy(0.49))
+        if side == "dummy":
+            outer = first if first == 0 else first + 1
+            oc = strip_x(outer)
+            self.rect("li", min(oc, centres[0]) - 0.085, yy(0.16), max(oc, centres[0]) + 0.085, yy(0.49))
+            self.rect("li", oc - 0.085, top - 0.3, oc + 0.085, yy(0.49))
+            return
+        for c in centres:
+            self.rect("mcon", c - 0.085, yy(0.24), c + 0.085, yy(0.41))
+        ya, yb = bus_y[("top" if sign > 0 else "bottom", net)]
+        risers = [(c - 0.13, c + 0.13) for c in centres] if narrow else [(mx0, mx1)]
+        for rx0, rx1 in risers:
+            if sign > 0:
+                self.rect("met1", rx0, yy(0.18), rx1, yb)
+            else:
+                self.rect("met1", rx0, ya, rx1, yy(0.18))
+            self.cuts("via1", rx0 + 0.055, ya + 0.085, rx1 - 0.055, yb - 0.085, 0.15, 0.17)
 
     # ------------------------------------------------------------------
     # Passives
     # ------------------------------------------------------------------
-    def resistor(self, x0, y0, w, l):
-        """res_high_po, body along y. Returns the met1 boxes of the lower and upper heads."""
+    def resistor(self, x0, y0, w, l, across=False):
+        """res_high_po, body along y, or along x when across. Returns the met1 boxes of the
+        lower and upper heads (left and right when across) and the outline."""
         head = 2.08
         y1 = y0 + 2 * head + l
-        self.rect("poly", x0, y0, x0 + w, y1)
-        self.rect("polyres", x0, y0 + head, x0 + w, y1 - head)
-        self.rect("psdm", x0 - 0.11, y0 - 0.11, x0 + w + 0.11, y1 + 0.11)
-        self.rect("npc", x0 - 0.095, y0 - 0.095, x0 + w + 0.095, y1 + 0.095)
-        self.rect("rpm", x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y1 + 0.2)
+
+        def turn(box):
+            # reflection about the diagonal through (x0, y0) lays the body along x
+            if not across:
+                return box
+            a0, b0, a1, b1 = box
+            return (x0 + b0 - y0, y0 + a0 - x0, x0 + b1 - y0, y0 + a1 - x0)
+
+        def put(layer, *box):
+            self.rect(layer, *turn(box))
+
+        put("poly", x0, y0, x0 + w, y1)
+        put("polyres", x0, y0 + head, x0 + w, y1 - head)
+        put("psdm", x0 - 0.11, y0 - 0.11, x0 + w + 0.11, y1 + 0.11)
+        put("npc", x0 - 0.095, y0 - 0.095, x0 + w + 0.095, y1 + 0.095)
+        # rpm keeps its 1.27 um minimum width around the narrow bodies
+        grow = max(0.2, (1.27 - w) / 2)
+        put("rpm", x0 - grow, y0 - 0.2, x0 + w + grow, y1 + 0.2)
         slots = max(1, int((w - 0.51 + 0.52) / 0.71 + 1e-6))
         start = snap(x0 + (w - slots * 0.19 - (slots - 1) * 0.52) / 2)
         heads = []
@@ -310,16 +362,17 @@ class Drawing:
             for k in range(slots):
                 sx = start + k * 0.71
                 if ya == y0:
-                    self.rect("licon", sx, yb - 2.0, sx + 0.19, yb)
+                    put("licon", sx, yb - 2.0, sx + 0.19, yb)
                 else:
-                    self.rect("licon", sx, ya, sx + 0.19, ya + 2.0)
+                    put("licon", sx, ya, sx + 0.19, ya + 2.0)
             lia, lib = (ya, yb + 0.08) if ya == y0 else (ya - 0.08, yb)
-            self.rect("li", x0, lia, x0 + w, lib)
-            self.cuts("mcon", x0 + 0.08, ya + 0.1, x0 + w - 0.08, yb - 0.1, 0.17, 0.19)
-            box = (x0 + 0.02, ya + 0.04, x0 + w - 0.02, yb - 0.04)
+            put("li", x0, lia, x0 + w, lib)
+            mx0, my0, mx1, my1 = turn((x0 + 0.08, ya + 0.1, x0 + w - 0.08, yb - 0.1))
+            self.cuts("mcon", mx0, my0, mx1, my1, 0.17, 0.19)
+            box = turn((x0 + 0.02, ya + 0.04, x0 + w - 0.02, yb - 0.04))
             self.rect("met1", *box)
             heads.append(box)
-        return heads, (x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y1 + 0.2)
+        return heads, turn((x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y1 + 0.2))
 
     def mim(self, x0, y0, w, l):
         """cap_mim_m3_1 with the top plate on met4 and the bottom plate on met3."""
@@ -328,9 +381,9 @@ class Drawing:
         self.cuts("via3", x0 + 0.3, y0 + 0.3, x0 + w - 0.3, y0 + l - 0.3, 0.2, 0.2)
         self.rect("met4", x0 + 0.1, y0 + 0.1, x0 + w - 0.1, y0 + l - 0.1)
 
-    def head_bus(self, net, head, x0, x1, ya, yb):
+    def head_bus(self, net, head, x0, x1, ya, yb, reach=None):
         """Met2 bus from x0 to x1 over the band ya to yb of a resistor head, joined to it."""
-        self.bus(net, x0, ya, x1, yb)
+        self.bus(net, x0, ya, x1, yb, reach)
         self.cuts("via1", head[0] + 0.1, ya + 0.085, head[2] - 0.1, yb - 0.085, 0.15, 0.17)
 
     def mim_joined(self, x0, y0, w, l, top_net, bottom_net, side):
@@ -354,34 +407,35 @@ class Drawing:
             self.stack(x1 + 3.0, yc + 0.3, x1 + 4.0, yc + 1.3, "met2", "met4")
             self.bus(top_net, x1 + 3.0, yc + 0.3, x1 + 4.0, yc + 1.3)
 
-    def mim_split(self, x0, y0, w, l, top_net, bottom_net):
+    def mim_split(self, x0, y0, w, l, top_net, bottom_net, reach=(None, None)):
         """MIM whose top plate reaches a met2 bus on the left through a met4 strap and a
-        via stack, and whose bottom plate reaches one on the right through its met3."""
+        via stack, and whose bottom plate reaches one on the right through its met3.
+        The two buses share a track, so a net with trunks on both sides needs a reach."""
         self.mim(x0, y0, w, l)
         yc = y0 + l / 2
         self.rect("met4", x0 - 4.0, yc - 0.5, x0 + 0.5, yc + 0.5)
         self.stack(x0 - 4.0, yc - 0.5, x0 - 3.0, yc + 0.5, "met2", "met4")
-        self.bus(top_net, x0 - 4.0, yc - 0.5, x0 - 3.0, yc + 0.5)
+        self.bus(top_net, x0 - 4.0, yc - 0.5, x0 - 3.0, yc + 0.5, reach[0])
         x1 = x0 + w
         self.rect("met3", x1, yc - 0.5, x1 + 1.4, yc + 0.5)
         self.cuts("via2", x1 + 0.285, yc - 0.415, x1 + 1.315, yc + 0.415, 0.2, 0.2)
-        self.bus(bottom_net, x1 + 0.2, yc - 0.5, x1 + 1.4, yc + 0.5)
+        self.bus(bottom_net, x1 + 0.2, yc - 0.5, x1 + 1.4, yc + 0.5, reach[1])
 
     # ------------------------------------------------------------------
     # Trunks and ports
     # ------------------------------------------------------------------
     def route(self, trunks, ports, width=0.6):
-        """Joins every met2 bus to each met3 trunk of its net, and labels the ports."""
+        """Joins every met2 bus to each met3 trunk of its net in reach, and labels the ports."""
         for net, places in trunks.items():
             tw = width * 2 if net in ("vdd", "vss") else width
-            mine = [b for b in self.buses if b[0] == net]
-            if not mine:
-                continue
-            low = min(b[2] for b in mine)
-            high = max(b[4] for b in mine)
             for tx in places:
+                mine = [b for b in self.buses if b[0] == net and self.reaches(b, tx, tw)]
+                if not mine:
+                    continue
+                low = min(b[2] for b in mine)
+                high = max(b[4] for b in mine)
                 self.rect("met3", tx, low, tx + tw, high)
-                for _, x0, y0, x1, y1 in mine:
+                for _, x0, y0, x1, y1, _ in mine:
                     if tx + tw < x0:
                         self.rect("met2", tx, y0, x0, y1)
                     elif tx > x1:
@@ -389,6 +443,15 @@ class Drawing:
                     self.cuts("via2", tx + 0.085, y0 + 0.085, tx + tw - 0.085, y1 - 0.085, 0.2, 0.2)
                 if net in ports:
                     self.label(net, tx, low, tx + tw, high)
+
+    @staticmethod
+    def reaches(bus, tx, tw):
+        reach, x0, x1 = bus[5], bus[1], bus[3]
+        if reach == "left":
+            return tx < x1
+        if reach == "right":
+            return tx + tw > x0
+        return True
 
     def label(self, net, x0, y0, x1, y1):
         self.rect("met3_pin", x0, y0, x1, y1)
@@ -405,25 +468,26 @@ class Drawing:
         for strips, gates, sd_nets, options in specs:
             count = len(gates)
             length = (count + 1) * SD + count * l
-            above_nets = {n for n, s in gates if s == "top"}
-            below_nets = {n for n, s in gates if s == "bottom"}
-            low = 0.3 + 0.7 * len(below_nets) if below_nets else 0.5
-            high = 0.3 + 0.7 * len(above_nets) if above_nets else 0.5
+            above_nets = {n for n, s in gates if s in ("top", "both")}
+            below_nets = {n for n, s in gates if s in ("bottom", "both")}
+            pitch = options.get("gate_pitch", 0.7)
+            low = 1.0 + pitch * (len(below_nets) - 1) if below_nets else 0.5
+            high = 1.0 + pitch * (len(above_nets) - 1) if above_nets else 0.5
             x0 = snap(xc - length / 2)
             y0 = snap(box[3] + (gap if box[3] > y else 0) + low)
             self.mos_row(x0, y0, w, l, strips, gates, kind, sd_nets, **options)
             box = [min(box[0], x0), box[1], max(box[2], x0 + length), y0 + w + high]
         return box
 
-    def island_rows(self, xc, y, w, l, rows, kind, bands, split=1.0, gap=0.4, trim=()):
+    def island_rows(self, xc, y, w, l, rows, kind, bands, split=1.0, gap=0.4, trim=(), wide=WIDE):
         """Stacks rows of two islands, left and right of xc with split between them.
         Each island is (strips, gates); every net gets its own band in bands, so that
         the buses of one island cross the other on their way to the trunks."""
         box = [1e9, y, -1e9, y]
         for islands in rows:
             gates = [g for _, island_gates in islands for g in island_gates]
-            above = {n for n, s in gates if s == "top"}
-            below = {n for n, s in gates if s == "bottom"}
+            above = {n for n, s in gates if s in ("top", "both")}
+            below = {n for n, s in gates if s in ("bottom", "both")}
             low = 0.3 + 0.7 * len(below) if below else 0.5
             high = 0.3 + 0.7 * len(above) if above else 0.5
             y0 = snap(box[3] + (gap if box[3] > y else 0) + low)
@@ -431,7 +495,7 @@ class Drawing:
                 length = (len(island_gates) + 1) * SD + len(island_gates) * l
                 x0 = snap(xc - split / 2 - length) if k == 0 else snap(xc + split / 2)
                 nets = [n for n in bands if n in strips]
-                self.mos_row(x0, y0, w, l, strips, island_gates, kind, nets, bands=bands, trim=trim)
+                self.mos_row(x0, y0, w, l, strips, island_gates, kind, nets, bands=bands, trim=trim, wide=wide)
                 box = [min(box[0], x0), box[1], max(box[2], x0 + length), y0 + w + high]
         return box
 
@@ -519,6 +583,50 @@ def ringed(d, box, kind, net, margin=0.6):
     return x0, y0, x1, y1
 
 
+def gate_bank(d, x_near, rows, join_y, sign, outer, inner, w, l, units):
+    """Gate resistors in two columns beside the pair rows (their y span), bodies along x,
+    sign -1 for the left bank. The inner net's heads of both columns face each other
+    under one met1 strap, which its met3 trunk joins at every crossing bus; the outer
+    net's straps meet a met2 bus at join_y. Returns the trunk x and the strap."""
+    span = 2 * 2.08 + l
+    per_column = units // 2
+    assert 2 * per_column == units
+    height = per_column * w + (per_column - 1) * 1.3
+    y0 = snap((rows[0] + rows[1] - height) / 2)
+    near = (x_near - span, x_near) if sign < 0 else (x_near, x_near + span)
+    far = (near[0] - span - 1.3, near[0] - 1.3) if sign < 0 else (near[1] + 1.3, near[1] + 1.3 + span)
+    straps = {}
+    for column in (near, far):
+        for k in range(per_column):
+            heads, _ = d.resistor(snap(column[0]), snap(y0 + k * (w + 1.3)), w, l, across=True)
+        # the head nearer the pair takes the outer net in the near column
+        toward = 1 if sign < 0 else 0
+        for index, head in enumerate(heads):
+            net = outer if (index == toward) == (column is near) else inner
+            straps.setdefault(net, []).append((head[0], head[2]))
+    top = max(y0 + height - 0.04, rows[1])
+    bottom = min(y0 + 0.04, rows[0])
+    inner_x0 = min(x for x, _ in straps[inner])
+    inner_x1 = max(x for _, x in straps[inner])
+    d.rect("met1", inner_x0, bottom, inner_x1, top)
+    for x0, x1 in straps[outer]:
+        d.rect("met1", x0, y0 + 0.04, x1, join_y + 0.6)
+        d.cuts("via1", x0 + 0.1, join_y + 0.085, x1 - 0.1, join_y + 0.515, 0.15, 0.17)
+    edges = [x for pair in straps[outer] for x in pair]
+    d.bus(outer, min(edges), join_y, max(edges), join_y + 0.6)
+    return snap((inner_x0 + inner_x1) / 2 - 0.3), (inner_x0, inner_x1)
+
+
+def strap_vias(d, net, trunk, strap, sign):
+    """Via1 from each bus of net, where it runs out to its trunk, down to the met1 strap."""
+    for bus in [b for b in d.buses if b[0] == net]:
+        y0, y1 = bus[2], bus[4]
+        if sign < 0:
+            d.cuts("via1", trunk + 0.8, y0 + 0.085, strap[1] - 0.1, y1 - 0.085, 0.15, 0.17)
+        else:
+            d.cuts("via1", strap[0] + 0.1, y0 + 0.085, trunk - 0.2, y1 - 0.085, 0.15, 0.17)
+
+
 # ------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------
@@ -548,39 +656,78 @@ def draw_core(d, xc):
     xn0 = snap(xc + 2.4 + inner)
     order = ["fb0", "fb1", "fb2"]
     span = (xp0, xn0 + switch_len)
-    d.mos_row(xp0, row_y0, 2.0, 0.15, *switch_p, "nlvt", ["outn", "inp"], gate_order=order, gate_span=span)
+    sw = fb["switch_w"]
+    d.mos_row(xp0, row_y0, sw, 0.15, *switch_p, "nlvt", ["outn", "inp"], gate_order=order, gate_span=span)
     strips_n = [{"outn": "outp", "inp": "inn"}[n] for n in switch_n[0]]
-    d.mos_row(xn0, row_y0, 2.0, 0.15, strips_n, switch_n[1], "nlvt", ["outp", "inn"], gate_order=order, gate_span=span)
-    hole_top = row_y0 + 2.0 + 0.3 + 0.7 * 3 + inner
+    d.mos_row(xn0, row_y0, sw, 0.15, strips_n, switch_n[1], "nlvt", ["outp", "inn"], gate_order=order, gate_span=span)
+    hole_top = row_y0 + sw + 0.3 + 0.7 * 3 + inner
     hole_p = (xp0 - inner, hole_y0, xp0 + switch_len + inner, hole_top)
     hole_n = (xn0 - inner, hole_y0, xn0 + switch_len + inner, hole_top)
 
-    units = {"A": ("inp", "top", "dn"), "B": ("inn", "bottom", "dp")}
+    # Gates contacted at both ends of every finger, so that each 5 um finger is fed from
+    # both heads and the gate resistance drops about fourfold against one-sided contacts.
+    units = {"A": ("ga", "both", "dn"), "B": ("gb", "both", "dp")}
     specs = []
     # drains trimmed, tail strips whole, since li along them would degenerate the pair
-    for pattern in ("ABBA" * 4, "BAAB" * 4, "BAAB" * 4, "ABBA" * 4):
-        specs.append(unit_row(pattern, units, "tail") + (["dn", "tail", "dp"], {"trim": ("dn", "dp")}))
+    # buses nearest the row first; the outer buses facing across each gap between rows
+    # carry one net, alternately ga and gb, so that the two gates couple only within a row
+    near = [(["ga", "gb"], ["gb", "ga"]), (["gb", "ga"], ["ga", "gb"]), (["ga", "gb"], ["gb", "ga"]), (["gb", "ga"], ["ga", "gb"])]
+    for pattern, (below, above) in zip(("ABBA" * 4, "BAAB" * 4, "BAAB" * 4, "ABBA" * 4), near):
+        options = {"trim": ("dn", "dp"), "narrow": True, "gate_pitch": 1.0, "orders": {"bottom": below, "top": above}}
+        specs.append(unit_row(pattern, units, "tail") + (["dn", "tail", "dp"], options))
     pair_y = hole_top + 3.0
-    box = d.rows(xc, pair_y + inner, 5.0, 0.15, specs, "nlvt")
+    box = d.rows(xc, pair_y + inner, s1["pair_finger_w"], 0.15, specs, "nlvt")
     hole_pair = (box[0] - inner, pair_y, box[2] + inner, box[3] + inner)
     rings = [(h[0] + 0.3, h[1] + 0.3, h[2] - 0.3, h[3] - 0.3, "p", net)
-             for h, net in ((hole_p, "outn"), (hole_n, "outp"), (hole_pair, "tail"))]
+             for h, net in ((hole_p, "outn"), (hole_n, "outp"), (hole_pair, "pwell"))]
     well = d.deep_well([hole_p, hole_n, hole_pair], rings)
-    y = well[3] + 2.0
 
-    # stage-1 tail, eight resistors to vss
-    pitch = 5.73 + 0.4 + 0.9
-    for row in range(2):
-        for k in range(4):
-            heads, rbox = d.resistor(snap(xc - 2 * pitch + k * pitch + 0.45), y + 0.2, 5.73, 0.97)
-        d.bus("vss", xc - 2 * pitch, heads[0][1] + 0.4, xc + 2 * pitch, heads[0][3] - 0.4)
-        d.bus("tail", xc - 2 * pitch, heads[1][1] + 0.4, xc + 2 * pitch, heads[1][3] - 0.4)
-        for k in range(4):
-            hx = xc - 2 * pitch + k * pitch + 0.45
-            d.cuts("via1", hx + 0.1, heads[0][1] + 0.485, hx + 5.63, heads[0][3] - 0.485, 0.15, 0.17)
-            d.cuts("via1", hx + 0.1, heads[1][1] + 0.485, hx + 5.63, heads[1][3] - 0.485, 0.15, 0.17)
+    # gate resistors beside the pair, mirrored
+    trunks = {}
+    for sign, outer, gate in ((-1, "inp", "ga"), (1, "inn", "gb")):
+        x_near = well[0] - 1.5 if sign < 0 else well[2] + 1.5
+        tx, strap = gate_bank(d, x_near, (box[1], box[3]), box[3] + 0.4, sign, outer, gate,
+                              s1["gate_res_w"], s1["gate_res_l"], s1["gate_res_units"])
+        trunks[gate] = [tx]
+        strap_vias(d, gate, tx, strap, sign)
+    y = well[3] + 1.0
+
+    # pair well tie, on the centre line
+    length = 2 * 2.08 + s1["well_res_l"]
+    heads, rbox = d.resistor(snap(xc - length / 2), y, s1["well_res_w"], s1["well_res_l"], across=True)
+    d.head_bus("pwell", heads[0], heads[0][0], heads[0][2], heads[0][1], heads[0][3], "left")
+    d.head_bus("tail", heads[1], heads[1][0], heads[1][2], heads[1][1], heads[1][3], "right")
+    y = rbox[3] + 1.5
+
+    # stage-1 tail source, rows of 4 um unit fingers split about the centre line, with a
+    # substrate tap between the halves to hold every finger within 15 um of a tap
+    per_row = s1["tail_fingers"] // s1["tail_rows"]
+    assert per_row * s1["tail_rows"] == s1["tail_fingers"] and per_row % 4 == 0
+    half = ("ts", "tail", "ntail", "top")
+    rows = [[island(per_row // 2, *half), island(per_row // 2, *half, mirror=True)]] * s1["tail_rows"]
+    # the drain bus stays narrow, because its width only adds to the tail capacitance
+    box = d.island_rows(xc, y + 1.1, s1["tail_finger_w"], s1["tail_l"], rows, "n", ["tail", "ts"], split=2.6,
+                        trim=("tail", "ts"), wide=("ts",))
+    ring = ringed(d, box, "p", "vss")
+    d.tap(xc - 0.25, ring[1] + 0.5, xc + 0.25, ring[3] - 0.5, "p")
+    y = ring[3] + 2.0
+
+    # pair well bypass, pwell on the top plate
+    side = s1["well_cap"]
+    d.mim_split(snap(xc - side / 2), y, side, side, "pwell", "tail", reach=("left", "right"))
+    y += side + 2.5
+
+    # tail degeneration
+    per_row = s1["degen_per_row"]
+    for row in range(s1["degen_units"] // per_row):
+        rbox = d.resistor_bank(xc, y + 0.2, s1["degen_w"], s1["degen_l"], [("ts", "vss")] * per_row)
         y = rbox[3] + 1.0
     y += 1.5
+
+    # tail gate bypass, ntail on the top plate
+    side = s1["tail_bypass"]
+    d.mim_split(snap(xc - side / 2), y, side, side, "ntail", "vss", reach=("left", "right"))
+    y += side + 2.5
 
     # cascodes, LVT on the substrate
     specs = []
@@ -595,9 +742,10 @@ def draw_core(d, xc):
 
     # switched PMOS loads in one n-well, strips left whole because their resistance would add
     # to the on-resistance of the load devices
-    gate_nets = [net for net, count in zip(("ld0", "ld1", "ld2"), s1["switch_fingers"]) for _ in range(count)]
+    fingers = [round(width / s1["switch_finger_w"]) for width in s1["switch_w"]]
+    gate_nets = [net for net, count in zip(("ld0", "ld1", "ld2"), fingers) for _ in range(count)]
     specs = [finger_row(gate_nets, "vdd", drain) + (["vdd", drain], {}) for drain in ("o1n", "o1p")]
-    box = d.rows(xc, y + 1.4, 2.0, 0.15, specs, "p")
+    box = d.rows(xc, y + 1.4, s1["switch_finger_w"], 0.15, specs, "p")
     ring = ringed(d, box, "n", "vdd")
     d.rect("nwell", ring[0] - 0.3, ring[1] - 0.3, ring[2] + 0.3, ring[3] + 0.3)
     y = ring[3] + 2.5
@@ -633,16 +781,17 @@ def draw_core(d, xc):
 
     # degeneration bypass, sa on the top plate
     d.mim_split(snap(xc - s2["bypass_w"] / 2), y, s2["bypass_w"], s2["bypass_l"], "sa", "sb")
-    return y + s2["bypass_l"] + 1.0
+    return trunks
 
 
 PORTS = ["inp", "inn", "o2p", "o2n", "outp", "outn", "ld0", "ld1", "ld2",
-         "fb0", "fb1", "fb2", "cmctl", "vdd", "vss"]
+         "fb0", "fb1", "fb2", "cmctl", "ntail", "pwell", "vdd", "vss"]
 # trunks from the column outward, mirrored for the differential nets; tail lies inside the
 # inputs so that its wide buses never cross them. cmctl gets a trunk a side, because its
 # buses would otherwise cross only the right-hand nets on their way out
-LEFT = ["tail", "inp", "fb0", "dn", "sa", "o2n", "outn", "cmctl", "fb2", "ld0", "ld1", "vdd", "vss"]
-RIGHT = ["tail", "inn", "fb1", "dp", "sb", "o2p", "outp", "cmctl", "ld2", "vdd", "vss"]
+LEFT = ["tail", "inp", "fb0", "dn", "ts", "sa", "o2n", "outn", "cmctl", "fb2", "ld0", "ld1",
+        "ntail", "pwell", "vdd", "vss"]
+RIGHT = ["tail", "inn", "fb1", "dp", "ts", "sb", "o2p", "outp", "cmctl", "ld2", "vdd", "vss"]
 # the stage-1 outputs rise through the column on metal 3, mirrored about the centre, because
 # side trunks and the metal-2 runs out to them added about 10 fF a side
 INNER = {"o1n": -5.0, "o1p": 4.4}
@@ -651,10 +800,10 @@ INNER = {"o1n": -5.0, "o1p": 4.4}
 def main():
     d = Drawing("tia_core")
     xc = 36.0
-    draw_core(d, xc)
+    trunks = draw_core(d, xc)
     half = max(max(b[3] for b in d.buses) - xc, xc - min(b[1] for b in d.buses)) + 2.0
     left, right = xc - half, xc + half
-    trunks = {net: [snap(xc + offset)] for net, offset in INNER.items()}
+    trunks.update({net: [snap(xc + offset)] for net, offset in INNER.items()})
     x = left
     for net in LEFT:
         x -= 2.0 if net in ("vdd", "vss") else 1.0
