@@ -102,17 +102,26 @@ The photodiode bias must not move faster than 1 V/ms, with the supply on or off.
 
 ## 5. Layout
 
-The core is drawn by `layout/core.py` with klayout.db and is clean in Magic's and KLayout's DRC, and netgen matches it to `cells/tia_core.spice` (`signoff/tia_core.toml`). The input pair and the second pair are common centroid with dummies, the switch and load arrays are built from unit devices, the two feedback networks are mirror images, and the isolated p-wells sit in one deep n-well with their taps. Every port is labelled on metal 3 in the top cell.
+The core is drawn by `layout/core.py` with klayout.db and is clean in Magic's and KLayout's DRC, and netgen matches it to `cells/tia_core.spice` (`signoff/tia_core.toml`). It measures 94.7 by 368.2 um. The input pair and the second pair are common centroid with dummies, the switch and load arrays are built from unit devices, the two feedback networks are mirror images, and the isolated p-wells sit in one deep n-well with their taps. The input pair has a p-well of its own, tapped to `pwell`, and its gates are contacted at both ends of every finger. The ten gate resistors of each side lie beside the pair in two mirrored banks. Above the deep n-well follow the well resistor on the centre line, the tail source (five rows of 64 fingers of 4 um, split about the centre line by a substrate tap), the well capacitor, the twenty degeneration resistors and the bypass capacitor of `ntail`. Every port is labelled on metal 3 in the top cell.
 
 ![The drawn core](doc/core_layout.png)
 
 The wiring capacitance of the main nets, from the extracted netlist, is given below.
 
-| Net | inp, inn | stage-1 outputs | stage-2 outputs | outp, outn | stage-2 sources | stage-1 tail |
-|---|---|---|---|---|---|---|
-| fF | 57, 56 | 99, 99 | 71, 71 | 30, 30 | 279, 294 | 253 |
+| Net | Wiring capacitance (fF) |
+|---|---|
+| inp, inn | 60, 60 |
+| pair gates (ga, gb) | 84, 86 |
+| stage-1 outputs (o1p, o1n) | 99, 100 |
+| stage-2 outputs (o2p, o2n) | 76, 76 |
+| outp, outn | 33, 33 |
+| stage-2 sources (sa, sb) | 288, 303 |
+| stage-1 tail | 387 |
+| tail source degeneration (ts) | 263 |
+| ntail | 448 |
+| pwell | 217 |
 
-Each figure is the sum of every capacitor on the net in the netlist that `make extract` writes, at commit de50c0b, whose layout is unchanged since. The drain strips of both pairs and every strip of the cascodes keep met1 only over their own band of the finger, so that no drain strip faces its neighbours on met1, and the stage-1 outputs rise on metal-3 trunks inside the column. The supply and source strips that carry the pair and load currents stay whole.
+Each figure is the sum of every capacitor on the net in the netlist that `make extract` writes, at commit 40c575b, whose layout is unchanged since. The drain strips of both pairs and every strip of the cascodes and the tail source keep met1 only over their own band of the finger, so that no drain strip faces its neighbours on met1, and the stage-1 outputs rise on metal-3 trunks inside the column. The supply and source strips that carry the pair and load currents stay whole. The drain bus of the tail source is narrow, because the tail capacitance sets the common-mode impedance of stage 1. The gates contacted at both ends couple the two pair gates by 18 fF, against 5 fF with one contact a finger.
 
 ## 6. Model
 
