@@ -743,6 +743,7 @@ def draw_core(d, xc):
     # switched PMOS loads in one n-well, strips left whole because their resistance would add
     # to the on-resistance of the load devices
     fingers = [round(width / s1["switch_finger_w"]) for width in s1["switch_w"]]
+    assert all(abs(n * s1["switch_finger_w"] - width) < 1e-6 for n, width in zip(fingers, s1["switch_w"]))
     gate_nets = [net for net, count in zip(("ld0", "ld1", "ld2"), fingers) for _ in range(count)]
     specs = [finger_row(gate_nets, "vdd", drain) + (["vdd", drain], {}) for drain in ("o1n", "o1p")]
     box = d.rows(xc, y + 1.4, s1["switch_finger_w"], 0.15, specs, "p")
