@@ -45,7 +45,8 @@ xr13  r12  r13  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 xr14  r13  r14  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 xr15  r14  r15  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 xr16  r15  r16  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
-xr17  r16  vss  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr17  r16  r17  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr18  r17  vss  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 
 * replica well bias, as the stage-1 pair, so vcm falls with the pair threshold
 xm9  rw    pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=40  l=1   nf=4  ad=5.8  as=8.7  pd=1.16 ps=21.7

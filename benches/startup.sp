@@ -20,7 +20,7 @@ bcdn xdut.o2n 0 i={glatch}*(v(xdut.o2n)-v(vdd))*max(0,1-time/{tlatch})
 
 * saved by a netlist line, which outlasts every reset in the control block;
 * the core's stage-1 nets go by their extracted names
-.save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1_tail) v(xdut.xcore.xs1_dn) v(xdut.xcore.xs1_dp) v(xdut.o2p) v(xdut.o2n)
+.save v(vdd) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xs1_tail) v(xdut.xcore.xs1_dn) v(xdut.xcore.xs1_dp) v(xdut.o2p) v(xdut.o2n) v(xdut.pwell)
 
 .control
 set num_threads=1

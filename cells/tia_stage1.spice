@@ -7,17 +7,19 @@
 xm1a dn   ga   tail pw   sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=64 ad=46.4 as=47.8 pd=18.6 ps=29.1   $ 2 mA at 6 uA/um keeps VGS low slow and cold
 xm1b dp   gb   tail pw   sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=64 ad=46.4 as=47.8 pd=18.6 ps=29.1
 
-* gate resistors, 20 ohm a side
+* gate resistors, 17 ohm a side
 xrga0 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51                                       $ damp the bond wire with the photodiode and input capacitance near 9.7 GHz, where the pair over a capacitive tail shows a negative input resistance in common mode
 xrga1 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrga2 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrga3 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrga4 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrga5 inp ga vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrgb0 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrgb1 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrgb2 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrgb3 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrgb4 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrgb5 inn gb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * cascodes
 xm2a outn vdd  dn   vss  sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=64 ad=46.4 as=47.8 pd=18.6 ps=29.1   $ removes the Miller multiplication of the input Cgd
@@ -58,10 +60,10 @@ xrla vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=2.15                       
 xrlb vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=2.15
 
 * switched loads, on while ld[k] is low, 2 um fingers 14:22:39
-xp0a outn ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=28  l=0.15 nf=14 ad=4.06 as=4.35 pd=4.06 ps=8.35     $ bit 2 heaviest for code-3 flatness slow; the sum is cut so code 0 keeps loop gain at ff_cold
-xp0b outp ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=28  l=0.15 nf=14 ad=4.06 as=4.35 pd=4.06 ps=8.35
-xp1a outn ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=44  l=0.15 nf=22 ad=6.38 as=6.67 pd=6.38 ps=10.7
-xp1b outp ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=44  l=0.15 nf=22 ad=6.38 as=6.67 pd=6.38 ps=10.7
+xp0a outn ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=30  l=0.15 nf=15 ad=4.35 as=4.64 pd=4.35 ps=8.64     $ bit 2 heaviest for code-3 flatness slow; the sum is cut so code 0 keeps loop gain at ff_cold
+xp0b outp ld0 vdd vdd sky130_fd_pr__pfet_01v8 w=30  l=0.15 nf=15 ad=4.35 as=4.64 pd=4.35 ps=8.64
+xp1a outn ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=48  l=0.15 nf=24 ad=6.96 as=7.25 pd=6.96 ps=11.2
+xp1b outp ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=48  l=0.15 nf=24 ad=6.96 as=7.25 pd=6.96 ps=11.2
 xp2a outn ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=78  l=0.15 nf=39 ad=11.3 as=11.6 pd=11.3 ps=15.6
 xp2b outp ld2 vdd vdd sky130_fd_pr__pfet_01v8 w=78  l=0.15 nf=39 ad=11.3 as=11.6 pd=11.3 ps=15.6
 

@@ -34,7 +34,7 @@ STAGE1 = dict(
     pair_finger_w    = 5.0,    # um, nfet_01v8_lvt, l = 0.15
     gate_res_w       = 5.73,   # res_high_po, inp to ga and inn to gb
     gate_res_l       = 0.51,
-    gate_res_units   = 10,
+    gate_res_units   = 6,
     tail_finger_w    = 4.0,    # um, nfet_01v8, the bias reference unit
     tail_l           = 0.5,
     tail_fingers     = 320,
@@ -50,14 +50,14 @@ STAGE1 = dict(
     load_w           = 5.73,   # res_high_po, vdd to each output
     load_l           = 2.15,
     switch_finger_w  = 2.0,    # pfet_01v8, l = 0.15
-    switch_w         = (32, 50, 76),   # ld0, ld1, ld2, per side
+    switch_w         = (30, 48, 78),   # ld0, ld1, ld2, per side
 )
 
 FEEDBACK = dict(
     res_w            = 1.41,
     res_l            = 5.08,
-    cap              = 3.32,   # cap_mim_m3_1 side
-    switch_w         = 2.0,    # nfet_01v8_lvt unit, l = 0.15
+    cap              = 3.9,   # cap_mim_m3_1 side
+    switch_w         = 2.6,    # nfet_01v8_lvt unit, l = 0.15
 )
 
 # ------------------------------------------------------------------

@@ -70,6 +70,10 @@ def main():
         stress = [inp - tail, inp - drain_n, inn - tail, inn - drain_p]
         emit(f"vox_{label}_peak_v", max(np.max(np.abs(v)) for v in stress))
 
+    # forward bias of the input-pair well over the tail, worst of every transient
+    forward = [np.max(run.vector("v(xdut.pwell)").real - core_node(run, "tail")) for run in runs]
+    emit("well_forward_peak_v", max(forward))
+
     # 3.3 ms bias ramp after the supply
     time = slow_late.scale.real
     after = time >= BIAS_LATE
