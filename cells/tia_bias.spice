@@ -24,7 +24,7 @@ xm7  vdd   cd    vcm  vcm  sky130_fd_pr__nfet_01v8     w=40 l=0.5  nf=8 ad=5.8  
 xm8  vcm   nbias vss  vss  sky130_fd_pr__nfet_01v8     w=2  l=0.5       ad=0.58 as=0.58 pd=2.58 ps=2.58
 cwell2 vcm vdd 40f  $ p-well to deep n-well junction, estimate from 80 um2
 
-* replica tail, sets the stage-1 tail voltage near 0.19 V
+* replica tail, carries the replica and its well bias current and sets the stage-1 tail near 0.19 V
 xr1   rs   r1   vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 xr2   r1   r2   vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 xr3   r2   r3   vss sky130_fd_pr__res_high_po w=5.73 l=0.97
@@ -39,21 +39,18 @@ xr11  r10  r11  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 xr12  r11  r12  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 xr13  r12  r13  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 xr14  r13  r14  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
-xr15  r14  r15  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
-xr16  r15  r16  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
-xr17  r16  r17  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
-xr18  r17  vss  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xr15  r14  vss  vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 
 * replica well bias, as the stage-1 pair, so vcm falls with the pair threshold
-xm9  rw    pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=40  l=1   nf=4  ad=5.8  as=8.7  pd=1.16 ps=21.7
-xrw  rw    rs    vss sky130_fd_pr__res_high_po w=0.69 l=31
+xm9  rw    pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=80  l=1   nf=8  ad=11.6 as=13.1 pd=2.32 ps=24.6
+xrw  rw    rs    vss sky130_fd_pr__res_high_po w=0.69 l=19.5
 
-* stage-1 well bias, 25 uA
-xm10 pw    pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=40  l=1   nf=4  ad=5.8  as=8.7  pd=1.16 ps=21.7
+* stage-1 well bias, 50 uA
+xm10 pw    pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=80  l=1   nf=8  ad=11.6 as=13.1 pd=2.32 ps=24.6
 
-* stage-1 tail reference, 7 fingers against the tail's 320, with its degeneration
+* stage-1 tail reference, 6 fingers against the tail's 320, with its degeneration
 xm11 nref  pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=160 l=1   nf=16 ad=23.2 as=24.6 pd=9.28 ps=19.9
-xm12 nref  nref  sref vss  sky130_fd_pr__nfet_01v8     w=28  l=0.5 nf=7  ad=4.64 as=4.64 pd=2.32 ps=10.3    $ 1:46 in place of 1:40, because the tail runs at 0.17 V against the diode's 0.7 V
+xm12 nref  nref  sref vss  sky130_fd_pr__nfet_01v8     w=24  l=0.5 nf=6  ad=4.64 as=4.64 pd=2.32 ps=10.3    $ 1:53, for 4.2 mA, since the tail runs at 0.17 V against the diode's 0.7 V and reads about 12% under the ratio
 xrd1 sref  rd1   vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 xrd2 rd1   vss   vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 xrn  nref  ntail vss sky130_fd_pr__res_high_po w=0.69 l=9.49                                           $ 5 kohm, with the tail gate capacitance it filters the reference noise

@@ -9,11 +9,11 @@ xm1b vdd  inn  outn wn   sky130_fd_pr__nfet_01v8_lvt w=800  l=0.15 nf=160 ad=116
 cwella wp vdd 350f   $ p-well to deep n-well junction, estimate from 1050 um2
 cwellb wn vdd 350f   $ p-well to deep n-well junction, estimate from 1050 um2
 
-* well bias, 25 uA into 16 kohm a side
-xm3a wp   pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=40  l=1   nf=4  ad=5.8  as=8.7  pd=1.16 ps=21.7
-xm3b wn   pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=40  l=1   nf=4  ad=5.8  as=8.7  pd=1.16 ps=21.7
-xrwa wp   outp vss sky130_fd_pr__res_high_po w=0.69 l=31                                       $ 0.4 V gives the stage-2 loads about 40 mV more drop slow and cold
-xrwb wn   outn vss sky130_fd_pr__res_high_po w=0.69 l=31
+* well bias, 50 uA into 10 kohm a side
+xm3a wp   pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=80  l=1   nf=8  ad=11.6 as=13.1 pd=2.32 ps=24.6
+xm3b wn   pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=80  l=1   nf=8  ad=11.6 as=13.1 pd=2.32 ps=24.6
+xrwa wp   outp vss sky130_fd_pr__res_high_po w=0.69 l=19.5                                     $ 0.5 V gives the stage-2 loads about 60 mV more drop slow and cold
+xrwb wn   outn vss sky130_fd_pr__res_high_po w=0.69 l=19.5
 xcwa wp   outp sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                           $ the well follows the source at RF, so the body stays bootstrapped
 xcwb wn   outn sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 

@@ -14,7 +14,7 @@ xrs3 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=1.18
 xrs4 sb sa vss sky130_fd_pr__res_high_po w=5.73 l=1.18
 xrs5 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=1.18
 xrs6 sb sa vss sky130_fd_pr__res_high_po w=5.73 l=1.18
-xcs  sa sb sky130_fd_pr__cap_mim_m3_1 w=36 l=36                                                    $ 2.6 pF, zero near 2.6 GHz; without it codes 3 and 5 rise over 1 dB at 870 MHz slow and hot
+xcs  sa sb sky130_fd_pr__cap_mim_m3_1 w=40.0 l=40.0                                                    $ 3.2 pF, zero near 2.1 GHz; without it codes 3 and 5 rise over 1 dB at 870 MHz slow and hot
 
 * tails, set by the common-mode loop, one a side so the degeneration carries no DC
 xm2a sa   cmctl vss vss  sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40 ad=29   as=30.5 pd=11.6 ps=22.2   $ short and narrow: their Cgd into cmctl closes a positive CM path through stage 1

@@ -1110,3 +1110,214 @@ one's results, and each datasheet run now has its own folder. A stab
 failure message copied from a log holds ``|T|``, which the document
 format reads as markup, so text taken from logs and from
 ``signoff/pending`` is escaped.
+
+34. Stage-1 tail of high common-mode impedance
+----------------------------------------------
+
+The 16 ohm stage-1 tail turned the common-mode half of the single-ended
+photocurrent into stage-1 current, and the forward path carried the
+input common mode to the output with a positive sign (lestia
+architecture, section 11.1). It compressed a 62.5 MHz tone at the rated
+level by 1.37 dB with HD3 of -16.0 dBc (``lowband`` bench, extracted,
+tt) and set IM3 at the hot slow corners.
+
+The tail is now a current source: 320 fingers of 4 um at l=0.5
+(``xmt``) over 6.4 ohm of degeneration (twenty of the old tail units in
+parallel), mirrored from a reference leg in the bias block with one
+seven-finger unit over 256 ohm. The ratio is 1:46 in place of 1:40,
+because the tail runs at a VDS of 0.17 V against the diode's 0.7 V and
+reads about 12% low at 1:40. The replica keeps its resistor tail, now 18
+units in series, which puts the main tail at 0.19 to 0.21 V. The input
+pair and the replica sit in isolated p-wells fed with 25 uA each into
+16 kohm to their sources, which gives 0.39 to 0.43 V of forward bias and
+takes about 40 mV off each threshold slow and cold, so ``vcm`` falls
+with the pair's threshold. The pair's well follows the tail at RF
+through a 22 by 22 um MIM, because a well held at RF would load the tail
+with the body transconductance (about 80 ohm). The followers get the
+same forward well bias, fed from their own 25 uA sources, with a 40 by
+40 um MIM from each well to its source, so the body stays bootstrapped
+and the stage-2 loads gain about 40 mV of drop slow and cold. The
+common-mode amplifier pair now has its body on its tail and twice the
+width, and the level shift of the replica loop twice the width, because
+the higher ``vcm`` left both PMOS sources under 50 mV slow and cold.
+
+The stacks at the 400 MHz two-tone crest are given below, from
+``signoff sim benches/design.toml oppoint --schematic`` and a scratch
+copy of the im3 bench that saves the inner nodes (schematic, code 7,
+commit 0630216). The swing is the peak of each device's node about its
+operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - ss_cold VDS, VDSAT, swing (mV)
+     - ss_hot VDS, VDSAT, swing (mV)
+   * - stage-1 tail ``xmt``
+     - 173, 87, 42
+     - 187, 133, 40
+   * - input pair ``xm1a`` (tail side)
+     - 691, 70, 42
+     - 725, 112, 40
+   * - stage-1 cascode ``xm2a`` (drain)
+     - 408, 72, 92
+     - 321, 114, 93
+   * - stage-2 pair ``xm1a`` (drain)
+     - 1068, 79, 149
+     - 975, 133, 156
+   * - stage-2 tail ``xm2a``
+     - 398, 100, 10
+     - 375, 172, 9
+   * - follower ``xm1a`` (source)
+     - 863, 63, 126
+     - 906, 98, 128
+   * - follower sink ``xm2a``
+     - 845, 153, 126
+     - 802, 230, 128
+   * - common-mode amplifier tail ``xm3``
+     - 181, 112, 1
+     - 448, 148, 2
+
+Slow and cold the supply of 1.71 V is the tail at 0.20 V, the pair's
+gate-source voltage of 0.65 V, the follower's 0.62 V and the stage-2
+load drop of 0.240 V (0.253 V with the resistor tail). Every tail and
+mirror keeps at least 50 mV at the four corners (``sat_min_mv`` of the
+oppoint bench, 53.8 mV at ss_hot, the stage-1 tail). At the two-tone
+crest the tail keeps 43 mV slow and cold and 14 mV slow and hot, so its
+impedance falls in the troughs of the hot crest. In the low band the
+tail swings by about 63 mV at the 62.5 MHz crest (0.148 Vpp of input
+common mode at tt, ``lowband`` bench) and reaches triode at its troughs
+at ss_hot, which the compression figure (under 0.02 dB) does not show.
+
+The junction current of the forward-biased wells was read from the
+oppoint bench at ss_hot (85 C): 116 nA for the replica well. The
+model gives no junction current for the pair's and the followers'
+instances (under 1 pA), which was not explained; scaled by source area
+from the replica, the pair's well would draw about 4 uA at 85 C, which
+would lower its bias by about 60 mV, since the bias is current-fed. In
+a scratch run with a 62.5 MHz tone ten times the rated current, the
+pair's well stayed 0.31 to 0.42 V above the tail at tt (0.37 to 0.47 V
+at ss_hot) while the tail swung from 5 to 716 mV, and the follower wells
+reached 0.41 V. The start-up bench prints the peak forward bias of the
+pair's well over its power-up, supply-off, dip and latch runs
+(``startup.well_forward_peak_v``).
+
+The first attempts are recorded below (schematic, ``im3`` at code 7,
+scratch runs of the im3 bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Stage-2 drop ss_cold (V)
+     - IM3 tt, ss_cold, ss_hot (dBc)
+   * - tail 1280 um over 6.4 ohm, replica 24 units, 0.25 V well bias on
+       the pair
+     - 0.114
+     - not run, not run, not run (stack closed with 0.11 V)
+   * - replica 16 units, pair well 0.29 V
+     - 0.179
+     - -51.7, -36.9, -44.8
+   * - the same with the followers' wells at 0.29 V
+     - 0.227
+     - -51.9, -41.8, -46.7
+   * - all wells at 0.4 V
+     - 0.266
+     - -52.0, -43.6, -47.9
+   * - 10 ohm at each input-pair gate
+     - 0.266
+     - -52.0, -47.9, -47.9
+   * - gate resistors of 17 ohm, replica 18 units, resized code 0 and
+       loads (the design)
+     - 0.240
+     - see the corner run
+
+The fourth line was limited by a common-mode oscillation (note 35), not
+by the stack.
+
+35. Common-mode ringing near 9.7 GHz over the new tail
+------------------------------------------------------
+
+With the current-source tail, the IM3 run at ss_cold read -43.6 dBc
+although the stage-2 drop had grown. The input common mode held 133 mV
+of a tone at 9.63 GHz, and the tail swung from 0.11 to 0.29 V.
+
+The pair drives the capacitive tail as a source follower, and a follower
+with a capacitive load shows a negative input resistance, here about
+-25 ohm for the two gates in common mode. With the 1.5 nH bond wire and
+the photodiode's capacitance it oscillated. The resistor tail had
+damped it. A larger tail bypass made it worse (the input common mode
+swung 526 mVpp). Ten ohm at each gate stopped the oscillation, but the
+common-mode loop gain still peaked at +4.7 dB at 9.8 GHz at ff with res
+high at -40 C with 110 uA, 0.49 away from -1 (a scratch stab copy swept
+at 5 MHz steps). Twenty ohm took the peak to -20.5 dB and a 30 ohm with
+1 pF damper on the tail to -16.2 dB. The design uses six units of 100
+ohm at each gate (17 ohm), which gives -16.4 dB there. The gates are also
+contacted at both ends of every finger (design review, F19), so the
+gate resistance is the drawn resistor.
+
+36. Code 0 and the flatness after the new tail
+----------------------------------------------
+
+The new tail raised ``vcm`` slow and cold by about 65 mV, which cuts the
+gate drive of the feedback switches, and code 0 rose from 38.8 to 41.8
+dBohm at ss_cold (schematic). The higher stage-1 current and the gate
+resistors moved code 0 at ff_cold the other way, and its loop gain
+peaked at -0.1 dB without a crossover.
+
+At code 0 every load device is on, and the loop gain is nearly the
+forward gain, which is set by the sum of the load widths. Switch units
+of 2.6 um in place of 2 um took code 0 at ss_cold down, and a smaller
+load sum raised the loop gain at ff_cold, but both raised the rise of
+codes 3, 5 and 6 toward 870 MHz, which the extracted core then carried
+over 1 dB at tt (1.13 dB at code 6). A 30 fF feedback capacitor in
+place of 22 fF damps those codes. The design has loads of 30, 48 and
+78 um, switch units of 2.6 um and 30 fF, chosen from extracted ac runs
+at the four corners and an extracted stab run at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loads (um), switch, Cf
+     - flatness tt, ss_hot (dB, extracted)
+     - code 0 ss_cold (dBohm)
+     - code 0 at ff_cold
+   * - 28, 44, 78, 2.6 um, 22 fF
+     - 1.128, 1.000
+     - 40.2 (schematic)
+     - crossover (schematic)
+   * - 32, 50, 76, 2.6 um, 30 fF
+     - 0.938, 0.910
+     - 40.0
+     - crossing at 15 kHz only
+   * - 30, 48, 76, 2.6 um, 36 fF
+     - 0.926, 1.368 (code 7)
+     - 40.1
+     - a common-mode step of 49 degrees near 8.6 GHz
+   * - 30, 48, 78, 2.6 um, 30 fF (the design)
+     - 0.959, 0.866
+     - 40.0
+     - crossover at 298 MHz, 166 degrees
+
+The flatness at tt is left with 0.04 dB of margin, and the steps between
+codes are as uneven as before (design review, F20).
+
+37. Common-mode impedance of the tail
+-------------------------------------
+
+The tail was meant to present at least 300 ohm to the common mode from
+10 to 500 MHz, with 1 kohm at 100 MHz as the aim. A scratch copy with a
+probe in series with the tail drain read about 140 ohm from 10 to 400
+MHz with a 0.8 pF gate bypass, 270 ohm with 7.2 pF and 280 to 390 ohm
+at 10 MHz with an ideal 20 pF (schematic, ss_cold, tt and ss_hot). The
+drain-gate capacitance lets the drain move the gate, and the tail then
+conducts by its transconductance; at 0.17 V of VDS the output
+resistance is 400 to 650 ohm. The design uses a 5 pF bypass (50 by 50
+um) and reads 190 to 270 ohm from 10 to 160 MHz and 160 to 200 ohm at
+400 MHz (the same probe on the design at commit 75d1b8d, schematic, tt,
+ss_cold and ss_hot). A tail voltage of 0.24 V would have given
+about 1 kohm, but cost 35 mV of stage-2 drop and took IM3 at ss_cold to
+-42.0 dBc, so the aim is not met and the figure is recorded here. The
+low-band rows are met with it (README, section 3): at tt on the
+schematic the 62.5 MHz tone compresses by 0.018 dB with HD3 of -56.7
+dBc, and the input common mode swings 0.148 Vpp in place of 0.315 Vpp.

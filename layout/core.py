@@ -24,8 +24,8 @@ STAGE2 = dict(
     degen_w          = 5.73,   # res_high_po units between sa and sb
     degen_l          = 1.18,
     degen_units      = 6,
-    bypass_w         = 36.0,   # cap_mim_m3_1, sa on top
-    bypass_l         = 36.0,
+    bypass_w         = 40.0,   # cap_mim_m3_1, sa on top
+    bypass_l         = 40.0,
     load_w           = 5.73,   # res_high_po, vdd to each output
     load_l           = 0.51,
 )
@@ -34,7 +34,7 @@ STAGE1 = dict(
     pair_finger_w    = 5.0,    # um, nfet_01v8_lvt, l = 0.15
     gate_res_w       = 5.73,   # res_high_po, inp to ga and inn to gb
     gate_res_l       = 0.51,
-    gate_res_units   = 6,
+    gate_res_units   = 4,
     tail_finger_w    = 4.0,    # um, nfet_01v8, the bias reference unit
     tail_l           = 0.5,
     tail_fingers     = 320,
@@ -44,20 +44,20 @@ STAGE1 = dict(
     degen_units      = 20,
     degen_per_row    = 5,
     well_res_w       = 0.69,   # res_high_po, pwell to tail
-    well_res_l       = 31.0,
+    well_res_l       = 19.5,
     well_cap         = 22.0,   # cap_mim_m3_1 side, pwell on top
     tail_bypass      = 50.0,   # cap_mim_m3_1 side, ntail on top
     load_w           = 5.73,   # res_high_po, vdd to each output
     load_l           = 2.15,
     switch_finger_w  = 2.0,    # pfet_01v8, l = 0.15
-    switch_w         = (30, 48, 78),   # ld0, ld1, ld2, per side
+    switch_w         = (32, 50, 78),   # ld0, ld1, ld2, per side
 )
 
 FEEDBACK = dict(
     res_w            = 1.41,
     res_l            = 5.08,
-    cap              = 3.9,   # cap_mim_m3_1 side
-    switch_w         = 2.6,    # nfet_01v8_lvt unit, l = 0.15
+    cap              = 4.0,   # cap_mim_m3_1 side
+    switch_w         = 2.4,    # nfet_01v8_lvt unit, l = 0.15
 )
 
 # ------------------------------------------------------------------

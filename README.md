@@ -6,12 +6,14 @@ lestia is a fully differential RF transimpedance amplifier on SKY130 for the CAT
 
 Two resistively loaded NMOS differential pairs and two source followers form the forward amplifier, and each feedback network returns one output to the opposite input. Each feedback network is a poly resistor in parallel with a binary array of low-threshold triode switches and a small MIM capacitor. A PMOS array across the first-stage loads cuts the open-loop gain as the code lowers the transimpedance, so every code keeps its damping. The second pair is source degenerated and its loads return to `vdd`. A single-pair common-mode amplifier drives the two stage-2 tails, so the stage-2 current follows the headroom that each corner leaves, and the output common mode, and through the feedback resistors the input common mode, sits at a replica of one first-stage half.
 
+The first pair sits on a current source (a mirror of the bias block's reference leg over 6.4 ohm of degeneration) in place of the plain resistor tail of the usual form. A single-ended photocurrent is half common mode, and a resistor tail turned that half into first-stage current, which compressed the low band and set the intermodulation at the hot slow corners. The source needs about 0.13 V more than the resistor did, which the 1.71 V stack does not have, so the input pair, its replica and the followers sit in isolated p-wells forward biased by about 0.4 V from 25 uA sources. This lowers their thresholds by about 40 mV each. The replica keeps a resistor tail, so `vcm` stays defined and the main tail sits at the replica's tail voltage, and each well follows its source at RF through a MIM capacitor. Each input-pair gate has 17 ohm in series, which damps the bond wire with the photodiode and input capacitance near 9.7 GHz.
+
 ```
             +-----------+     +-----------+     +-----------+
  inp ---+-->| stage 1   |---->| stage 2   |---->| follower  |--+--> outp
  inn -+-|-->| LVT pair  |---->| NMOS pair |---->| LVT, iso  |--|-+> outn
       | |   | cascode   |     | Rs || Cs  |     | p-well    |  | |
-      | |   | R tail    |     | RL2 to vdd|     +-----------+  | |
+      | |   | I tail    |     | RL2 to vdd|     +-----------+  | |
       | |   | RL1||PMOS |     | tails     |                    | |
       | |   +-----^-----+     +-----^-----+                    | |
       | |         | ld[2:0]         | cmctl      +---------+   | |
@@ -28,13 +30,13 @@ The cells are hand-written SPICE subcircuits in `cells/`, one block a file, list
 
 | Cell | Contents |
 |---|---|
-| `tia_stage1` | LVT input pair with LVT cascodes, 16 ohm poly tail, 194 ohm poly loads, PMOS load arrays of 32, 50 and 76 um |
+| `tia_stage1` | LVT input pair in a forward-biased p-well, 17 ohm gate resistors, LVT cascodes, current-source tail over 6.4 ohm with its gate bypass, 194 ohm poly loads, PMOS load arrays of 30, 48 and 78 um |
 | `tia_stage2` | NMOS pair with 23 ohm degeneration and 2.6 pF across it, one tail a side driven by `cmctl`, 102 ohm poly loads to `vdd`, LVT escape devices from the high common-mode state |
-| `tia_feedback` | 1.43 kohm poly resistor, 22 fF MIM capacitor, LVT switches of 1, 2 and 4 units |
+| `tia_feedback` | 1.43 kohm poly resistor, 30 fF MIM capacitor, LVT switches of 1, 2 and 4 units of 2.6 um |
 | `tia_core` | `tia_stage1`, `tia_stage2` and both `tia_feedback` instances, drawn as one layout |
-| `tia_follower` | LVT source followers in isolated p-wells, 3 mA mirror sinks |
-| `tia_cmfb` | poly sense resistors, LVT PMOS pair, NMOS mirror load, 7 pF on `cmctl` |
-| `tia_bias` | reference diode, NMOS and PMOS mirrors, replica of one first-stage half with its cascode, which sets `vcm` |
+| `tia_follower` | LVT source followers in forward-biased isolated p-wells, 3 mA mirror sinks |
+| `tia_cmfb` | poly sense resistors, LVT PMOS pair with its body on its tail, NMOS mirror load, 7 pF on `cmctl` |
+| `tia_bias` | reference diode, NMOS and PMOS mirrors, stage-1 tail reference leg, well-bias sources, replica of one first-stage half with its cascode and its forward-biased well, which sets `vcm` |
 | `tia_driver` | per bit, cross-coupled NOR gates that turn the load device on before the switch and the switch off before the load device |
 | `tia` | top level |
 
