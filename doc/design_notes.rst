@@ -1123,28 +1123,31 @@ tt) and set IM3 at the hot slow corners.
 
 The tail is now a current source: 320 fingers of 4 um at l=0.5
 (``xmt``) over 6.4 ohm of degeneration (twenty of the old tail units in
-parallel), mirrored from a reference leg in the bias block with one
-seven-finger unit over 256 ohm. The ratio is 1:46 in place of 1:40,
-because the tail runs at a VDS of 0.17 V against the diode's 0.7 V and
-reads about 12% low at 1:40. The replica keeps its resistor tail, now 18
-units in series, which puts the main tail at 0.19 to 0.21 V. The input
-pair and the replica sit in isolated p-wells fed with 25 uA each into
-16 kohm to their sources, which gives 0.39 to 0.43 V of forward bias and
-takes about 40 mV off each threshold slow and cold, so ``vcm`` falls
-with the pair's threshold. The pair's well follows the tail at RF
-through a 22 by 22 um MIM, because a well held at RF would load the tail
-with the body transconductance (about 80 ohm). The followers get the
-same forward well bias, fed from their own 25 uA sources, with a 40 by
-40 um MIM from each well to its source, so the body stays bootstrapped
-and the stage-2 loads gain about 40 mV of drop slow and cold. The
-common-mode amplifier pair now has its body on its tail and twice the
-width, and the level shift of the replica loop twice the width, because
-the higher ``vcm`` left both PMOS sources under 50 mV slow and cold.
+parallel), mirrored from a reference leg in the bias block with six
+fingers over 256 ohm. The ratio of 1:53 gives 4.2 to 4.4 mA, because the
+tail runs at a VDS of 0.18 V against the diode's 0.7 V and reads about
+12% under its ratio. The replica keeps its resistor tail, 15 units in
+series, which carries the replica current and the replica's well bias
+current and puts the main tail at 0.17 to 0.23 V.
+
+The source needs more voltage than the resistor did, and the stack slow
+and cold has none to give, so the input pair, the replica and the two
+followers sit in isolated p-wells forward biased from their own
+sources: 50 uA into 10 kohm to the device's source, about 0.5 V. This
+lowers each threshold by about 60 mV slow and cold, so ``vcm`` falls
+with the pair's threshold and the stage-2 loads gain the followers'
+share. Each well follows its source at RF through a MIM capacitor (22 by
+22 um for the pair, 40 by 40 um for each follower), because a well held
+at RF would load the tail with the pair's body transconductance (about
+80 ohm) and would undo the followers' bootstrap. The common-mode
+amplifier pair now has its body on its tail and twice the width, and the
+replica's level shift twice the width, because the higher ``vcm`` had
+left both PMOS sources under 50 mV slow and cold.
 
 The stacks at the 400 MHz two-tone crest are given below, from
 ``signoff sim benches/design.toml oppoint --schematic`` and a scratch
 copy of the im3 bench that saves the inner nodes (schematic, code 7,
-commit 0630216). The swing is the peak of each device's node about its
+commit 87e8a2c). The swing is the peak of each device's node about its
 operating point.
 
 .. list-table::
@@ -1154,56 +1157,63 @@ operating point.
      - ss_cold VDS, VDSAT, swing (mV)
      - ss_hot VDS, VDSAT, swing (mV)
    * - stage-1 tail ``xmt``
-     - 173, 87, 42
-     - 187, 133, 40
+     - 182, 91, 42
+     - 196, 139, 40
    * - input pair ``xm1a`` (tail side)
-     - 691, 70, 42
-     - 725, 112, 40
+     - 672, 73, 42
+     - 703, 116, 40
    * - stage-1 cascode ``xm2a`` (drain)
-     - 408, 72, 92
-     - 321, 114, 93
+     - 372, 74, 88
+     - 281, 118, 93
    * - stage-2 pair ``xm1a`` (drain)
-     - 1068, 79, 149
-     - 975, 133, 156
+     - 1079, 83, 151
+     - 997, 135, 158
    * - stage-2 tail ``xm2a``
-     - 398, 100, 10
-     - 375, 172, 9
+     - 353, 105, 9
+     - 328, 177, 9
    * - follower ``xm1a`` (source)
-     - 863, 63, 126
-     - 906, 98, 128
+     - 871, 63, 127
+     - 908, 98, 128
    * - follower sink ``xm2a``
-     - 845, 153, 126
-     - 802, 230, 128
+     - 837, 153, 127
+     - 800, 230, 128
    * - common-mode amplifier tail ``xm3``
-     - 181, 112, 1
-     - 448, 148, 2
+     - 189, 112, 2
+     - 449, 148, 3
 
-Slow and cold the supply of 1.71 V is the tail at 0.20 V, the pair's
-gate-source voltage of 0.65 V, the follower's 0.62 V and the stage-2
-load drop of 0.240 V (0.253 V with the resistor tail). Every tail and
-mirror keeps at least 50 mV at the four corners (``sat_min_mv`` of the
-oppoint bench, 53.8 mV at ss_hot, the stage-1 tail). At the two-tone
-crest the tail keeps 43 mV slow and cold and 14 mV slow and hot, so its
-impedance falls in the troughs of the hot crest. In the low band the
-tail swings by about 63 mV at the 62.5 MHz crest (0.148 Vpp of input
-common mode at tt, ``lowband`` bench) and reaches triode at its troughs
-at ss_hot, which the compression figure (under 0.02 dB) does not show.
+Slow and cold the supply of 1.71 V is the tail at 0.21 V, the pair's
+gate-source voltage of 0.63 V, the follower's 0.60 V and a stage-2 load
+drop of 0.274 V (0.253 V with the resistor tail). Every tail and mirror
+keeps at least 50 mV at the four corners (``sat_min_mv`` of the oppoint
+bench, 55.9 mV at tt, the stage-1 tail). At the two-tone crest the tail
+keeps 49 mV slow and cold and 17 mV slow and hot, so its impedance falls
+in the troughs of the hot crest. In the low band the tail swung by
+about 63 mV at the 62.5 MHz crest at tt in a scratch run with the 0.4 V
+wells, more than its margin, so it reaches triode in its troughs, which
+the compression figure (under 0.03 dB) does not show.
 
 The junction current of the forward-biased wells was read from the
-oppoint bench at ss_hot (85 C): 116 nA for the replica well. The
-model gives no junction current for the pair's and the followers'
-instances (under 1 pA), which was not explained; scaled by source area
-from the replica, the pair's well would draw about 4 uA at 85 C, which
-would lower its bias by about 60 mV, since the bias is current-fed. In
-a scratch run with a 62.5 MHz tone ten times the rated current, the
-pair's well stayed 0.31 to 0.42 V above the tail at tt (0.37 to 0.47 V
-at ss_hot) while the tail swung from 5 to 716 mV, and the follower wells
-reached 0.41 V. The start-up bench prints the peak forward bias of the
-pair's well over its power-up, supply-off, dip and latch runs
-(``startup.well_forward_peak_v``).
+oppoint bench. The replica's well draws 1.57 uA at ss_hot (85 C), which
+lowers its bias by 16 mV. The model gives no junction current for the
+pair's and the followers' instances (under 1 pA), while a single
+device of the replica's size does conduct; a scratch deck showed the
+same for a 320 um device with one or 64 fingers, so the wide devices'
+junction current is missing from the model. Scaled by source area from
+the replica, the pair's well would draw tens of uA at 0.5 V and 85 C.
+The bias is current-fed, so the junction then takes part of the 50 uA
+and the bias falls, by an estimated 30 to 50 mV for the pair, until the
+junction current is about a tenth of the source. That is why the source
+is 50 uA into 10 kohm and not 25 uA into 16 kohm, which would have lost
+about 0.1 V. A lower bias hot raises the pair's threshold against the
+replica's by about 8 mV, which comes off the tail's 57 mV. In a scratch
+run with a 62.5 MHz tone ten times the rated current, the pair's well
+stayed 0.31 to 0.42 V above the tail at tt (0.37 to 0.47 V at ss_hot,
+with the earlier 0.4 V bias) while the tail swung from 5 to 716 mV. The
+start-up bench prints the peak forward bias of the pair's well over its
+power-up, supply-off, dip and latch runs (``startup.well_forward_peak_v``).
 
-The first attempts are recorded below (schematic, ``im3`` at code 7,
-scratch runs of the im3 bench).
+The attempts are recorded below (``im3`` at code 7, scratch runs of the
+im3 bench on the schematic unless marked).
 
 .. list-table::
    :header-rows: 1
@@ -1214,7 +1224,7 @@ scratch runs of the im3 bench).
    * - tail 1280 um over 6.4 ohm, replica 24 units, 0.25 V well bias on
        the pair
      - 0.114
-     - not run, not run, not run (stack closed with 0.11 V)
+     - not run (the stack closed with 0.11 V)
    * - replica 16 units, pair well 0.29 V
      - 0.179
      - -51.7, -36.9, -44.8
@@ -1224,19 +1234,19 @@ scratch runs of the im3 bench).
    * - all wells at 0.4 V
      - 0.266
      - -52.0, -43.6, -47.9
-   * - 10 ohm at each input-pair gate
+   * - 10 ohm at each input-pair gate (note 35)
      - 0.266
      - -52.0, -47.9, -47.9
-   * - gate resistors of 17 ohm, replica 18 units, resized code 0 and
-       loads (the design)
+   * - 17 ohm, replica 18 units, code 0 and loads resized (note 36)
      - 0.240
-     - see the corner run
+     - -52.2, -45.0, -46.3 (extracted)
+   * - wells at 0.5 V from 50 uA, 4.3 mA in stage 1, 25 ohm (the
+       design)
+     - 0.274
+     - see README, section 3
 
-The fourth line was limited by a common-mode oscillation (note 35), not
-by the stack.
-
-35. Common-mode ringing near 9.7 GHz over the new tail
-------------------------------------------------------
+35. Common-mode ringing near 9 GHz over the new tail
+----------------------------------------------------
 
 With the current-source tail, the IM3 run at ss_cold read -43.6 dBc
 although the stage-2 drop had grown. The input common mode held 133 mV
@@ -1246,78 +1256,90 @@ The pair drives the capacitive tail as a source follower, and a follower
 with a capacitive load shows a negative input resistance, here about
 -25 ohm for the two gates in common mode. With the 1.5 nH bond wire and
 the photodiode's capacitance it oscillated. The resistor tail had
-damped it. A larger tail bypass made it worse (the input common mode
-swung 526 mVpp). Ten ohm at each gate stopped the oscillation, but the
-common-mode loop gain still peaked at +4.7 dB at 9.8 GHz at ff with res
-high at -40 C with 110 uA, 0.49 away from -1 (a scratch stab copy swept
-at 5 MHz steps). Twenty ohm took the peak to -20.5 dB and a 30 ohm with
-1 pF damper on the tail to -16.2 dB. The design uses six units of 100
-ohm at each gate (17 ohm), which gives -16.4 dB there. The gates are also
+damped it, and a larger tail bypass made it worse (526 mVpp of input
+common mode). Ten ohm at each gate stopped the oscillation, but a
+scratch stab copy swept at 5 MHz steps still found the common-mode loop
+gain at +4.7 dB at 9.8 GHz at ff with res high at -40 C with 110 uA,
+0.49 away from -1. Twenty ohm took that peak to -20.5 dB, seventeen ohm
+to -16.4 dB, and a 30 ohm with 1 pF damper on the tail to -16.2 dB.
+
+With 4.3 mA in stage 1 and 17 ohm the resonance moved to 8.7 GHz and
+sharpened, and the stab bench at ff_cold refused a sweep step in which
+the common-mode phase turned 57 degrees. Four units of 100 ohm at each
+gate (25 ohm) lower its Q so that the bench resolves it. The gates are
 contacted at both ends of every finger (design review, F19), so the
-gate resistance is the drawn resistor.
+gate resistance is the drawn resistor. The noise at 500 MHz is given in the
+README, section 3.
 
 36. Code 0 and the flatness after the new tail
 ----------------------------------------------
 
-The new tail raised ``vcm`` slow and cold by about 65 mV, which cuts the
-gate drive of the feedback switches, and code 0 rose from 38.8 to 41.8
-dBohm at ss_cold (schematic). The higher stage-1 current and the gate
-resistors moved code 0 at ff_cold the other way, and its loop gain
-peaked at -0.1 dB without a crossover.
+The new tail raised ``vcm`` slow and cold by about 65 mV at first, which
+cuts the gate drive of the feedback switches, and code 0 rose from 38.8
+to 41.8 dBohm at ss_cold (schematic). At ff_cold code 0 lost its loop
+crossover: its loop gain peaked at -0.1 dB.
 
 At code 0 every load device is on, and the loop gain is nearly the
-forward gain, which is set by the sum of the load widths. Switch units
-of 2.6 um in place of 2 um took code 0 at ss_cold down, and a smaller
-load sum raised the loop gain at ff_cold, but both raised the rise of
-codes 3, 5 and 6 toward 870 MHz, which the extracted core then carried
-over 1 dB at tt (1.13 dB at code 6). A 30 fF feedback capacitor in
-place of 22 fF damps those codes. The design has loads of 30, 48 and
-78 um, switch units of 2.6 um and 30 fF, chosen from extracted ac runs
-at the four corners and an extracted stab run at ff_cold.
+forward gain, which the sum of the load widths and the stage-1
+transconductance set. A smaller load sum raised it, but raised the rise
+of codes 3, 5 and 6 toward 870 MHz, which the extracted core carried
+over 1 dB at tt. The stage-1 current (4.3 mA in place of 3.8 mA) raised
+it without that cost, once the 0.5 V well bias had given the tail the
+voltage. The rise of the low codes is held by the feedback capacitor
+(32 fF in place of 22 fF) and a larger stage-2 bypass (3.2 pF in place
+of 2.6 pF). The table gives the extracted runs that chose the design
+(``ac`` at the four corners and ``stab`` at ff_cold, scratch copies).
 
 .. list-table::
    :header-rows: 1
 
-   * - Loads (um), switch, Cf
-     - flatness tt, ss_hot (dB, extracted)
+   * - Loads (um), switch unit, Cf, stage 1, gate, bypass
+     - flatness tt, ss_hot, ss_cold (dB)
      - code 0 ss_cold (dBohm)
      - code 0 at ff_cold
-   * - 28, 44, 78, 2.6 um, 22 fF
-     - 1.128, 1.000
+   * - 28, 44, 78, 2.6 um, 22 fF, 3.9 mA, 17 ohm, 2.6 pF
+     - 1.128, 1.000, not run
      - 40.2 (schematic)
      - crossover (schematic)
-   * - 32, 50, 76, 2.6 um, 30 fF
-     - 0.938, 0.910
+   * - 30, 48, 78, 2.6 um, 30 fF, 3.9 mA, 17 ohm, 2.6 pF, 0.4 V wells
+     - 0.959, 0.866, 0.857
      - 40.0
-     - crossing at 15 kHz only
-   * - 30, 48, 76, 2.6 um, 36 fF
-     - 0.926, 1.368 (code 7)
-     - 40.1
-     - a common-mode step of 49 degrees near 8.6 GHz
-   * - 30, 48, 78, 2.6 um, 30 fF (the design)
-     - 0.959, 0.866
-     - 40.0
-     - crossover at 298 MHz, 166 degrees
+     - crossover at 298 MHz
+   * - the same with 0.5 V wells
+     - 0.983, 0.981, 0.967
+     - 38.9
+     - no crossover, |T| -0.38 dB at 10 MHz
+   * - 32, 50, 78, 2.2 um, 32 fF, 4.3 mA, 17 ohm, 2.6 pF
+     - 0.877, 0.738, 0.816
+     - 41.4
+     - common-mode step of 58 degrees near 8.7 GHz
+   * - 32, 50, 78, 2.4 um, 32 fF, 4.3 mA, 25 ohm, 2.6 pF
+     - 0.971, 0.920, 0.949
+     - 40.6
+     - crossover at 680 MHz
+   * - 32, 50, 78, 2.4 um, 32 fF, 4.3 mA, 25 ohm, 3.2 pF (the design)
+     - 0.936, 0.914, 0.928
+     - 40.6
+     - crossover at 708 MHz, 146 degrees
 
-The flatness at tt is left with 0.04 dB of margin, and the steps between
-codes are as uneven as before (design review, F20).
+The steps between codes are as uneven as before (design review, F20).
 
 37. Common-mode impedance of the tail
 -------------------------------------
 
 The tail was meant to present at least 300 ohm to the common mode from
 10 to 500 MHz, with 1 kohm at 100 MHz as the aim. A scratch copy with a
-probe in series with the tail drain read about 140 ohm from 10 to 400
-MHz with a 0.8 pF gate bypass, 270 ohm with 7.2 pF and 280 to 390 ohm
-at 10 MHz with an ideal 20 pF (schematic, ss_cold, tt and ss_hot). The
-drain-gate capacitance lets the drain move the gate, and the tail then
-conducts by its transconductance; at 0.17 V of VDS the output
-resistance is 400 to 650 ohm. The design uses a 5 pF bypass (50 by 50
-um) and reads 190 to 270 ohm from 10 to 160 MHz and 160 to 200 ohm at
-400 MHz (the same probe on the design at commit 75d1b8d, schematic, tt,
-ss_cold and ss_hot). A tail voltage of 0.24 V would have given
-about 1 kohm, but cost 35 mV of stage-2 drop and took IM3 at ss_cold to
--42.0 dBc, so the aim is not met and the figure is recorded here. The
-low-band rows are met with it (README, section 3): at tt on the
-schematic the 62.5 MHz tone compresses by 0.018 dB with HD3 of -56.7
-dBc, and the input common mode swings 0.148 Vpp in place of 0.315 Vpp.
+probe in series with the tail drain reads 180 to 260 ohm from 10 to 160
+MHz and 157 to 201 ohm at 400 MHz (commit 87e8a2c, schematic, tt,
+ss_cold and ss_hot), so the aim is not met. The drain-gate capacitance
+moves the gate, and the tail then conducts by its transconductance; a
+0.8 pF gate bypass gave 140 ohm, the 5 pF of the design gives about
+200, and an ideal 20 pF gave 280 to 390 ohm at 10 MHz. At 0.18 V of VDS
+the output resistance is 400 to 650 ohm. A tail at 0.24 V would give about
+1 kohm (a scratch sweep of the device alone). A run with a 640 um tail
+at 0.24 V lost 35 mV of stage-2 drop and read -42.0 dBc at ss_cold, but
+it had no gate resistors, so the common-mode ringing of note 35 may
+have had a part in that figure. The rows that the tail was
+for are met with it (README, section 3): the 62.5 MHz tone compresses
+by under 0.03 dB and the input common mode swings 0.15 Vpp in place of
+0.32 Vpp at tt.
