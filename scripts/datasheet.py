@@ -12,6 +12,7 @@ import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+from string import Template
 
 import matplotlib
 
@@ -25,6 +26,9 @@ from tables import bench_runs, cell, commit, corner_order, last_words, table
 BUDGET_CODES = (7, 0)
 CODES = range(8)
 IREF_RUN = re.compile(r"^(?P<corner>.+)_iref_dc_(?P<value>[0-9.]+)u$")
+TEMPLATE = Path(__file__).with_name("datasheet.rst.in")
+PART = re.compile(r"^@@ (\w+)$")
+UNDERLINE = re.compile(r"^([-~=])\1{2,}$")
 
 
 # ------------------------------------------------------------------
@@ -251,12 +255,71 @@ def crossing_pairs(design: dict, signoff: list[str]):
 
 
 # ------------------------------------------------------------------
+# Fixed text
+# ------------------------------------------------------------------
+
+class Text:
+    """Named parts of the datasheet template, each a string.Template."""
+
+    def __init__(self, path: Path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise SystemExit(f"datasheet: the template {self.path} does not exist")
+        self.parts, name = {}, None
+        for line in self.path.read_text().splitlines():
+            match = PART.match(line)
+            if match:
+                name = match.group(1)
+                if name in self.parts:
+                    raise SystemExit(f"datasheet: {self.path} holds part {name} twice")
+                self.parts[name] = []
+            elif name:
+                self.parts[name].append(line)
+        self.parts = {name: Template("\n".join(lines).strip("\n"))
+                      for name, lines in self.parts.items()}
+
+    def fill(self, part: str, /, **values) -> str:
+        """The part with every placeholder filled; a gap or a spare value fails."""
+        template = self.parts.get(part)
+        if template is None:
+            raise SystemExit(f"datasheet: {self.path} has no part {part}")
+        if not template.is_valid():
+            raise SystemExit(f"datasheet: part {part} of {self.path} holds a malformed $")
+        wanted = set(template.get_identifiers())
+        unfilled = sorted(wanted - set(values))
+        spare = sorted(set(values) - wanted)
+        if unfilled or spare:
+            faults = ([f"leaves {', '.join(unfilled)} unfilled"] if unfilled else []) + \
+                ([f"has no place for {', '.join(spare)}"] if spare else [])
+            raise SystemExit(f"datasheet: part {part} of {self.path} {' and '.join(faults)}")
+        return template.substitute({key: "\n".join(value) if isinstance(value, list) else
+                                    str(value) for key, value in values.items()})
+
+    def lines(self, part: str, /, **values) -> list:
+        return self.fill(part, **values).split("\n") + [""]
+
+
+def tidy(lines) -> str:
+    """One blank line between blocks, and every title underline as long as its title."""
+    result = []
+    for line in lines:
+        if not line.strip() and (not result or not result[-1].strip()):
+            continue
+        if UNDERLINE.match(line) and result and result[-1].strip() and \
+                not result[-1].startswith(" ") and len(result[-1]) > len(line):
+            line = line[0] * len(result[-1])
+        result.append(line)
+    return "\n".join(result).rstrip("\n") + "\n"
+
+
+# ------------------------------------------------------------------
 # Datasheet
 # ------------------------------------------------------------------
 
 class Datasheet:
     def __init__(self, args):
         self.args = args
+        self.text = Text(args.template)
         self.config_name = Path(args.config).stem
         self.rows, corner_defs = load_rows(Path(args.config))
         included = tomllib.loads(Path(args.config).read_text()).get("include", [])
@@ -282,6 +345,7 @@ class Datasheet:
         self.crossings = sorted((name for name in names if name not in self.signoff),
                                 key=corner_order)
         self.failures = []
+        self.unlisted = []
 
     # figure sources
 
@@ -293,8 +357,15 @@ class Datasheet:
         values = {name: runs.value(row.bench, row.key, name) for name in names}
         for name, value in values.items():
             if value is None and name in runs.runs(row.bench):
-                self.failures.append((row.bench, name, runs.why(row.bench, name)))
+                self.failures.append((row.bench, name, self.reason(runs, row, name)))
         return values
+
+    def reason(self, runs: RunSet, row: Row, run: str) -> str:
+        """Why a run holds no figure for a row, as reStructuredText."""
+        figures, _ = runs.runs(row.bench)[run]
+        if figures:
+            return self.text.fill("absent_figure", figure=row.key)
+        return escape(runs.why(row.bench, run))
 
     def mismatch_values(self, figure: str):
         values = [figures[figure] for figures, _ in self.mismatch.runs("mismatch").values()
@@ -304,59 +375,10 @@ class Datasheet:
                              f"of {figure}, too few for a sigma")
         return values
 
-    def tt_only(self, row: Row) -> bool:
-        return row.corners == ["tt"]
+    def one_corner(self, row: Row) -> bool:
+        return row.corners is not None and len(row.corners) == 1
 
     # sections
-
-    def header(self):
-        note = f" {self.args.note}" if self.args.note else ""
-        return [".. ------------------------------------------------------------------",
-                ".. datasheet.rst    lestia datasheet",
-                ".. ------------------------------------------------------------------",
-                "",
-                "==================",
-                "lestia datasheet",
-                "==================",
-                "",
-                "This datasheet is generated by ``scripts/datasheet.py``, the last step of"
-                f" ``make datasheet``, at commit {commit(self.args.rst)}, from the run folders"
-                " that each table names." + note,
-                ""]
-
-    def description(self):
-        return section("1. Description") + [
-            "lestia is a fully differential RF transimpedance amplifier on SKY130 for the CATV"
-            " RF-overlay receiver of a GPON terminal. A photodiode drives one input and a matched"
-            " dummy the other, and the differential output drives the equalizer that follows."
-            " The response is flat from 47 to 870 MHz, and a 3-bit code on ``c0`` to ``c2`` sets"
-            " the transimpedance over an 18 dB range, with at least 60 dBohm at code 7.",
-            "",
-            "The forward amplifier is two resistively loaded NMOS differential pairs followed by"
-            " low-threshold source followers. Each output returns to the opposite input through a"
-            " poly resistor in parallel with a binary array of triode NMOS switches and a small"
-            " MIM capacitor. A PMOS array across the first-stage loads lowers the open-loop gain"
-            " as the code lowers the transimpedance, so every code keeps its damping. A"
-            " common-mode amplifier drives the second-stage tails and holds the output common"
-            " mode, and through the feedback resistors the input common mode, near 0.7 V. A"
-            " mirror bank distributes the reference current.",
-            "",
-            "Both gain stages and both feedback networks form the drawn core ``tia_core``. Unless"
-            " a table says otherwise, the core is simulated from its extracted layout and the"
-            " other blocks from their schematics.",
-            ""]
-
-    def pins(self):
-        rows = [["``inp``, ``inn``", "input",
-                 "current inputs, AC coupled to the photodiode and its dummy"],
-                ["``outp``, ``outn``", "output", "differential output"],
-                ["``c0``, ``c1``, ``c2``", "input",
-                 "gain code, CMOS levels, code 7 gives the highest transimpedance"],
-                ["``iref``", "input", "reference current into the pin"],
-                ["``vdd``, ``vss``", "supply", "supply and ground"]]
-        return section("2. Pins") + [
-            "The top-level subcircuit ``tia`` has the pins below.", ""] + \
-            table(["Pin", "Direction", "Description"], rows)
 
     def conditions(self):
         supplies = [corner["vdd"] for corner in self.corner_defs.values()]
@@ -386,63 +408,45 @@ class Datasheet:
         oxide, oxide_at = worst("vox_slow_off_peak_v")
         moved, moved_at = worst("vin_slow_late_peak_v")
         dip, dip_at = worst("dip_settle_us")
-        return section("3. Operating conditions") + [
-            "The amplifier is specified over the conditions below. The supply and temperature"
-            " limits are those of the sign-off corners, and the reference current is 100 uA, with"
-            f" the rows of section 4.4 shown at {min(currents):g} and {max(currents):g} uA.",
-            ""] + \
-            table(["Condition", "Min", "Typ", "Max", "Unit"], rows) + [
-            "The photodiode bias may come up before or after ``vdd``, but it must never move"
-            " faster than 1 V/ms, with the supply on or off. The 10 nF coupling capacitors pass a bias edge to"
-            f" the inputs, so a 1 us bias ramp with the supply off puts {fast:.2f} V across the"
-            f" input-pair gate oxide ({fast_at}), over its 1.8 V rating. At 1 V/ms the oxide sees"
-            f" {oxide * 1e3:.1f} mV with the supply off ({oxide_at}), and the inputs move by"
-            f" {moved * 1e3:.1f} mV with the supply on ({moved_at}). A 10 us supply dip to 0 V"
-            f" with the bias present settles within 10 mV in {dip:.1f} us ({dip_at}). These"
-            " figures are the worst of the four"
-            f" sign-off corners in ``{self.startup.out}`` (extracted core). A falling bias was not"
-            " simulated.",
-            ""]
+        return dict(iref_low=f"{min(currents):g}", iref_high=f"{max(currents):g}",
+                    conditions=table(["Condition", "Min", "Typ", "Max", "Unit"], rows),
+                    oxide_fast=f"{fast:.2f}", oxide_fast_at=fast_at,
+                    oxide_slow=f"{oxide * 1e3:.1f}", oxide_slow_at=oxide_at,
+                    input_move=f"{moved * 1e3:.1f}", input_move_at=moved_at,
+                    dip=f"{dip:.1f}", dip_at=dip_at)
 
-    def runs_table(self):
+    def run_folders(self):
         sets = [self.corners, self.startup] + self.iref + [self.mismatch, self.schematic] + \
             self.schematic_iref + [self.model]
         rows = [[f"``{runs.out}``", f"``{runs.command}``", runs.view] for runs in sets]
-        return ["The figures of this datasheet come from the run folders below.", ""] + \
-            table(["Folder", "Command", "View"], rows)
+        return table(["Folder", "Command", "View"], rows)
 
     def characteristics(self):
-        lines = section("4. Electrical characteristics") + [
-            "Min and max are taken over the four sign-off corners and typ is the figure at tt. A"
-            " row is judged at every sign-off corner unless its limit names the corners. Every"
-            f" figure is from ``{self.corners.out}``, or ``{self.startup.out}`` for the start-up"
-            " bench, unless its view is model or schematic, in which case it is from the model or"
-            " mismatch run below.", ""] + self.runs_table()
-
-        for title, binding in (("4.1 Specification rows", True), ("4.2 Project rows", False)):
+        result = dict(run_folders=self.run_folders(), limits_file=self.limits_file,
+                      config=self.args.config)
+        for key, binding in (("specification_rows", True), ("project_rows", False)):
             rows, notes = [], []
             for row in (row for row in self.rows if row.binding == binding):
                 rows.append(self.characteristic(row, notes))
-            intro = ("The rows below are the specification's, with the limits of the locked"
-                     f" ``{self.limits_file}``." if binding else
-                     f"The rows below are the project's own, from ``{self.args.config}``.")
-            lines += subsection(title) + [intro, ""] + \
-                table(["Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Status", "View"], rows)
-            lines += notes
-        lines += self.crossing_table() + self.iref_table() + self.failure_list()
-        return lines
+            result[key] = table(["Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Status",
+                                 "View"], rows) + notes
+        result.update(self.crossing_table())
+        result.update(self.iref_table())
+        result["failures"] = self.failure_list()
+        return result
 
     def characteristic(self, row: Row, notes: list):
         judged = row.corners or self.signoff
+        pending = is_pending(self.pending, self.config_name, row)
         if row.bench == "hd2":
             values = self.mismatch_values(row.key)
             worst = row.worst(dict(enumerate(values)))[1]
-            state = "met" if row.margin(worst) >= 0 else "missed" + \
-                (", pending" if is_pending(self.pending, self.config_name, row) else "")
-            notes += [f"The ``{row.name}`` row is read from the {len(values)} samples of"
-                      f" ``{self.mismatch.out}`` at tt, where min, typ and max are the least,"
-                      " the mean and the greatest sample. CI judges the row on a set of"
-                      f" {row.samples} samples.", ""]
+            state = "met" if row.margin(worst) >= 0 else \
+                "missed" + (", pending" if pending else "")
+            if state != "met" and not pending:
+                self.unlisted.append((row, f"{cell(worst)} {row.unit} at tt, {state}"))
+            notes += self.text.lines("hd2_note", row=row.name, count=len(values),
+                                     folder=self.mismatch.out, samples=row.samples)
             return [row.label(), cell(min(values)), cell(statistics.mean(values)),
                     cell(max(values)), row.unit, row.limit(), state,
                     f"schematic, {len(values)} samples"]
@@ -450,12 +454,26 @@ class Datasheet:
         values = self.values(row, self.signoff)
         present = [value for value in values.values() if value is not None]
         state = status(row, values, judged, self.pending, self.config_name)
+        if state != "met" and not pending:
+            corner, value = row.worst({name: values.get(name) for name in judged})
+            best = f"{cell(value)} {row.unit} at {corner}, " if corner else ""
+            self.unlisted.append((row, best + state))
         if row.corners:
+            # a sibling row of the same figure that names a corner sets the limit there
+            named = {name for other in self.rows if other is not row and
+                     other.figure == row.figure for name in other.corners or []}
             for name in self.signoff:
                 value = values.get(name)
-                if name not in row.corners and value is not None and row.margin(value) < 0:
-                    notes += [f"The ``{row.name}`` row reads {cell(value)} {row.unit} at {name},"
-                              " a corner where no limit applies to it.", ""]
+                if name not in row.corners and name not in named and value is not None \
+                        and row.margin(value) < 0:
+                    notes += self.text.lines("off_corner_note", row=row.name, value=cell(value),
+                                             unit=row.unit, corner=name)
+            readings = [self.text.fill("reading", value=cell(values[name]), unit=row.unit,
+                                       corner=name)
+                        for name in row.corners if values.get(name) is not None]
+            if "tt" not in row.corners and readings:
+                notes += self.text.lines("untypical_note", row=row.name,
+                                         readings=" and ".join(readings))
         return [row.label(),
                 cell(min(present)) if present and len(present) > 1 else "",
                 cell(values["tt"]) if values.get("tt") is not None else "no figure",
@@ -465,7 +483,7 @@ class Datasheet:
     def crossing_table(self):
         rows = []
         for row in self.rows:
-            if self.tt_only(row) or row.bench in ("hd2", "model"):
+            if self.one_corner(row) or row.bench in ("hd2", "model"):
                 continue
             values = self.values(row, self.crossings)
             rows.append([row.label(), row.limit()] +
@@ -473,15 +491,12 @@ class Datasheet:
                          for name in self.crossings] +
                         [row.unit, status(row, values, self.crossings, [], self.config_name)])
         pairs = crossing_pairs(self.design, self.signoff)
-        pair_text = " ".join(
-            f"{name} is {pairs[name]} with the other resistor and capacitor corner." for name in
-            self.crossings if name in pairs)
-        return subsection("4.3 Crossings") + [
-            "The crossings that the specification's ranges allow are outside sign-off and are"
-            f" given below from ``{self.corners.out}`` and ``{self.startup.out}`` (extracted"
-            f" core). {pair_text} Rows judged at tt alone are left out.", ""] + \
-            table(["Parameter", "Limit"] + [f"``{name}``" for name in self.crossings] +
-                  ["Unit", "Status"], rows)
+        sentences = [self.text.fill("crossing_pair", crossing=name, corner=pairs[name])
+                     for name in self.crossings if name in pairs]
+        return dict(crossing_pairs=" ".join(sentences),
+                    crossing_rows=table(["Parameter", "Limit"] +
+                                        [f"``{name}``" for name in self.crossings] +
+                                        ["Unit", "Status"], rows))
 
     def iref_table(self):
         runs = sorted({name for runs in self.iref for bench in bench_names(runs)
@@ -490,7 +505,7 @@ class Datasheet:
         benches = {bench for runs in self.iref for bench in bench_names(runs)}
         rows = []
         for row in self.rows:
-            if row.bench not in benches or self.tt_only(row):
+            if row.bench not in benches or self.one_corner(row):
                 continue
             judged = row.corners or self.signoff
             cells, states = [], []
@@ -500,7 +515,7 @@ class Datasheet:
                     run = f"{name}_iref_dc_{current}u"
                     values[name] = merged_value(self.iref, row.bench, row.key, run)
                     if values[name] is None:
-                        self.failures.append((row.bench, run, self.iref_why(row.bench, run)))
+                        self.failures.append((row.bench, run, self.iref_reason(row, run)))
                 corner, value = row.worst(values)
                 cells.append(f"{cell(value)} ({corner})" if corner else "no figure")
                 state = status(row, values, judged, [], self.config_name)
@@ -508,27 +523,24 @@ class Datasheet:
                     states.append(f"{current} uA {state}")
             rows.append([row.label(), row.limit()] + cells +
                         [row.unit, ", ".join(states) or "met"])
-        commands = " and ".join(f"``{runs.out}``" for runs in self.iref)
-        return subsection("4.4 Reference current") + [
-            f"The rows whose benches were run with a {' and a '.join(currents)} uA reference are"
-            f" given below as the worst over the corners at which each row is judged, from"
-            f" {commands} (extracted core).", ""] + \
-            table(["Parameter", "Limit"] + [f"{current} uA" for current in currents] +
-                  ["Unit", "Status"], rows)
+        return dict(iref_levels=" and a ".join(currents),
+                    iref_folders=" and ".join(f"``{runs.out}``" for runs in self.iref),
+                    iref_rows=table(["Parameter", "Limit"] + [f"{current} uA"
+                                                              for current in currents] +
+                                    ["Unit", "Status"], rows))
 
-    def iref_why(self, bench, run):
+    def iref_reason(self, row: Row, run: str) -> str:
         for runs in reversed(self.iref):
-            if runs.has(bench) and run in runs.runs(bench):
-                return runs.why(bench, run)
+            if runs.has(row.bench) and run in runs.runs(row.bench):
+                return self.reason(runs, row, run)
         return "not run"
 
     def failure_list(self):
         seen = sorted(set(self.failures), key=lambda item: (item[0], corner_order(item[1])))
         if not seen:
             return []
-        return ["The runs below printed no figure for a row above, for the reason on the last"
-                " line of their log.", ""] + \
-            [f"- ``{bench}`` at ``{run}``: {escape(text)}" for bench, run, text in seen] + [""]
+        return self.text.lines("failures", items=[f"- ``{bench}`` at ``{run}``: {text}"
+                                                  for bench, run, text in seen])
 
     def gain_codes(self):
         names = self.signoff + self.crossings
@@ -544,13 +556,8 @@ class Datasheet:
                                              else "no figure" for value in values])
             return result
 
-        return section("5. Gain codes") + [
-            "The transimpedance at 100 MHz of each code, in dBohm, is given below at every"
-            f" corner from ``{self.corners.out}`` (extracted core), and at tt from"
-            f" ``{self.schematic.out}`` (schematic).", ""] + table(header, rows("zt", 2)) + [
-            "The flatness of each code, the largest deviation in dB from the 100 MHz value over"
-            " 47 to 870 MHz, is given below from the same runs.", ""] + \
-            table(header, rows("flat", 3))
+        return dict(code_transimpedance=table(header, rows("zt", 2)),
+                    code_flatness=table(header, rows("flat", 3)))
 
     def budget_terms(self, code: int):
         figure = f"zt_c{code}_db"
@@ -595,54 +602,42 @@ class Datasheet:
         return schematic, terms
 
     def budget(self):
-        lines = section("6. Transimpedance error budget")
         limits = {code: next((row for row in self.rows if row.figure == f"ac.zt_c{code}_db"),
                              None) for code in BUDGET_CODES}
         for code, row in limits.items():
             if row is None:
                 raise SystemExit(f"datasheet: no row judges ac.zt_c{code}_db")
-        lines += [
-            "The specification bounds the transimpedance at 100 MHz at code 7 from below and at"
-            " code 0 from above. Each budget starts from the schematic at tt and adds the"
-            " extraction shift, which is a known offset and enters both sums in full. Every other"
-            " term is given as the largest move in dB below and above, and the worst-case sum"
-            " adds the side that the limit bounds while the root-sum-square combines the same"
-            " side.", ""]
 
-        summary = []
-        for code in BUDGET_CODES:
+        budgets, summary = [], []
+        for part, code in enumerate(BUDGET_CODES, 1):
             row = limits[code]
             side = "low" if row.low is not None else "high"
             nominal, terms = self.budget_terms(code)
             worst, root = sums(nominal, terms, side)
             bound = row.low if side == "low" else row.high
             margin = worst - bound if side == "low" else bound - worst
-            lines += subsection(f"6.{BUDGET_CODES.index(code) + 1} Code {code}") + [
-                f"The terms of the code-{code} budget are listed below, from a schematic"
-                f" figure of {nominal:.3f} dBohm at tt.", ""]
-            lines += table(["Term", "Below (dB)", "Above (dB)", "Run", "View"],
-                           [[term.name,
-                             signed(term.low) if term.measured else "not measured",
-                             signed(term.high) if term.measured else "not measured",
-                             term.run, term.view] for term in terms])
-            for term in terms:
-                if not term.measured:
-                    lines += [f"The {term.name} term is not measured at code {code} and adds"
-                              " nothing to the sums.", ""]
+            rows = [[term.name,
+                     signed(term.low) if term.measured else "not measured",
+                     signed(term.high) if term.measured else "not measured",
+                     term.run, term.view] for term in terms]
+            unmeasured = [line for term in terms if not term.measured
+                          for line in self.text.lines("unmeasured", term=term.name, code=code)]
+            budgets += self.text.lines(
+                "budget_code", part=part, code=code, nominal=f"{nominal:.3f}",
+                terms=table(["Term", "Below (dB)", "Above (dB)", "Run", "View"], rows),
+                unmeasured=unmeasured)
             extracted = nominal + sum(term.low for term in terms if term.offset)
             summary.append([str(code), f"{row.limit()} {row.unit}", f"{nominal:.2f}",
                             f"{extracted:.2f}", f"{worst:.2f}", f"{root:.2f}", f"{margin:+.2f}",
                             "met" if margin >= 0 else "missed"])
 
-        lines += subsection(f"6.{len(BUDGET_CODES) + 1} Sums") + [
-            "The sums of each budget are compared below with the specification's limits. The"
-            " margin is that of the worst-case sum.", ""]
-        lines += table(["Code", "Limit", "Schematic at tt", "Extracted at tt", "Worst-case sum",
-                        "Root-sum-square", "Margin (dB)", "Status"], summary)
-        lines += self.budget_notes()
-        return lines
+        return dict(budgets=budgets, sums_part=len(BUDGET_CODES) + 1,
+                    sums=table(["Code", "Limit", "Schematic at tt", "Extracted at tt",
+                                "Worst-case sum", "Root-sum-square", "Margin (dB)", "Status"],
+                               summary),
+                    resistor_moves=self.resistor_moves())
 
-    def budget_notes(self):
+    def resistor_moves(self) -> str:
         pairs = crossing_pairs(self.design, self.signoff)
         moves = []
         for name in (name for name in self.crossings if name in pairs):
@@ -651,42 +646,26 @@ class Datasheet:
                 figure = f"zt_c{code}_db"
                 shift = self.corners.need("ac", figure, name) - \
                     self.corners.need("ac", figure, pairs[name])
-                shifts.append(f"{shift:+.2f} dB at code {code}")
-            moves.append(f"from {pairs[name]} to {name} by {' and '.join(shifts)}")
-        crossing = (" The resistor corner alone moves the transimpedance " +
-                    ", and ".join(moves) + ".") if moves else ""
-        return [
-            "The sources of the terms, and the cases that they do not measure, are given below.",
-            "",
-            "- The corner spread and the crossings are from the ac bench of ``make corners`` on"
-            " the extracted core. The crossing term counts only how far the crossings reach past"
-            " the four sign-off corners, so no corner is counted twice." + crossing,
-            "- The reference-current runs of ``make corners`` have no ac bench, so the 90 and"
-            " 110 uA term comes from the schematic at tt alone and is not measured at the other"
-            " corners or on the extracted core.",
-            "- The mismatch samples of ``make mismatch`` are schematic and at tt alone.",
-            "- The model term is the model's error at 500 MHz, where the model bench compares it"
-            " with the transistors, and it stands in for the error at 100 MHz, which is not"
-            " measured. It bounds a figure read from the model, not the transistors.",
-            ""]
+                shifts.append(self.text.fill("resistor_shift", shift=f"{shift:+.2f}", code=code))
+            moves.append(self.text.fill("resistor_move", corner=pairs[name], crossing=name,
+                                        shifts=" and ".join(shifts)))
+        if not moves:
+            return ""
+        return " " + self.text.fill("resistor_moves", moves=", and ".join(moves))
 
-    def curves(self, response: Path, corner_plot: Path):
+    def curves(self):
         rst_dir = Path(self.args.rst).parent
-        return section("7. Typical curves") + [
-            "The transimpedance of every code at tt is shown below, from"
-            f" ``{self.corners.out}/spec/ac/tt/ac.raw`` (extracted core), drawn by"
-            " ``scripts/plot_ac.py``.", "",
-            f".. image:: {relative(response, rst_dir)}", "",
-            "The transimpedance of codes 7 and 0 at the four sign-off corners (extracted core)"
-            f" and at tt on the schematic (dashed) is shown below, from the ac runs of"
-            f" ``{self.corners.out}`` and ``{self.schematic.out}``.", "",
-            f".. image:: {relative(corner_plot, rst_dir)}", ""]
+        return dict(response_plot=relative(Path(self.args.response), rst_dir),
+                    corner_plot=relative(Path(self.args.corner_plot), rst_dir))
 
     def unmet(self):
         rows = [[f"``{key}``", escape(text)] for key, text in self.pending]
-        return section("8. Unmet rows") + [
-            "The rows and parts below stand in ``signoff/pending``, each with its best figure,"
-            " and are copied from it.", ""] + table(["Item", "Best figure and state"], rows)
+        unlisted = [[f"``{self.config_name}:spec:{row.name}``", escape(text)]
+                    for row, text in self.unlisted]
+        header = ["Item", "Best figure and state"]
+        return dict(pending=self.args.pending, pending_rows=table(header, rows),
+                    unlisted=self.text.lines("unlisted", pending=self.args.pending,
+                                             rows=table(header, unlisted)) if unlisted else [])
 
     # plots
 
@@ -724,14 +703,23 @@ class Datasheet:
         figure.savefig(png)
         plt.close(figure)
 
+    # document
+
+    def render(self) -> str:
+        values = dict(commit=commit(self.args.rst),
+                      note=f" {self.args.note}" if self.args.note else "",
+                      corners_out=self.corners.out, startup_out=self.startup.out,
+                      schematic_out=self.schematic.out)
+        for section in (self.conditions, self.characteristics, self.gain_codes, self.budget,
+                        self.curves, self.unmet):
+            values.update(section())
+        return tidy(self.text.lines("document", **values))
+
     def write(self):
-        head = self.header()
-        body = (self.description() + self.pins() + self.conditions() + self.characteristics() +
-                self.gain_codes() + self.budget() +
-                self.curves(Path(self.args.response), Path(self.args.corner_plot)) + self.unmet())
+        text = self.render()
         self.plot_response(Path(self.args.response))
         self.plot_corners(Path(self.args.corner_plot))
-        Path(self.args.rst).write_text("\n".join(head + body))
+        Path(self.args.rst).write_text(text)
 
 
 # ------------------------------------------------------------------
@@ -745,14 +733,6 @@ def signed(value: float) -> str:
 def escape(text: str) -> str:
     """Plain text for reStructuredText, where | * ` and _ are markup."""
     return re.sub(r"([\\|*`_])", r"\\\1", text)
-
-
-def section(title: str):
-    return [title, "-" * len(title), ""]
-
-
-def subsection(title: str):
-    return [title, "~" * len(title), ""]
 
 
 def bench_names(runs: RunSet):
@@ -779,6 +759,7 @@ def main():
     parser.add_argument("--config", default="signoff/tia.toml")
     parser.add_argument("--design", default="benches/design.toml")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--template", default=str(TEMPLATE))
     pair = dict(nargs=2, metavar=("FOLDER", "COMMAND"))
     parser.add_argument("--corners", required=True, **pair)
     parser.add_argument("--startup", required=True, **pair)

@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from datasheet import (Datasheet, Row, RunSet, Term, beyond, crossing_pairs, escape, read_pending,
-                       spread, status, sums)
+import datasheet
+from datasheet import (TEMPLATE, Datasheet, Row, RunSet, Term, Text, beyond, crossing_pairs, escape,
+                       read_pending, spread, status, sums, tidy)
 
 SIGNOFF = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 CROSSINGS = ["ss_reslow_hot", "ff_reshigh_cold"]
@@ -125,27 +126,33 @@ def write_log(out: Path, bench: str, run: str, figures: dict):
                                              for name, value in figures.items()))
 
 
-def make_runs(root: Path, model=True) -> Namespace:
+def make_runs(root: Path, model=True, rows="", headroom=None, pending="") -> Namespace:
     limits = root / "limits.toml"
     limits.write_text("".join(f'[[corner]]\nname = "{name}"\nvdd = 1.8\ntemp = 27\n\n'
                               for name in SIGNOFF) +
                       '[[spec]]\nname = "zt_top"\nfigure = "ac.zt_c7_db"\nmin = 60\n\n'
                       '[[spec]]\nname = "zt_bottom"\nfigure = "ac.zt_c0_db"\nmax = 42\n')
     config = root / "tia.toml"
-    config.write_text(f'include = "{limits}"\n')
+    config.write_text(f'include = "{limits}"\n' + rows)
     design = root / "design.toml"
     design.write_text("")
-    pending = root / "pending"
-    pending.write_text("")
+    (root / "pending").write_text(pending)
 
     for run, (top, bottom) in ZT.items():
         write_log(root / "corners", "ac", run, {"zt_c7_db": top, "zt_c0_db": bottom})
-    write_log(root / "startup", "startup", "tt", {"settle_us": 60.0})
+    for run, figures in (headroom or {}).items():
+        write_log(root / "corners", "headroom", run, figures)
+    for run in SIGNOFF:
+        write_log(root / "startup", "startup", run,
+                  {"settle_us": 60.0, "vox_off_peak_v": 2.5, "vox_slow_off_peak_v": 0.017,
+                   "vin_slow_late_peak_v": 0.016, "dip_settle_us": 62.0})
     write_log(root / "iref", "headroom", "tt_iref_dc_90u", {"vdd_margin_mv": 100.0})
     for sample, value in enumerate(MISMATCH, 1):
         write_log(root / "mismatch", "mismatch", f"tt_sample_{sample}", {"zt_c7_db": value})
     write_log(root / "schematic", "ac", "tt",
-              {"zt_c7_db": SCHEMATIC[0], "zt_c0_db": SCHEMATIC[1]})
+              {"zt_c7_db": SCHEMATIC[0], "zt_c0_db": SCHEMATIC[1],
+               **{f"zt_c{code}_db": 33.0 + 4.0 * code for code in range(1, 7)},
+               **{f"flat_c{code}_db": 0.5 for code in range(8)}})
     for current, (top, bottom) in IREF.items():
         write_log(root / f"iref{current}", "ac", f"tt_iref_dc_{current}",
                   {"zt_c7_db": top, "zt_c0_db": bottom})
@@ -158,7 +165,7 @@ def make_runs(root: Path, model=True) -> Namespace:
         return [str(root / name), f"make {name}"]
 
     return Namespace(rst=str(root / "datasheet.rst"), config=str(config), design=str(design),
-                     pending=str(pending), corners=pair("corners"), startup=pair("startup"),
+                     pending=str(root / "pending"), template=str(TEMPLATE), corners=pair("corners"), startup=pair("startup"),
                      iref=[pair("iref")], mismatch=pair("mismatch"), schematic=pair("schematic"),
                      schematic_iref=[pair("iref90u"), pair("iref110u")], model=pair("model"),
                      response="response.png", corner_plot="corners.png", note="")
@@ -216,3 +223,133 @@ def test_garbled_log_gives_no_figure(tmp_path):
 
 def test_log_text_is_escaped_for_restructuredtext():
     assert escape("|T| spans a_b *x*") == r"\|T\| spans a\_b \*x\*"
+
+
+# ------------------------------------------------------------------
+# Template
+# ------------------------------------------------------------------
+
+def write_template(path: Path, text: str) -> Text:
+    path.write_text("# banner, not a part\n@@ greeting\nThe $name row is $state.\n\n" + text)
+    return Text(path)
+
+
+def test_template_part_is_filled(tmp_path):
+    text = write_template(tmp_path / "sheet.rst.in", "@@ price\nIt costs $$5 in $place.\n")
+    assert text.lines("greeting", name="idd", state="met") == ["The idd row is met.", ""]
+    assert text.fill("price", place="CI") == "It costs $5 in CI."
+
+
+def test_unfilled_placeholder_fails(tmp_path):
+    text = write_template(tmp_path / "sheet.rst.in", "")
+    with pytest.raises(SystemExit, match="leaves state unfilled"):
+        text.fill("greeting", name="idd")
+
+
+def test_value_without_a_placeholder_fails(tmp_path):
+    text = write_template(tmp_path / "sheet.rst.in", "")
+    with pytest.raises(SystemExit, match="no place for corner"):
+        text.fill("greeting", name="idd", state="met", corner="tt")
+
+
+def test_missing_part_malformed_placeholder_and_missing_file_fail(tmp_path):
+    text = write_template(tmp_path / "sheet.rst.in", "@@ broken\nIt costs $5.\n")
+    with pytest.raises(SystemExit, match="no part budget"):
+        text.fill("budget")
+    with pytest.raises(SystemExit, match="malformed"):
+        text.fill("broken")
+    with pytest.raises(SystemExit, match="does not exist"):
+        Text(tmp_path / "absent.rst.in")
+
+
+def test_tidy_fits_underlines_and_drops_repeated_blank_lines():
+    assert tidy(["====", "lestia datasheet", "====", "", "", "6.10 Sums", "~~~~~~~~", "",
+                 "   * - a", "     - -", ""]) == \
+        "====\nlestia datasheet\n================\n\n6.10 Sums\n~~~~~~~~~\n\n" \
+        "   * - a\n     - -\n"
+
+
+# ------------------------------------------------------------------
+# Whole datasheet
+# ------------------------------------------------------------------
+
+VCM_ROWS = "".join(f'[[spec]]\nname = "vcm_{corner}"\nfigure = "headroom.vcm_v"\nmin = {low}\n'
+                   f'max = {low + 0.05}\nunit = "V"\nabout = "replica reference"\n'
+                   f'corners = ["{corner}"]\n\n'
+                   for corner, low in (("tt", 0.735), ("ss_cold", 0.815), ("ss_hot", 0.78),
+                                       ("ff_cold", 0.70))) + \
+    '[[spec]]\nname = "cmctl_rail"\nfigure = "headroom.cmctl_rail_mv"\nmin = 100\n' \
+    'unit = "mV"\nabout = "control node from either rail"\n'
+VCM = {"tt": 0.76, "ss_cold": 0.84, "ss_hot": 0.81, "ff_cold": 0.72,
+       "ss_reslow_hot": 0.80, "ff_reshigh_cold": 0.73}
+
+
+def render(tmp_path, monkeypatch, **options) -> str:
+    monkeypatch.setattr(datasheet, "commit", lambda written: "abc1234")
+    return Datasheet(make_runs(tmp_path, **options)).render()
+
+
+def test_every_placeholder_is_filled(tmp_path, monkeypatch):
+    text = render(tmp_path, monkeypatch)
+    assert "$" not in text
+    assert "at commit abc1234, from the run folders" in text
+    for title, line in (("1. Description", "-"), ("4.3 Crossings", "~"), ("6.1 Code 7", "~"),
+                        ("6.2 Code 0", "~"), ("6.3 Sums", "~"), ("8. Unmet rows", "-")):
+        assert f"\n\n{title}\n{line * len(title)}\n\n" in text
+    assert "\n\n\n" not in text
+    assert text.endswith("\n") and not text.endswith("\n\n")
+
+
+def test_an_unfilled_placeholder_in_the_template_fails(tmp_path, monkeypatch):
+    template = tmp_path / "datasheet.rst.in"
+    template.write_text(TEMPLATE.read_text().replace("7. Typical curves\n",
+                                                     "7. Typical curves at $corner\n"))
+    args = make_runs(tmp_path)
+    args.template = str(template)
+    monkeypatch.setattr(datasheet, "commit", lambda written: "abc1234")
+    with pytest.raises(SystemExit, match="document .* leaves corner unfilled"):
+        Datasheet(args).render()
+
+
+def test_rows_of_one_corner_leave_each_other_alone(tmp_path, monkeypatch):
+    headroom = {run: {"vcm_v": value, "cmctl_rail_mv": 400.0} for run, value in VCM.items()}
+    text = render(tmp_path, monkeypatch, rows=VCM_ROWS, headroom=headroom)
+    assert "a corner where no limit applies" not in text
+    assert "The ``vcm_ss_cold`` row is not judged at tt, and reads 0.84 V at ss_cold." in text
+    assert "``vcm_tt`` row is not judged" not in text
+    crossings = text.split("4.3 Crossings")[1].split("4.4 Reference current")[0]
+    assert "control node from either rail" in crossings
+    assert "replica reference" not in crossings
+    assert "have no entry in" not in text
+
+
+def test_an_off_corner_miss_without_a_sibling_row_is_noted(tmp_path, monkeypatch):
+    headroom = {run: {"vcm_v": value, "cmctl_rail_mv": 400.0} for run, value in VCM.items()}
+    rows = "[[spec]]".join(part for part in VCM_ROWS.split("[[spec]]")
+                           if 'name = "vcm_ss_cold"' not in part)
+    text = render(tmp_path, monkeypatch, rows=rows, headroom=headroom)
+    assert "The ``vcm_tt`` row reads 0.84 V at ss_cold, a corner where no limit applies" in text
+    assert "The ``vcm_ff_cold`` row reads 0.84 V at ss_cold" in text
+    assert "at ff_cold, a corner where no limit applies" not in text
+
+
+def test_a_missed_row_outside_the_pending_list_is_listed(tmp_path, monkeypatch):
+    headroom = {run: {"vcm_v": value, "cmctl_rail_mv": 80.0 if run == "ss_hot" else 400.0}
+                for run, value in VCM.items()}
+    text = render(tmp_path, monkeypatch, rows=VCM_ROWS, headroom=headroom,
+                  pending="tia:spec:vcm_*   best 0.84 V\n")
+    unmet = text.split("8. Unmet rows")[1]
+    assert "``tia:spec:vcm_*``" in unmet
+    assert "have no entry in" in unmet
+    assert "``tia:spec:cmctl_rail``\n     - 80 mV at ss\\_hot, missed at ss\\_hot" in unmet
+
+
+def test_a_run_that_left_a_figure_out_is_named(tmp_path, monkeypatch):
+    headroom = {run: {"vcm_v": value, "cmctl_rail_mv": 400.0} for run, value in VCM.items()}
+    del headroom["ss_hot"]["cmctl_rail_mv"]
+    headroom["ff_cold"] = None
+    text = render(tmp_path, monkeypatch, rows=VCM_ROWS,
+                  headroom={run: figures for run, figures in headroom.items() if figures})
+    folder = tmp_path / "corners" / "spec" / "headroom" / "ff_cold"
+    assert not folder.exists()
+    assert "- ``headroom`` at ``ss_hot``: printed other figures but no ``cmctl_rail_mv``" in text
