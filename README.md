@@ -6,7 +6,7 @@ lestia is a fully differential RF transimpedance amplifier on SKY130 for the CAT
 
 Two resistively loaded NMOS differential pairs and two source followers form the forward amplifier, and each feedback network returns one output to the opposite input. Each feedback network is a poly resistor in parallel with a binary array of low-threshold triode switches and a small MIM capacitor. A PMOS array across the first-stage loads cuts the open-loop gain as the code lowers the transimpedance, so every code keeps its damping. The second pair is source degenerated and its loads return to `vdd`. A single-pair common-mode amplifier drives the two stage-2 tails, so the stage-2 current follows the headroom that each corner leaves, and the output common mode, and through the feedback resistors the input common mode, sits at a replica of one first-stage half.
 
-The first pair sits on a current source (a mirror of the bias block's reference leg over 6.4 ohm of degeneration) in place of the plain resistor tail of the usual form. A single-ended photocurrent is half common mode, and a resistor tail turned that half into first-stage current, which compressed the low band and set the intermodulation at the hot slow corners. The source needs about 0.13 V more than the resistor did, which the 1.71 V stack does not have, so the input pair, its replica and the followers sit in isolated p-wells forward biased by about 0.4 V from 25 uA sources. This lowers their thresholds by about 40 mV each. The replica keeps a resistor tail, so `vcm` stays defined and the main tail sits at the replica's tail voltage, and each well follows its source at RF through a MIM capacitor. Each input-pair gate has 17 ohm in series, which damps the bond wire with the photodiode and input capacitance near 9.7 GHz.
+The first pair sits on a current source (a mirror of the bias block's reference leg over 6.4 ohm of degeneration) in place of the plain resistor tail of the usual form. A single-ended photocurrent is half common mode, and a resistor tail turned that half into first-stage current, which compressed the low band and set the intermodulation at the hot slow corners. The source needs about 0.13 V more than the resistor did, which the 1.71 V stack does not have, so the input pair, its replica and the followers sit in isolated p-wells forward biased by about 0.5 V, each from 50 uA into 10 kohm. This lowers their thresholds by about 60 mV each slow and cold. The replica keeps a resistor tail, so `vcm` stays defined and the main tail sits at the replica's tail voltage, and each well follows its source at RF through a MIM capacitor. Each input-pair gate has 25 ohm in series, which damps the bond wire with the photodiode and input capacitance near 9 GHz, where the pair over its capacitive tail shows a negative input resistance in common mode.
 
 ```
             +-----------+     +-----------+     +-----------+
@@ -30,9 +30,9 @@ The cells are hand-written SPICE subcircuits in `cells/`, one block a file, list
 
 | Cell | Contents |
 |---|---|
-| `tia_stage1` | LVT input pair in a forward-biased p-well, 17 ohm gate resistors, LVT cascodes, current-source tail over 6.4 ohm with its gate bypass, 194 ohm poly loads, PMOS load arrays of 30, 48 and 78 um |
-| `tia_stage2` | NMOS pair with 23 ohm degeneration and 2.6 pF across it, one tail a side driven by `cmctl`, 102 ohm poly loads to `vdd`, LVT escape devices from the high common-mode state |
-| `tia_feedback` | 1.43 kohm poly resistor, 30 fF MIM capacitor, LVT switches of 1, 2 and 4 units of 2.6 um |
+| `tia_stage1` | LVT input pair in a forward-biased p-well, 25 ohm gate resistors, LVT cascodes, current-source tail over 6.4 ohm with its gate bypass, 194 ohm poly loads, PMOS load arrays of 32, 50 and 78 um |
+| `tia_stage2` | NMOS pair with 23 ohm degeneration and 3.2 pF across it, one tail a side driven by `cmctl`, 102 ohm poly loads to `vdd`, LVT escape devices from the high common-mode state |
+| `tia_feedback` | 1.43 kohm poly resistor, 32 fF MIM capacitor, LVT switches of 1, 2 and 4 units of 2.4 um |
 | `tia_core` | `tia_stage1`, `tia_stage2` and both `tia_feedback` instances, drawn as one layout |
 | `tia_follower` | LVT source followers in forward-biased isolated p-wells, 3 mA mirror sinks |
 | `tia_cmfb` | poly sense resistors, LVT PMOS pair with its body on its tail, NMOS mirror load, 7 pF on `cmctl` |
@@ -152,7 +152,7 @@ The targets below run outside CI and write generated files into `doc/`.
 
 | Target | Runs | Writes |
 |---|---|---|
-| `make corners` | every bench at the four sign-off corners and the crossings ss_reslow_hot, ff_reshigh_cold and ff_hot_lowv, and the headroom, stab and im3 benches with a 90 and a 110 uA reference | `doc/corners.rst` |
+| `make corners` | every bench at the four sign-off corners and the crossings ss_reslow_hot, ff_reshigh_cold and ff_hot_lowv, and the headroom, stab and im3 benches with a 90 and a 110 uA reference at all seven | `doc/corners.rst` |
 | `make mismatch` | 100 fixed-seed mismatch samples at tt, on the schematic: offset, code-7 transimpedance and HD2 | `doc/mismatch.rst` |
 | `make model` | the model bench at tt: block runs, fit, OpenVAF and the comparison with the transistors | `build/signoff/tia.sim.model/` |
 | `make datasheet` | the ac bench at tt on the schematic with a 100, 90 and 110 uA reference, and reads the runs of `make corners`, `make mismatch` and `make model` | `doc/datasheet.rst`, `doc/response_tt.png`, `doc/zt_corners.png` |
