@@ -255,7 +255,7 @@ The drawn core and revision 3 of the plan were reviewed, and the
 current-source tail of revision 3 was reviewed again before it was
 built. The table below keeps each finding, its severity, the fix and
 the run that covers it. Unless a row says otherwise, the result is from
-``signoff run signoff/tia.toml`` at commit 75d1b8d, with the core
+``signoff run signoff/tia.toml`` at commit 87e8a2c, with the core
 extracted, over the four sign-off corners (README, section 3).
 
 .. list-table::
@@ -274,7 +274,7 @@ extracted, over the four sign-off corners (README, section 3).
      - Current-source stage-1 tail with forward well bias on the pair,
        the replica and the followers (design notes, note 34).
      - ``lowband`` rows ``lowband_compression``, ``lowband_hd3`` and
-       ``lowband_im3``: COMPRESSION_RESULT
+       ``lowband_im3``: compression 0.024 dB worst (ss_hot), HD3 -53.2 dBc and IM3 -47.9 dBc worst (ss_hot). Met.
    * - F14 Common-mode loop margin at a crossing
      - ff with res high at -40 C, 110 uA: 41.8 degrees, 2.1 dB of gain
        margin.
@@ -282,7 +282,7 @@ extracted, over the four sign-off corners (README, section 3).
      - The tail removes the positive common-mode path. The stab bench
        prints the gain margin of both loops, and ``make corners`` runs
        90 and 110 uA at the crossings.
-     - ``gm_cm`` row: GMCM_RESULT. The 110 uA crossing runs were not
+     - ``gm_cm`` row: 16.3 dB worst (ss_hot); ``pm_cm`` 76.5 degrees worst (ff_cold). Met. The 110 uA crossing runs were not
        rerun for this commit (``make corners`` was not run).
    * - F15 Differential resonance near 8 GHz hidden by the sweep
      - ff with res high at -40 C, 110 uA: +0.05 dB at 8.15 GHz.
@@ -292,44 +292,44 @@ extracted, over the four sign-off corners (README, section 3).
        at each input-pair gate (17 ohm) damp the input resonance, which
        over the new tail had become a common-mode oscillation near 9.7
        GHz (note 35).
-     - ``gm_dm`` row: GMDM_RESULT. Scratch stab at ff with res high at
+     - ``gm_dm`` row: 9.5 dB worst (tt); ``pm_dm`` 56.4 degrees worst (ss_cold). Met. Scratch stab at ff with res high at
        -40 C and 110 uA, 5 MHz steps: common-mode peak -16.4 dB,
        differential -11.3 dB (schematic).
    * - F16 Out-of-band peaking of codes 0 to 6
      - Codes 0 to 6 rise 5 to 7 dB between 2 and 3.5 GHz.
      - medium
      - None yet; the ac bench prints the peaking of every code.
-     - ``peaking`` row: PEAK_RESULT. Missed and listed in
+     - ``peaking`` row: 6.68 dB at ff_cold, code 3 worst. Missed and listed in
        ``signoff/pending``.
    * - F17 IM3 at the hot slow corners set by the common mode
      - ss with res low at 85 C: -42.9 dBc (extracted).
      - medium
      - Current-source tail (note 34).
-     - ``im3`` row: IM3_RESULT. The crossing ss_reslow_hot was not
+     - ``im3`` row: -47.2 dBc worst (ss_hot), -53.2 at tt. Met, and taken off the pending list. The crossing ss_reslow_hot was not
        rerun for this commit.
    * - F18 No stability bench for the replica loop
      - Replica, cascode and level shift form an unjudged loop.
      - low
      - ``bias_loop`` bench, a copy of the bias block opened at the level
        shift gate, kept equal to the cell by a library test.
-     - ``pm_bias`` row: PMBIAS_RESULT.
+     - ``pm_bias`` row: 63.7 degrees worst (ff_cold). Met.
    * - F19 Input-pair gate resistance not in any netlist
      - Fingers contacted on one side, about 8 ohm a side unmodelled.
      - low
      - Gates contacted at both ends of every finger; the 17 ohm gate
        resistors are drawn devices in the netlist.
-     - ``noise`` row: NOISE_RESULT.
+     - ``noise`` row: 7.73 pA/rtHz worst (ss_hot), 6.91 at tt. Met.
    * - F20 Uneven steps between codes
      - 2.1 to 10.8 dB at tt.
      - information
      - None in this revision.
-     - ``tran`` ``step_min_db``: STEP_RESULT.
+     - ``tran`` ``step_min_db``: 1.60 dB worst (ss_cold). No row judges the evenness.
    * - F21 Ideal-tail bounds without headroom cost
      - ss_cold: a real tail raises ``vcm`` and the whole stack.
      - high
      - Stacks written line by line before drawing (note 34), forward
        well bias, wide tail device at 0.19 V.
-     - ``headroom`` row: HEADROOM_RESULT. Saturation margins at least
+     - ``headroom`` row: 65.0 mV at ss_cold. Met. Saturation margins at least
        53.8 mV at the four corners (oppoint, schematic).
    * - F22 A local loop on the resistor tail
      - The loop needs a current reversal that nothing tied to ``vss``
@@ -342,20 +342,20 @@ extracted, over the four sign-off corners (README, section 3).
      - high
      - The replica keeps a resistor tail of 18 units; the main tail is
        a mirror.
-     - ``vcm_error`` row: VCM_RESULT.
+     - ``vcm_error`` row: -2.4 mV worst (ss_hot); the new rows ``vcm_tt`` to ``vcm_ff_cold`` hold ``vcm`` within 25 mV of 0.763, 0.840, 0.804 and 0.725 V. Met.
    * - F24 ``vcm`` moves the code-0 switches
      - ss_cold code 0 rises 0.3 dB for each 10 mV of ``vcm``; ff_cold
        loses its code-0 crossover.
      - medium
      - Switch units of 2.6 um, loads of 30, 48 and 78 um, 30 fF of
        feedback capacitance (note 36).
-     - ``zt_bottom`` row: ZT0_RESULT; ``pm_dm`` row: PMDM_RESULT.
+     - ``zt_bottom`` row: 40.61 dBohm at ss_cold. Met; ``pm_dm`` row: 56.4 degrees worst, with a code-0 crossover at ff_cold. Met.
        ff_hot_lowv was not rerun.
    * - F25 A forward-path pole for the 8 GHz resonance
      - 7 to 12 degrees lost at the crossover.
      - medium
      - Loss at the input-pair gates instead.
-     - ``flatness`` row: FLAT_RESULT.
+     - ``flatness`` row: 0.936 dB worst (tt). Met.
 
 4. Commands
 ===========
