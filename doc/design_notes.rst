@@ -648,11 +648,14 @@ impedance under the first pair does not fit the 1.71 V stack (note 30).
 The table below gives VDS minus VDSAT in mV of every tail, mirror and
 stacked device at the four sign-off corners and the three crossings, at
 code 7, from ``signoff sim benches/design.toml oppoint --schematic --out
-build/oppoint`` (the figures printed by the ``oppoint`` bench, set out by
-``scripts/tables.py``). Matched devices (``xm1b``, ``xm2b``) read the same
-as their partners unless listed. The smallest margin is 65 mV, the
-common-mode amplifier tail at ss_cold, and the replica cascode keeps 76 mV
-at ff_hot_lowv.
+build/oppoint`` at commit 1607d4f (the figures printed by the
+``oppoint`` bench). Matched devices (``xm1b``, ``xm2b``, ``xm3b``) read
+the same as their partners unless listed. At the four sign-off corners
+the smallest margin is 55.9 mV, the stage-1 tail source at tt. At the
+crossings the stage-1 tail keeps only 9 mV at ss_reslow_hot and 25 mV at
+ff_hot_lowv, because the replica's resistor tail reads low there while
+the tail's saturation voltage is at its hottest; these two cases are
+listed under ``crossings`` in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -666,21 +669,53 @@ at ff_hot_lowv.
      - ``ff_reshigh_cold``
      - ``ff_hot_lowv``
    * - stage-2 load drop (V)
-     - 0.528
-     - 0.253
-     - 0.384
-     - 0.667
-     - 0.402
-     - 0.65
-     - 0.591
+     - 0.515
+     - 0.274
+     - 0.380
+     - 0.645
+     - 0.393
+     - 0.638
+     - 0.548
    * - stage-1 current (mA)
-     - 3.83
-     - 3.61
-     - 3.77
-     - 3.87
-     - 3.81
-     - 3.82
-     - 3.85
+     - 4.34
+     - 4.18
+     - 4.39
+     - 4.26
+     - 4.27
+     - 4.30
+     - 4.35
+   * - ``vcm`` (V)
+     - 0.763
+     - 0.840
+     - 0.804
+     - 0.725
+     - 0.768
+     - 0.756
+     - 0.708
+   * - stage-1 tail (V)
+     - 0.200
+     - 0.212
+     - 0.229
+     - 0.173
+     - 0.174
+     - 0.226
+     - 0.204
+   * - input-pair well bias (V)
+     - 0.477
+     - 0.501
+     - 0.548
+     - 0.403
+     - 0.413
+     - 0.535
+     - 0.502
+   * - follower well bias (V)
+     - 0.468
+     - 0.488
+     - 0.534
+     - 0.396
+     - 0.405
+     - 0.525
+     - 0.492
    * - bias ``xm1`` reference diode
      - 660
      - 734
@@ -706,69 +741,101 @@ at ff_hot_lowv.
      - 1099
      - 880
    * - bias ``xm4`` PMOS mirror
-     - 331
-     - 109
-     - 206
-     - 446
-     - 224
-     - 429
-     - 349
+     - 284
+     - 71
+     - 156
+     - 402
+     - 193
+     - 370
+     - 289
    * - bias ``xm5`` replica
-     - 901
-     - 769
-     - 770
-     - 1029
-     - 785
-     - 1014
-     - 868
+     - 756
+     - 614
+     - 602
+     - 907
+     - 657
+     - 855
+     - 724
    * - bias ``xm6`` replica cascode
-     - 197
-     - 516
-     - 294
-     - 118
-     - 278
-     - 134
-     - 76
-   * - bias ``xm7`` level shift
-     - 1042
-     - 878
-     - 904
-     - 1181
-     - 921
-     - 1164
-     - 1012
-   * - bias ``xm8`` level-shift sink
-     - 491
-     - 620
-     - 488
-     - 501
-     - 471
-     - 518
-     - 387
-   * - cmfb ``xm1`` pair
-     - 301
-     - 519
-     - 263
-     - 354
-     - 249
-     - 367
-     - 88
-   * - cmfb ``xm2`` pair
-     - 320
-     - 606
-     - 356
+     - 240
+     - 552
+     - 341
+     - 159
      - 307
-     - 306
-     - 355
-     - 87
+     - 188
+     - 131
+   * - bias ``xm7`` level shift
+     - 975
+     - 820
+     - 831
+     - 1117
+     - 867
+     - 1085
+     - 928
+   * - bias ``xm8`` level-shift sink
+     - 572
+     - 688
+     - 578
+     - 575
+     - 541
+     - 607
+     - 486
+   * - bias ``xm9`` replica well source
+     - 983
+     - 876
+     - 793
+     - 1197
+     - 968
+     - 1010
+     - 854
+   * - bias ``xm10`` pair well source
+     - 991
+     - 884
+     - 785
+     - 1201
+     - 975
+     - 1017
+     - 858
+   * - bias ``xm11`` tail reference source
+     - 900
+     - 780
+     - 796
+     - 999
+     - 804
+     - 991
+     - 837
+   * - bias ``xm12`` tail reference diode
+     - 623
+     - 697
+     - 594
+     - 665
+     - 593
+     - 666
+     - 561
+   * - cmfb ``xm1`` pair
+     - 246
+     - 521
+     - 231
+     - 285
+     - 196
+     - 315
+     - 25
+   * - cmfb ``xm2`` pair
+     - 267
+     - 601
+     - 323
+     - 243
+     - 255
+     - 304
+     - 35
    * - cmfb ``xm3`` tail
-     - 356
-     - 65
-     - 250
-     - 452
-     - 264
-     - 438
-     - 476
+     - 428
+     - 77
+     - 302
+     - 534
+     - 336
+     - 504
+     - 557
    * - cmfb ``xm4`` mirror diode
      - 637
      - 712
@@ -778,77 +845,93 @@ at ff_hot_lowv.
      - 670
      - 572
    * - cmfb ``xm5`` mirror
-     - 619
-     - 625
-     - 524
-     - 716
-     - 560
-     - 682
-     - 573
+     - 617
+     - 633
+     - 525
+     - 712
+     - 558
+     - 681
+     - 563
    * - stage-1 ``xm1a`` input device
-     - 907
-     - 762
-     - 768
-     - 1047
-     - 789
-     - 1025
-     - 880
+     - 754
+     - 599
+     - 587
+     - 918
+     - 654
+     - 855
+     - 723
    * - stage-1 ``xm2a`` cascode
-     - 281
-     - 354
-     - 225
-     - 341
-     - 320
-     - 252
-     - 180
+     - 238
+     - 298
+     - 163
+     - 314
+     - 286
+     - 207
+     - 137
+   * - stage-1 ``xmt`` tail source
+     - 56
+     - 91
+     - 57
+     - 60
+     - 9
+     - 105
+     - 38
    * - stage-2 ``xm1a`` pair
-     - 641
-     - 960
-     - 799
-     - 480
-     - 705
-     - 568
-     - 517
+     - 696
+     - 996
+     - 862
+     - 527
+     - 747
+     - 623
+     - 600
    * - stage-2 ``xm2a`` tail
-     - 318
-     - 310
-     - 208
-     - 472
-     - 243
-     - 437
-     - 226
+     - 280
+     - 248
+     - 151
+     - 453
+     - 214
+     - 396
+     - 203
    * - stage-2 ``xm2b`` tail
-     - 318
-     - 310
-     - 208
-     - 472
-     - 243
-     - 437
-     - 226
+     - 280
+     - 248
+     - 151
+     - 453
+     - 214
+     - 396
+     - 203
    * - follower ``xm1a``
-     - 1041
-     - 877
-     - 900
-     - 1181
-     - 917
-     - 1165
-     - 1013
+     - 960
+     - 808
+     - 810
+     - 1106
+     - 846
+     - 1076
+     - 915
    * - follower ``xm2a`` sink
-     - 489
-     - 615
-     - 481
-     - 502
-     - 465
-     - 518
-     - 385
+     - 570
+     - 683
+     - 570
+     - 576
+     - 535
+     - 607
+     - 483
    * - follower ``xm2b`` sink
-     - 489
-     - 615
-     - 481
-     - 502
-     - 465
-     - 518
-     - 385
+     - 570
+     - 683
+     - 570
+     - 576
+     - 535
+     - 607
+     - 483
+   * - follower ``xm3a`` well source
+     - 438
+     - 271
+     - 226
+     - 655
+     - 391
+     - 496
+     - 365
 
 28. Benches that saved every node after a reset
 -----------------------------------------------
@@ -912,6 +995,12 @@ what is left comes from the small asymmetries of the circuit. The 1.71 V
 stack leaves no room for a high-impedance tail, so the stretch HD2 row is
 not expected with the single-ended connection, and a balanced photodiode
 connection is the candidate mode.
+
+Note 34 later found room for a current-source tail. With it the
+single-ended HD2 reads -42.8 to -40.1 dBc over the 20 samples of the
+stretch row at tt (``signoff run signoff/tia.toml`` at commit 87e8a2c),
+against -28.4 to -26.0 dBc with the resistor tail, so the stretch row is
+still missed by about 10 dB.
 
 
 31. Model from block runs

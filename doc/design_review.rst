@@ -305,8 +305,9 @@ extracted, over the four sign-off corners (README, section 3).
      - ss with res low at 85 C: -42.9 dBc (extracted).
      - medium
      - Current-source tail (note 34).
-     - ``im3`` row: -47.2 dBc worst (ss_hot), -53.2 at tt. Met, and taken off the pending list. The crossing ss_reslow_hot was not
-       rerun for this commit.
+     - ``im3`` row: -47.2 dBc worst (ss_hot), -53.2 at tt. Met, and taken off the pending list. At the crossing ss_reslow_hot it
+       reads -45.6 dBc and at ff_hot_lowv -47.0 dBc (``make corners`` at
+       commit 1607d4f).
    * - F18 No stability bench for the replica loop
      - Replica, cascode and level shift form an unjudged loop.
      - low
@@ -347,10 +348,12 @@ extracted, over the four sign-off corners (README, section 3).
      - ss_cold code 0 rises 0.3 dB for each 10 mV of ``vcm``; ff_cold
        loses its code-0 crossover.
      - medium
-     - Switch units of 2.6 um, loads of 30, 48 and 78 um, 30 fF of
-       feedback capacitance (note 36).
+     - Stage 1 at 4.3 mA, switch units of 2.4 um, loads of 32, 50 and
+       78 um, 32 fF of feedback capacitance and a 3.2 pF stage-2 bypass
+       (note 36).
      - ``zt_bottom`` row: 40.61 dBohm at ss_cold. Met; ``pm_dm`` row: 56.4 degrees worst, with a code-0 crossover at ff_cold. Met.
-       ff_hot_lowv was not rerun.
+       At ff_hot_lowv code 0 still has no crossover (its loop gain peaks
+       at -1.7 dB), listed under ``crossings``.
    * - F25 A forward-path pole for the 8 GHz resonance
      - 7 to 12 degrees lost at the crossover.
      - medium

@@ -54,57 +54,65 @@ The top-level subcircuit `tia` has the pins below.
 
 ## 3. Electrical characteristics
 
-The figures below are the specification's rows and the project's rows over the four sign-off corners, from the `make corners` runs recorded in `doc/corners.rst`, made on the circuits, layout and benches of commit 10b15e3. Every figure is from the extracted core, with the other blocks from their schematics, except the model row, which is from `make model` at the same commit, and the HD2 row, which is from the 100 schematic samples of `make mismatch` (`doc/mismatch.rst`). `doc/datasheet.rst` gives minimum, typical and maximum of each row and the error budget of the transimpedance.
+The figures below are the specification's rows and the project's rows over the four sign-off corners, from the clean-clone run of `.ci/run` at commit 1607d4f (`signoff run signoff/tia.toml`, `build/signoff/tia/spec/table.md`). Every figure is from the extracted core, with the other blocks from their schematics, except the model row, which compares the model with that amplifier, and the HD2 row, which is the CI run's 20 mismatch samples on the schematic. `doc/corners.rst` gives every bench at the corners and crossings, and `doc/datasheet.rst` gives minimum, typical and maximum of each row and the error budget of the transimpedance.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| transimpedance at 100 MHz, code 7 | at least 60 | 60.95 | dBohm | ff_cold | met, extracted |
-| transimpedance at 100 MHz, code 0 | at most 42 | 38.77 | dBohm | ss_cold | met, extracted |
-| flatness 47 to 870 MHz, every code | at most 1 | 0.936 | dB | ss_hot | met, extracted |
-| differential phase margin, worst code | at least 45 | 55.0 | deg | ss_cold | met, extracted |
-| common-mode phase margin, worst code | at least 45 | 55.3 | deg | ff_cold | met, extracted |
-| input-referred noise at 500 MHz, code 7 | at most 10 | 7.10 | pA/rtHz | ss_hot | met, extracted |
-| IM3, 400 and 410 MHz tones of 0.25 Vpp each | at most -45 | -44.2 | dBc | ss_cold | missed, extracted |
-| supply current | at most 25 | 20.8 | mA | tt | met, extracted |
-| Verilog-A model against transistors at 500 MHz, worst code | at most 0.5 | 0.054 | dB | tt | met, model against extracted |
-| smallest step between codes, transient, tt | at least 0.5 | 1.83 | dB | tt | met, extracted |
-| smallest step between codes, transient | at least 0.5 | 1.50 | dB | ss_hot | met, extracted |
-| power-up settling | at most 200 | 78.7 | us | ss_hot | met, extracted |
-| supply margin of the 10 MHz loop gain | at least 50 | 51.4 | mV | ss_cold | met, extracted |
-| HD2, mismatch samples (stretch) | at most -50 | -25.8 | dBc | tt | missed, schematic |
-| noise at tt (stretch) | at most 7 | 6.37 | pA/rtHz | tt | met, extracted |
+| transimpedance at 100 MHz, code 7 | at least 60 | 60.99 | dBohm | ff_cold | met, extracted |
+| transimpedance at 100 MHz, code 0 | at most 42 | 40.61 | dBohm | ss_cold | met, extracted |
+| flatness 47 to 870 MHz, every code | at most 1 | 0.936 | dB | tt | met, extracted |
+| differential phase margin, worst code | at least 45 | 56.4 | deg | ss_cold | met, extracted |
+| common-mode phase margin, worst code | at least 45 | 76.5 | deg | ff_cold | met, extracted |
+| input-referred noise at 500 MHz, code 7 | at most 10 | 7.73 | pA/rtHz | ss_hot | met, extracted |
+| IM3, 400 and 410 MHz tones of 0.25 Vpp each | at most -45 | -47.2 | dBc | ss_hot | met, extracted |
+| supply current | at most 25 | 21.3 | mA | tt | met, extracted |
+| Verilog-A model against transistors at 500 MHz, worst code | at most 0.5 | 0.133 | dB | tt | met, model against extracted |
+| smallest step between codes, transient, tt | at least 0.5 | 2.06 | dB | tt | met, extracted |
+| smallest step between codes, transient | at least 0.5 | 1.60 | dB | ss_cold | met, extracted |
+| power-up settling | at most 200 | 80.7 | us | ss_hot | met, extracted |
+| supply margin of the 10 MHz loop gain | at least 50 | 65.0 | mV | ss_cold | met, extracted |
+| HD2, 20 mismatch samples (stretch) | at most -50 | -40.1 | dBc | tt | missed, schematic |
+| noise at tt (stretch) | at most 7 | 6.91 | pA/rtHz | tt | met, extracted |
+| differential gain margin, worst code (project) | at least 6 | 9.52 | dB | tt | met, extracted |
+| common-mode gain margin, worst code (project) | at least 10 | 16.3 | dB | ss_hot | met, extracted |
+| rise over the 100 MHz value from 870 MHz to 6 GHz, every code (project) | at most 3 | 6.68 | dB | ff_cold | missed, extracted |
+| bias replica loop phase margin (project) | at least 45 | 63.7 | deg | ff_cold | met |
+| low-band compression, 62.5 MHz at 0.25 Vpp (project) | at most 0.2 | 0.024 | dB | ss_hot | met, extracted |
+| low-band HD3, 62.5 MHz (project) | at most -45 | -53.2 | dBc | ss_hot | met, extracted |
+| low-band IM3, 55 and 65 MHz (project) | at most -45 | -47.9 | dBc | ss_hot | met, extracted |
 | input-pair oxide during a 1 V/ms bias ramp, supply off (project) | at most 1.8 | 0.017 | V | ss_hot | met, extracted |
-| load gate ahead of switch gate, falling bit (project) | at least 50 | 134 | ps | ff_cold | met, extracted |
-| switch gate ahead of load gate, rising bit (project) | at least 50 | 259 | ps | ff_cold | met, extracted |
-| output common mode less `vcm` (project) | within 10 | -2.27 | mV | ss_hot | met, extracted |
-| `cmctl` distance from either rail (project) | at least 100 | 850 | mV | ss_hot | met, extracted |
-| return from the high common-mode state, a supply dip and a bias step (project) | at most 200 | 107.0 | us | ss_hot | met, extracted |
+| load gate ahead of switch gate, falling bit (project) | at least 50 | 139 | ps | ff_cold | met, extracted |
+| switch gate ahead of load gate, rising bit (project) | at least 50 | 265 | ps | ff_cold | met, extracted |
+| output common mode less `vcm` (project) | within 10 | -2.40 | mV | ss_hot | met, extracted |
+| `vcm` within 25 mV of 0.763, 0.840, 0.804, 0.725 V (project, one row a corner) | window | 0.763, 0.840, 0.804, 0.725 | V | each corner | met |
+| `cmctl` distance from either rail (project) | at least 100 | 847 | mV | ss_cold | met, extracted |
+| return from the high common-mode state, a supply dip and a bias step (project) | at most 200 | 106.8 | us | ss_hot | met, extracted |
 
-The supply current is 25.9 mA at ff_cold, where the specification sets no limit. The transimpedance at 100 MHz of each code at tt, from the ac bench of the same run, is given below.
+The transimpedance at 100 MHz of each code at tt, from the ac bench of the same run, is given below.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| dBohm | 33.1 | 35.4 | 37.6 | 40.4 | 42.5 | 46.5 | 51.7 | 62.5 |
+| dBohm | 32.8 | 35.2 | 37.3 | 40.2 | 42.3 | 46.4 | 51.6 | 62.5 |
 
 ![Transimpedance at tt, every code](doc/response_tt.png)
 
 The plot is written by `scripts/plot_ac.py` from the ac bench at tt (`make tia CORNER=tt CODE=7` writes the same plot into `build/`).
 
-IM3 is missed on the extracted core and stands in `signoff/pending` with its attempts in `doc/design_notes.rst`. It misses by 0.8 dB at ss_cold, where the supply stack leaves the second pair a load drop of 0.25 V and the single-ended drive adds its common-mode half. The flatness row was met after a fourth attempt, which trimmed the wiring of the drawn core (design notes, section 25).
+One project row is missed and stands in `signoff/pending`: codes 0 to 6 rise 2 to 6.7 dB above their 100 MHz value between 2 and 3.3 GHz, where the closed-loop input impedance, inductive because the forward gain falls, resonates with the photodiode and input capacitance. No attempt has been made on it yet. The flatness row is met with 0.064 dB to spare at tt. The single-ended HD2 stretch row is missed by about 10 dB, against about 24 dB with the resistor tail, and the balanced drive of `hd2_balanced` in `doc/corners.rst` shows what the circuit's own asymmetry leaves.
 
 ## 4. Power-up and photodiode bias
 
-The photodiode bias must not move faster than 1 V/ms, with the supply on or off. The 10 nF coupling capacitors pass a bias step to the inputs, and a 1 us bias ramp to 3.3 V puts more than the 1.8 V rating across an unpowered input-pair gate oxide. The start-up bench ramps the supply from 0 V, starts from the high common-mode state (stage 2 off, outputs and inputs near 1.2 V), dips the supply to 0 V for 10 us and steps the bias in 1 us with the supply up. Each case returns within 10 mV of the operating point. The `make corners` run gives the figures below.
+The photodiode bias must not move faster than 1 V/ms, with the supply on or off. The 10 nF coupling capacitors pass a bias step to the inputs, and a 1 us bias ramp to 3.3 V puts more than the 1.8 V rating across an unpowered input-pair gate oxide. The start-up bench ramps the supply from 0 V, starts from the high common-mode state (stage 2 off, outputs and inputs near 1.2 V), dips the supply to 0 V for 10 us and steps the bias in 1 us with the supply up. Each case returns within 10 mV of the operating point. The input-pair well is current-fed through 10 kohm, so its forward bias over the tail stays at or under 0.50 V through every start-up case (`well_forward_peak_v`, 0.495 V worst at ss_cold), no more than in operation. The CI run of commit 1607d4f gives the figures below.
 
 | Case | Figure | Worst over the four corners |
 |---|---|---|
-| power-up from 0 V | settling within 10 mV | 78.7 us (ss_hot) |
-| start from the high common-mode state, supply dip, bias step | settling within 10 mV | 107.0 us (ss_hot) |
+| power-up from 0 V | settling within 10 mV | 80.7 us (ss_hot) |
+| start from the high common-mode state, supply dip, bias step | settling within 10 mV | 106.8 us (ss_hot) |
 | 1 V/ms bias ramp, supply off | input-pair oxide | 0.017 V (ss_hot) |
 
 ## 5. Layout
 
-The core is drawn by `layout/core.py` with klayout.db and is clean in Magic's and KLayout's DRC, and netgen matches it to `cells/tia_core.spice` (`signoff/tia_core.toml`). It measures 94.7 by 368.2 um. The input pair and the second pair are common centroid with dummies, the switch and load arrays are built from unit devices, the two feedback networks are mirror images, and the isolated p-wells sit in one deep n-well with their taps. The input pair has a p-well of its own, tapped to `pwell`, and its gates are contacted at both ends of every finger. The ten gate resistors of each side lie beside the pair in two mirrored banks. Above the deep n-well follow the well resistor on the centre line, the tail source (five rows of 64 fingers of 4 um, split about the centre line by a substrate tap), the well capacitor, the twenty degeneration resistors and the bypass capacitor of `ntail`. Every port is labelled on metal 3 in the top cell.
+The core is drawn by `layout/core.py` with klayout.db and is clean in Magic's and KLayout's DRC, and netgen matches it to `cells/tia_core.spice` (`signoff/tia_core.toml`). It measures 94.7 by 372.6 um (35,282 um2). The input pair and the second pair are common centroid with dummies, the switch and load arrays are built from unit devices, the two feedback networks are mirror images, and the isolated p-wells sit in one deep n-well with their taps. The input pair has a p-well of its own, tapped to `pwell`, and its gates are contacted at both ends of every finger. The four gate resistors of each side lie beside the pair in two mirrored banks. Above the deep n-well follow the well resistor on the centre line, the tail source (five rows of 64 fingers of 4 um, split about the centre line by a substrate tap), the well capacitor, the twenty degeneration resistors and the bypass capacitor of `ntail`. Every port is labelled on metal 3 in the top cell.
 
 ![The drawn core](doc/core_layout.png)
 
@@ -112,18 +120,18 @@ The wiring capacitance of the main nets, from the extracted netlist, is given be
 
 | Net | Wiring capacitance (fF) |
 |---|---|
-| inp, inn | 60, 60 |
-| pair gates (ga, gb) | 84, 86 |
+| inp, inn | 49, 49 |
+| pair gates (ga, gb) | 80, 82 |
 | stage-1 outputs (o1p, o1n) | 99, 100 |
 | stage-2 outputs (o2p, o2n) | 76, 76 |
-| outp, outn | 33, 33 |
-| stage-2 sources (sa, sb) | 288, 303 |
-| stage-1 tail | 387 |
+| outp, outn | 34, 34 |
+| stage-2 sources (sa, sb) | 314, 333 |
+| stage-1 tail | 386 |
 | tail source degeneration (ts) | 263 |
 | ntail | 448 |
-| pwell | 217 |
+| pwell | 218 |
 
-Each figure is the sum of every capacitor on the net in the netlist that `make extract` writes, at commit 40c575b, whose layout is unchanged since. The drain strips of both pairs and every strip of the cascodes and the tail source keep met1 only over their own band of the finger, so that no drain strip faces its neighbours on met1, and the stage-1 outputs rise on metal-3 trunks inside the column. The supply and source strips that carry the pair and load currents stay whole. The drain bus of the tail source is narrow, because the tail capacitance sets the common-mode impedance of stage 1. The gates contacted at both ends couple the two pair gates by 18 fF, against 5 fF with one contact a finger.
+Each figure is the sum of every capacitor on the net in the netlist that `signoff extract signoff/tia_core.toml tia_core` writes, at commit 1607d4f. The drain strips of both pairs and every strip of the cascodes and the tail source keep met1 only over their own band of the finger, so that no drain strip faces its neighbours on met1, and the stage-1 outputs rise on metal-3 trunks inside the column. The supply and source strips that carry the pair and load currents stay whole. The drain bus of the tail source is narrow, because the tail capacitance sets the common-mode impedance of stage 1. The gates contacted at both ends couple the two pair gates by 18 fF, against 5 fF with one contact a finger.
 
 ## 6. Model
 
