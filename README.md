@@ -6,7 +6,7 @@ lestia is a fully differential RF transimpedance amplifier on SKY130 for the CAT
 
 Two resistively loaded NMOS differential pairs and two source followers form the forward amplifier, and each feedback network returns one output to the opposite input. Each feedback network is a poly resistor in parallel with a binary array of low-threshold triode switches and a small MIM capacitor. A PMOS array across the first-stage loads cuts the open-loop gain as the code lowers the transimpedance, so every code keeps its damping. The second pair is source degenerated and its loads return to `vdd`. A single-pair common-mode amplifier drives the two stage-2 tails, so the stage-2 current follows the headroom that each corner leaves, and the output common mode, and through the feedback resistors the input common mode, sits at a replica of one first-stage half.
 
-The first pair sits on a current source (a mirror of the bias block's reference leg over 6.4 ohm of degeneration) in place of the plain resistor tail of the usual form. A single-ended photocurrent is half common mode, and a resistor tail turned that half into first-stage current, which compressed the low band and set the intermodulation at the hot slow corners. The source needs about 0.13 V more than the resistor did, which the 1.71 V stack does not have, so the input pair, its replica and the followers sit in isolated p-wells forward biased by about 0.5 V, each from 50 uA into 10 kohm. This lowers their thresholds by about 60 mV each slow and cold. The replica keeps a resistor tail, so `vcm` stays defined and the main tail sits at the replica's tail voltage, and each well follows its source at RF through a MIM capacitor. Each input-pair gate has 25 ohm in series, which damps the bond wire with the photodiode and input capacitance near 9 GHz, where the pair over its capacitive tail shows a negative input resistance in common mode.
+The first pair sits on a current source (a mirror of the bias block's reference leg over 6.4 ohm of degeneration) in place of the plain resistor tail of the usual form. A single-ended photocurrent is half common mode, and a resistor tail turned that half into first-stage current, which compressed the low band and set the intermodulation at the hot slow corners. The source needs about 0.15 V more than the resistor did, which the 1.71 V stack does not have, so the input pair, its replica and the followers sit in isolated p-wells forward biased by about 0.5 V, each from 50 uA into 10 kohm. This lowers their thresholds by about 60 mV each slow and cold. The replica keeps a resistor tail, so `vcm` stays defined and the main tail sits at the replica's tail voltage, and each well follows its source at RF through a MIM capacitor. Each input-pair gate has 25 ohm in series, which damps the bond wire with the photodiode and input capacitance near 9 GHz, where the pair over its capacitive tail shows a negative input resistance in common mode.
 
 ```
             +-----------+     +-----------+     +-----------+
@@ -98,7 +98,7 @@ The transimpedance at 100 MHz of each code at tt, from the ac bench of the same 
 
 The plot is written by `scripts/plot_ac.py` from the ac bench at tt (`make tia CORNER=tt CODE=7` writes the same plot into `build/`).
 
-One project row is missed and stands in `signoff/pending`: codes 0 to 6 rise 2 to 6.7 dB above their 100 MHz value between 2 and 3.3 GHz, where the closed-loop input impedance, inductive because the forward gain falls, resonates with the photodiode and input capacitance. No attempt has been made on it yet. The flatness row is met with 0.064 dB to spare at tt. The single-ended HD2 stretch row is missed by about 10 dB, against about 24 dB with the resistor tail, and the balanced drive of `hd2_balanced` in `doc/corners.rst` shows what the circuit's own asymmetry leaves.
+One project row is missed and stands in `signoff/pending`: codes 0 to 6 rise 2 to 6.7 dB above their 100 MHz value between 2 and 3.3 GHz, where the closed-loop input impedance, inductive because the forward gain falls, resonates with the photodiode and input capacitance. No attempt has been made on it yet. The flatness row is met with 0.064 dB to spare at tt. At the crossings of `make corners` (`doc/corners.rst`) IM3 is met, and the misses are listed under `crossings` and `reference_current` in `signoff/pending`: at ff_hot_lowv code 7 droops 1.21 dB at 870 MHz and code 0 has no loop crossover, the low-band IM3 misses at ss_reslow_hot and ff_hot_lowv, and the stage-1 tail keeps less than 50 mV over its saturation voltage there. The single-ended HD2 stretch row is missed by about 10 dB, against about 24 dB with the resistor tail, and the balanced drive of `hd2_balanced` in `doc/corners.rst` shows what the circuit's own asymmetry leaves.
 
 ## 4. Power-up and photodiode bias
 
