@@ -141,14 +141,14 @@ Each figure is the sum of every capacitor on the net in the netlist that `signof
 
 The model bench (`model` in `signoff/tia.toml`, a command bench run by `python3 -m lestia.model`) takes the parameters from block runs at the corner it runs at. The bias, driver, core, follower and common-mode blocks are wired as in `cells/tia.spice`, and AC sources through 1 F drive the input pair and then the output pair differentially while the other pair is held at AC ground. The differential y-parameters give the input admittance, the feedback admittance, the forward gain and the output impedance of each code. A(s) is fitted from 10 MHz to 3 GHz by a Sanathanan-Koerner iteration, and `cin`, `cf`, `ro` and `lo` by least squares over 47 to 870 MHz. The bench then compiles the model with OpenVAF and runs it in the photodiode bench at each code, beside the whole transistor-level amplifier in the same bench. The model is judged on the transimpedance at 500 MHz.
 
-The fitted values at code 7 and code 0, tt, are given below (`make model`, commit 10b15e3).
+The fitted values at code 7 and code 0, tt, are given below (`make model` on the circuits of commit 1607d4f).
 
 | Code | cin (fF) | rf (ohm) | cf (fF) | b0 | ro (ohm) | lo (nH) | model (dBohm) | transistors (dBohm) |
 |---|---|---|---|---|---|---|---|---|
-| 7 | 517 | 1448 | 39.1 | 14.2 | 15.7 | 0.50 | 62.87 | 62.82 |
-| 0 | 500 | 91.7 | 38.7 | 1.45 | 15.6 | 0.50 | 33.33 | 33.30 |
+| 7 | 613 | 1448 | 52.6 | 14.6 | 16.6 | 0.49 | 62.73 | 62.60 |
+| 0 | 593 | 89.5 | 48.5 | 1.47 | 16.5 | 0.49 | 33.15 | 33.09 |
 
-The worst error over the eight codes is 0.054 dB at code 7. The fit of A(s) is within 0.085 dB of the block runs from 10 MHz to 3 GHz at every code. The model is linear, so it carries no distortion or noise.
+The worst error over the eight codes is 0.133 dB at code 7, and the fit of A(s) is within 0.133 dB of the block runs from 10 MHz to 3 GHz at every code (0.054 and 0.085 dB before the current-source tail). The model is linear, so it carries no distortion or noise.
 
 The block runs wire the blocks themselves, so a wiring slip in `cells/tia.spice` moves the transistors but not the model. The planted fault `load_bus_order` reverses the order of the load-device gates at the core instance, and the model row then reads 1.92 dB at tt.
 
