@@ -1432,3 +1432,40 @@ have had a part in that figure. The rows that the tail was
 for are met with it (README, section 3): the 62.5 MHz tone compresses
 by under 0.03 dB and the input common mode swings 0.15 Vpp in place of
 0.32 Vpp at tt.
+
+38. Crossings and reference current on the new tail
+---------------------------------------------------
+
+``make corners`` at commit 1607d4f (``doc/corners.rst``, extracted core)
+meets IM3 at every crossing: -45.6 dBc at ss_reslow_hot and -47.0 at
+ff_hot_lowv, against -42.9 and -43.5 with the resistor tail. With 110 uA
+the supply margin at ss_cold is 65.4 mV, against 46.9 mV before. The
+cases below still miss and are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - ff_hot_lowv
+     - Code 7 falls 1.21 dB at 870 MHz (0.59 dB with the resistor tail),
+       so the flatness misses there. Code 0 has no loop crossover (its
+       loop gain peaks at -1.7 dB), as before. Low-band IM3 -43.2 dBc.
+       The stage-1 tail keeps 25 mV over its saturation voltage.
+   * - ss_reslow_hot
+     - Low-band IM3 -41.6 dBc. The stage-1 tail keeps 9 mV, because the
+       replica's resistor tail reads low while the tail's saturation
+       voltage is at its hottest.
+   * - ff_reshigh_cold
+     - Out-of-band rise 8.2 dB (code 3). With 110 uA the differential
+       margin is 45.6 degrees.
+   * - 90 uA
+     - No code-0 crossover at ff_cold and ff_hot_lowv. IM3 -43.9 dBc at
+       ss_reslow_hot. At ff_cold the headroom search stops 0.4 V under
+       the corner supply with the 10 MHz loop gain still within 0.97 dB,
+       so the bench gives no figure there.
+
+The code-7 droop at ff_hot_lowv came with the larger feedback capacitor
+(32 fF) that holds the low codes' rise at tt (note 36), and the tail
+margins at the two hot crossings come from a tail voltage that follows
+the replica's resistor. Both are left for the next revision.

@@ -282,8 +282,9 @@ extracted, over the four sign-off corners (README, section 3).
      - The tail removes the positive common-mode path. The stab bench
        prints the gain margin of both loops, and ``make corners`` runs
        90 and 110 uA at the crossings.
-     - ``gm_cm`` row: 16.3 dB worst (ss_hot); ``pm_cm`` 76.5 degrees worst (ff_cold). Met. The 110 uA crossing runs were not
-       rerun for this commit (``make corners`` was not run).
+     - ``gm_cm`` row: 16.3 dB worst (ss_hot); ``pm_cm`` 76.5 degrees worst (ff_cold). Met. At ff with res high at -40 C with
+       110 uA (``make corners`` at commit 1607d4f) ``gm_cm`` is 17.0 dB and
+       ``pm_cm`` 75.0 degrees; ``pm_dm`` is 45.6 degrees there.
    * - F15 Differential resonance near 8 GHz hidden by the sweep
      - ff with res high at -40 C, 110 uA: +0.05 dB at 8.15 GHz.
      - high
