@@ -1465,7 +1465,8 @@ cases below still miss and are listed in ``signoff/pending``.
        the corner supply with the 10 MHz loop gain still within 0.97 dB,
        so the bench gives no figure there.
 
-The code-7 droop at ff_hot_lowv came with the larger feedback capacitor
-(32 fF) that holds the low codes' rise at tt (note 36), and the tail
-margins at the two hot crossings come from a tail voltage that follows
-the replica's resistor. Both are left for the next revision.
+The cause of the code-7 droop at ff_hot_lowv was not isolated by a run.
+The feedback capacitor grew from 22 to 32 fF in note 36, which lowers
+the code-7 bandwidth, and is the first case to try. The tail margins at
+the two hot crossings come from a tail voltage that follows the
+replica's resistor. Both are left for the next revision.
