@@ -69,7 +69,8 @@ datasheet:
 		--schematic-iref build/datasheet_iref90 "$(SCHEMATIC_90U)" \
 		--schematic-iref build/datasheet_iref110 "$(SCHEMATIC_110U)" \
 		--model $(MODEL_OUT) "make model" \
-		--response doc/response_tt.png --corner-plot doc/zt_corners.png \
+		--response doc/response_tt.png --response-fast doc/response_ff_cold.png \
+		--corner-plot doc/zt_corners.png \
 		--note "$(DATASHEET_NOTE)"
 
 # drawn core, GDS and Magic extraction

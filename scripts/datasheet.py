@@ -656,6 +656,7 @@ class Datasheet:
     def curves(self):
         rst_dir = Path(self.args.rst).parent
         return dict(response_plot=relative(Path(self.args.response), rst_dir),
+                    response_fast_plot=relative(Path(self.args.response_fast), rst_dir),
                     corner_plot=relative(Path(self.args.corner_plot), rst_dir))
 
     def unmet(self):
@@ -669,10 +670,10 @@ class Datasheet:
 
     # plots
 
-    def plot_response(self, png: Path):
-        raw = self.corners.out / "spec" / "ac" / "tt" / "ac.raw"
+    def plot_response(self, png: Path, corner: str):
+        raw = self.corners.out / "spec" / "ac" / corner / "ac.raw"
         subprocess.run([sys.executable, str(Path(__file__).parent / "plot_ac.py"), str(raw),
-                        "--code", "7", "--corner", "tt", "--view", "extracted core",
+                        "--code", "7", "--corner", corner, "--view", "extracted core",
                         "--png", str(png)], check=True)
 
     def plot_corners(self, png: Path):
@@ -717,7 +718,8 @@ class Datasheet:
 
     def write(self):
         text = self.render()
-        self.plot_response(Path(self.args.response))
+        self.plot_response(Path(self.args.response), "tt")
+        self.plot_response(Path(self.args.response_fast), "ff_cold")
         self.plot_corners(Path(self.args.corner_plot))
         Path(self.args.rst).write_text(text)
 
@@ -769,6 +771,7 @@ def main():
     parser.add_argument("--schematic-iref", action="append", required=True, **pair)
     parser.add_argument("--model", required=True, **pair)
     parser.add_argument("--response", default="doc/response_tt.png")
+    parser.add_argument("--response-fast", default="doc/response_ff_cold.png")
     parser.add_argument("--corner-plot", default="doc/zt_corners.png")
     parser.add_argument("--note", default="", help="a sentence on how the runs were made")
     Datasheet(parser.parse_args()).write()

@@ -168,7 +168,8 @@ def make_runs(root: Path, model=True, rows="", headroom=None, pending="") -> Nam
                      pending=str(root / "pending"), template=str(TEMPLATE), corners=pair("corners"), startup=pair("startup"),
                      iref=[pair("iref")], mismatch=pair("mismatch"), schematic=pair("schematic"),
                      schematic_iref=[pair("iref90u"), pair("iref110u")], model=pair("model"),
-                     response="response.png", corner_plot="corners.png", note="")
+                     response="response.png", response_fast="response_fast.png",
+                     corner_plot="corners.png", note="")
 
 
 def test_budget_of_code_7_from_run_folders(tmp_path):
