@@ -7,14 +7,14 @@
 xm1a outn inp  sa   vss  sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.8 as=23.2 pd=8.7  ps=19.3   $ 2.3 to 7.7 mA a side from ss_cold to ff_cold
 xm1b outp inn  sb   vss  sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.8 as=23.2 pd=8.7  ps=19.3
 
-* degeneration, 24 ohm between the sources, bypassed above 3 GHz
+* degeneration, 24 ohm between the sources, bypassed near 8 GHz
 xrs1 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=1.18                                             $ gain near RL2/(12 ohm + 1/gm). Six of l=1.18 replace four of l=0.36, too short for Magic's DRC
 xrs2 sb sa vss sky130_fd_pr__res_high_po w=5.73 l=1.18
 xrs3 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=1.18
 xrs4 sb sa vss sky130_fd_pr__res_high_po w=5.73 l=1.18
 xrs5 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=1.18
 xrs6 sb sa vss sky130_fd_pr__res_high_po w=5.73 l=1.18
-xcs  sa sb sky130_fd_pr__cap_mim_m3_1 w=40.0 l=40.0                                                    $ 3.2 pF, zero near 2.1 GHz; without it codes 3 and 5 rise over 1 dB at 870 MHz slow and hot
+xcs  sa sb sky130_fd_pr__cap_mim_m3_1 w=20.0 l=20.0                                                    $ 0.8 pF, zero near 8 GHz; at 3.2 pF it lifted the forward gain over 2 GHz and codes 1 to 5 peaked slow and cold
 
 * tails, set by the common-mode loop, one a side so the degeneration carries no DC
 xm2a sa   cmctl vss vss  sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40 ad=29   as=30.5 pd=11.6 ps=22.2   $ short and narrow: their Cgd into cmctl closes a positive CM path through stage 1
