@@ -1470,3 +1470,440 @@ The feedback capacitor grew from 22 to 32 fF in note 36, which lowers
 the code-7 bandwidth, and is the first case to try. The tail margins at
 the two hot crossings come from a tail voltage that follows the
 replica's resistor. Both are left for the next revision.
+
+39. Damping of the lower codes: mechanism
+-----------------------------------------
+
+Codes 0 to 6 rose 2 to 8 dB over their 100 MHz value between 2 and
+4 GHz (baseline commit bb489e0). The cause was measured with a scratch
+command bench (``build/scratch/mech.py``, not committed) run by ``signoff
+sim`` with a scratch copy of ``benches/design.toml``. It runs the block
+deck of ``benches/model_blocks.sp`` at codes 0, 3, 6 and 7, 100 points a
+decade from 100 MHz to 6.5 GHz, and reads the forward gain A, the
+feedback admittance Yf and the input admittance Yin through
+``lestia.model.differential_two_port`` and ``physical_parameters``. A
+second deck is ``benches/ac.sp`` with a differential current of 0.5 A
+into each bond-wire end in place of the photodiode. With the photodiode
+branch (0.5 pF and 1.5 nH) taken out of the measured node voltage, it
+gives the differential input impedance a side, Zin, and the
+transimpedance per ampere into the input, Z21. The photocurrent then
+divides between the 0.5 pF and the branch of 1.5 nH and Zin, with the
+factor F = Zc / (Zc + jwL + Zin), and Z21 F / 2 reproduces the ``ac``
+bench within 0.014 dB at every code and corner run.
+
+The forward gain keeps its magnitude to 2 GHz, where the stage-2 bypass
+zero holds it up, but its phase falls by about 30 degrees a gigahertz.
+The table gives A on the extracted core at the bypass as built (3.2 pF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - abs(A) at 0.5, 1, 2, 3, 4 GHz (dB)
+     - phase of A at 2, 3 GHz (deg)
+   * - tt, 0
+     - 3.4, 3.5, 3.1, 1.9, -0.1
+     - -62, -94
+   * - tt, 3
+     - 9.1, 9.1, 8.6, 7.0, 4.7
+     - -69, -104
+   * - tt, 6
+     - 15.2, 15.0, 13.8, 11.5, 8.7
+     - -81, -119
+   * - tt, 7
+     - 22.9, 21.8, 18.6, 15.0, 11.4
+     - -105, -141
+   * - ff_cold, 0
+     - 1.6, 1.6, 1.4, 0.9, -0.1
+     - -46, -71
+   * - ff_cold, 3
+     - 7.3, 7.3, 7.0, 6.2, 5.0
+     - -52, -79
+   * - ff_cold, 6
+     - 13.5, 13.4, 12.7, 11.3, 9.5
+     - -63, -93
+   * - ff_cold, 7
+     - 22.0, 21.2, 18.7, 16.0, 13.2
+     - -86, -117
+
+The feedback loads the input with Yf (1 + A). Its real part is what
+damps the input, and it collapses as the phase of A nears 90 degrees
+(code 3 at tt: 25.1 mS at 0.5 GHz, 14.8 mS at 2 GHz, 5.2 mS at 3 GHz and
+0.1 mS at 4 GHz), while its imaginary part turns inductive (-15 mS at
+2 GHz, about 5 nH). The input capacitance (0.54 to 0.59 pF a side)
+resonates with that inductance, so the amplifier alone peaks. The
+feedback capacitance of codes 0 to 6 is 40 to 53 fF, as at code 7, and
+their feedback zero (21 GHz at code 3) is out of reach. The next table
+splits each peak into the amplifier's own rise (Z21) and the photodiode
+factor (F), and gives Zin at the peak with the inductance that its
+reactance implies (extracted, bypass 3.2 pF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - ZT peak (dB at MHz)
+     - Z21 peak (dB at MHz)
+     - F peak (dB at MHz)
+     - Zin at the ZT peak (ohm, ohm, nH)
+     - series resonance, Q
+   * - tt, 0
+     - 3.65 at 2411
+     - 4.11 at 2967
+     - 2.10 at 6000
+     - 73.6 + j3.6, 0.24
+     - 5.4 GHz, 0.80
+   * - tt, 3
+     - 5.28 at 2356
+     - 6.93 at 3107
+     - 1.40 at 1959
+     - 92.0 + j28.0, 1.89
+     - 3.9 GHz, 0.89
+   * - tt, 6
+     - 2.33 at 1706
+     - 4.77 at 2467
+     - 0.67 at 6000
+     - 123.7 + j20.9, 1.95
+     - 3.8 GHz, 0.67
+   * - tt, 7
+     - none
+     - 0.23 at 1520
+     - 0.28 at 6000
+     - 125.8 + j10.3 at 870 MHz
+     - 3.9 GHz, 0.65
+   * - ff_cold, 0
+     - 5.92 at 3569
+     - 4.97 at 4194
+     - 2.02 at 6000
+     - 50.7 - j0.9, -0.04
+     - 5.9 GHz, 1.07
+   * - ff_cold, 3
+     - 6.69 at 3180
+     - 6.93 at 4194
+     - 2.48 at 2769
+     - 62.4 + j19.9, 1.00
+     - 4.5 GHz, 1.13
+   * - ff_cold, 6
+     - 3.42 at 2250
+     - 5.42 at 3180
+     - 0.87 at 1787
+     - 94.4 + j21.0, 1.48
+     - 4.1 GHz, 0.82
+   * - ff_cold, 7
+     - none
+     - 0.14 at 1264
+     - -0.11 at 870
+     - 110.9 + j4.5 at 870 MHz
+     - 4.7 GHz, 0.61
+
+Zin is inductive below the peak (1.0 to 2.1 nH at 2 GHz for codes 3 and
+6) with 36 to 151 ohm of real part. The series resonance of 0.5 pF with
+1.5 nH and that inductance, with Q of 0.6 to 1.1, lies at 3.8 to 5.9
+GHz, above every peak, so the photodiode and the bond wire alone do not
+set the peak frequency. Each peak sits between the rise of F (0.7 to
+2.5 dB) and the higher-frequency peak of Z21 (4 to 7 dB), and its height
+follows their product. At ff_cold the triode switches are stronger, the
+real part of Zin falls (36 to 39 ohm at 2 GHz at codes 0 and 3, against
+64 to 73 ohm at tt), and F peaks higher. Code 7 is flat because its Z21
+stays within 0.23 dB.
+
+The bypass was moved on a scratch copy of ``cells/tia_stage2.spice``
+with 1.6 pF (w=l=28.3), on the schematic only, since the extracted core
+cannot take a new capacitor without a new layout. The table compares
+the schematic at both values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - abs(A) at 2, 3, 4 GHz, 3.2 pF (dB)
+     - abs(A) at 2, 3, 4 GHz, 1.6 pF (dB)
+     - ZT peak, 3.2 pF (dB)
+     - ZT peak, 1.6 pF (dB)
+   * - tt, 0
+     - 3.6, 2.9, 1.6
+     - 2.9, 2.0, 0.5
+     - 4.11
+     - 3.32
+   * - tt, 3
+     - 9.1, 8.2, 6.5
+     - 8.3, 7.2, 5.5
+     - 5.63
+     - 4.79
+   * - tt, 6
+     - 14.6, 13.0, 10.8
+     - 13.8, 12.1, 9.8
+     - 2.43
+     - 2.22
+   * - ff_cold, 0
+     - 1.6, 1.3, 0.7
+     - 1.1, 0.6, -0.1
+     - 6.46
+     - 5.71
+   * - ff_cold, 3
+     - 7.2, 6.8, 6.0
+     - 6.7, 6.1, 5.1
+     - 7.04
+     - 6.33
+   * - ff_cold, 6
+     - 13.0, 12.1, 10.8
+     - 12.5, 11.4, 9.9
+     - 3.57
+     - 3.42
+
+Halving the bypass takes 0.5 to 1.1 dB off A over 2 GHz and 0.15 to
+0.84 dB off the peaks, so it is part of the peak and not the whole. The
+damping resistance seen by the photodiode follows the feedback
+resistance. Poly units without capacitors, which give code 3 a feedback
+resistance of 187 ohm at ss_cold against the 284 ohm of the weak
+switches (schematic), raised its peak there from 3.62 to 8.85 dB
+(note 40, attempt A7).
+
+All figures in this note come from ``signoff sim build/scratch/mech.toml
+mech --corner tt`` and ``--corner ff_cold`` (extracted core, commit
+bb489e0), the same with ``--schematic``, and a copy of the configuration
+whose ``tia_core`` schematic list names the 1.6 pF copy.
+
+40. Damping of the lower codes: attempts
+----------------------------------------
+
+Each of the seven feedback units is now a 467 ohm ``res_high_po``
+resistor (w=2.85, l=2.84) in series with an 8 um LVT triode switch of
+about 200 ohm at tt, with a MIM capacitor across the poly (100 fF for
+bits 0 and 1, 150 fF for bit 2). Poly carries 70 % of the unit, so the
+feedback resistance and each unit's zero move little with the corner.
+The switch sits on the input side, where the swing is small. The fixed
+feedback capacitor is 23 fF (w=l=3.4), because the off units leave
+22 fF across the network, and code 7 reads 45.1 fF of feedback
+capacitance against 44.0 fF before (schematic, tt). The stage-2 bypass
+is 0.8 pF, with its zero near 8 GHz. The unit capacitors now hold the
+flatness. At 3.2 pF the bypass lifted A where the slow and cold corner
+peaks. Without it the peak rose again (attempt A14), and 0.8 pF was the
+best of the values tried.
+
+The table gives every attempt as the worst rise over 870 MHz to 6 GHz
+and the worst flatness, each with its code (schematic, ``signoff sim
+benches/design.toml ac --schematic``, scratch copies of
+``cells/tia_feedback.spice`` and ``cells/tia_stage2.spice`` on branch
+``damp``). The stability margins are those of the ``stab`` bench where
+it was run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt (dB)
+     - ss_cold (dB)
+     - ss_hot (dB)
+     - ff_cold (dB)
+   * - Baseline, commit bb489e0
+     - 5.62 (3), 0.71 (5)
+     - 3.62 (3), 0.67 (3)
+     - 1.94 (3), 0.67 (3)
+     - 7.02 (3), 0.56 (6)
+   * - A1, series RC to vss at each input, 300 ohm and 0.5 pF with a 10 um switch, 1, 1 and 2 units for bits 0, 1, 2
+     - 2.56 (3), 1.58 (0)
+     - not run
+     - not run
+     - 4.71 (0), 0.80 (0)
+   * - A2, as A1 with 100 ohm, 0.4 pF and 20 um switches
+     - 1.00 (5), 0.92 (0)
+     - not run
+     - -0.72 (7), 3.54 (0)
+     - 4.89 (0), 0.36 (5)
+   * - A3, 100 fF with a 4.8 um switch across the network, 1, 1 and 2 a bit, switch units as before
+     - not run
+     - not run
+     - -0.75 (3), 3.03 (6)
+     - 5.87 (0), 0.35 (0)
+   * - A4, units of 520 ohm poly and a 12 um switch, 140 fF across the poly, Cf 32 fF
+     - not run
+     - not run
+     - 0.79 (3), 1.98 (7)
+     - 2.76 (0), 0.55 (7)
+   * - A5, poly in two equal halves, 280 fF across one, Cf 13.5 fF
+     - not run
+     - not run
+     - 3.60 (3), 0.69 (7)
+     - 3.06 (3), 0.12 (7)
+   * - A6, 430 ohm bypassed by 150 fF plus 101 ohm in series
+     - 2.57 (3), 0.18 (4)
+     - 5.29 (3), 0.20 (7)
+     - 2.03 (3), 0.73 (7)
+     - 2.39 (0), 0.14 (4)
+   * - A7, A6 without capacitors
+     - not run
+     - 8.85 (3), 0.91 (5)
+     - not run
+     - 4.82 (3), 0.50 (5)
+   * - A8, A6 with a 1.6 pF bypass
+     - not run
+     - 3.84 (3), 0.12 (4)
+     - 1.14 (3), 0.60 (7)
+     - not run
+   * - A9, A6 with a 0.8 pF bypass
+     - 1.69 (3), 0.25 (7)
+     - 3.49 (3), 0.12 (6)
+     - 1.11 (3), 0.44 (7)
+     - 1.76 (0), 0.30 (7)
+   * - A10, A9 with 280 fF on bit 2
+     - not run
+     - 3.74 (3), 1.08 (3)
+     - not run
+     - 1.46 (0), 0.59 (3)
+   * - A11, A9 with 8 um switches and 366 ohm bypassed
+     - not run
+     - 3.60 (3), 0.38 (5)
+     - not run
+     - 2.25 (0), 0.28 (7)
+   * - A12, A9 with 100 fF on bit 2
+     - not run
+     - 3.97 (3), 0.45 (3)
+     - not run
+     - not run
+   * - A13, A9 with 200 fF on bit 2
+     - not run
+     - 3.44 (3), 0.41 (3)
+     - not run
+     - not run
+   * - A14, A9 without the bypass
+     - not run
+     - 4.11 (3), 0.29 (7)
+     - not run
+     - not run
+   * - A15, A9 with 129 ohm in series
+     - not run
+     - 3.83 (3), 0.24 (6)
+     - not run
+     - not run
+   * - A16, 480 ohm bypassed plus 50 ohm in series; stab at tt 60.1, 79.8, 12.4, 17.5
+     - 0.99 (3), 0.26 (4)
+     - 2.81 (3), 0.30 (4)
+     - 0.46 (3), 0.48 (4)
+     - 1.57 (0), 0.29 (7)
+   * - A17, A16 with 34 ohm in series
+     - not run
+     - 2.60 (3), 0.39 (4)
+     - not run
+     - not run
+   * - A18, A16 with 8 um switches
+     - 0.81 (3), 0.27 (4)
+     - not run
+     - not run
+     - not run
+   * - A19, 467 ohm bypassed by 150 fF, 8 um switch on the output side, Cf 23 fF, bypass 0.8 pF, commit b6f3891
+     - 1.03 (3), 0.26 (7)
+     - 2.54 (3), 0.24 (4)
+     - 0.40 (3), 0.44 (4)
+     - 1.89 (0), 0.29 (7)
+   * - V1, A19 with the switch on the input side
+     - 0.71 (3), 0.32 (4)
+     - 2.28 (3), 0.37 (4)
+     - 0.14 (3), 0.59 (4)
+     - 2.14 (0), 0.31 (7)
+   * - V3, V1 with 100 fF on bits 0 and 1, commit 871a826 (the design)
+     - 0.88 (5), 0.29 (7)
+     - 2.28 (3), 0.22 (5)
+     - 0.25 (5), 0.35 (7)
+     - 2.01 (0), 0.31 (7)
+
+The stability of A19 (phase margins differential and common mode, gain
+margins differential and common mode, in degrees and dB) was 60.1,
+79.8, 12.6, 17.4 at tt, 56.6, 82.1, 9.5, 21.8 at ss_cold, 63.3, 82.0,
+11.9, 18.3 at ss_hot and 63.2, 76.6, 11.1, 17.2 at ff_cold.
+
+The design failures met on the way are listed below with their causes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Failure and cause
+   * - A1, A2
+     - A series RC from each input to ground damps tt, but the droop at
+       870 MHz reaches 3.5 dB at ss_hot. The capacitor adds up to
+       1.6 pF to the input in the band, and the switch feedback at
+       ss_hot leaves the input node with the least conductance. At
+       code 0 the low shunt resistance also exposes the 5.8 GHz
+       resonance of 0.5 pF with 1.5 nH at ff_cold.
+   * - A3
+     - A capacitor across switch-only units droops 1.5 to 3 dB at
+       ss_hot, since the switches are weakest there and the zero falls
+       to 1.25 GHz (code 6). This is the case for poly units (F30).
+   * - A4
+     - A capacitor across the whole poly leaves only the switch above
+       the zero, and code 0 at ff_cold rises toward 6 GHz by the same
+       exposed resonance.
+   * - A4
+     - Cf kept at 32 fF with the off units added 19 fF to code 7 and
+       its droop at ss_hot went from 0.55 to 1.98 dB. Cf is now 23 fF.
+   * - A6, A7
+     - Poly units lower the feedback resistance at ss_cold, and code 3
+       peaked there by 5.3 dB with capacitors and 8.9 dB without.
+       Moving the bypass zero up cured most of it.
+   * - A19
+     - IM3 at code 5, tt, was -34.5 dBc against -36.3 dBc before (scratch
+       copy of ``benches/im3.sp`` at code 5). The switch source sat on
+       the poly side, which swings with the output and modulates the
+       gate drive. On the input side it reads -37.4 dBc.
+
+The design (commit 871a826) was run at the four CI corners on the
+schematic, with the figures below. The baseline is commit bb489e0, also
+schematic. Noise is ``noise.in_pa`` (pA/rtHz at 500 MHz, code 7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - peak (dB, code)
+     - flatness (dB, code)
+     - zt_c0, zt_c7 (dBohm)
+     - pm_dm, pm_cm (deg)
+     - gm_dm, gm_cm (dB)
+     - noise
+   * - tt
+     - 0.88 (5), was 5.62 (3)
+     - 0.29 (7), was 0.71 (5)
+     - 32.83, 62.55
+     - 60.0, 79.8 (was 61.1, 79.8)
+     - 12.9, 17.4 (was 10.2, 17.4)
+     - 6.60 (was 6.56)
+   * - ss_cold
+     - 2.28 (3), was 3.62 (3)
+     - 0.22 (5), was 0.67 (3)
+     - 37.30, 63.50
+     - 56.5, 82.1 (was 57.8, 82.1)
+     - 9.4, 21.7 (was 11.1, 21.7)
+     - 5.58 (was 5.55)
+   * - ss_hot
+     - 0.25 (5), was 1.94 (3)
+     - 0.35 (7), was 0.67 (3)
+     - 35.86, 63.77
+     - 63.1, 82.0 (was 65.3, 82.0)
+     - 11.9, 18.2 (was 12.9, 18.2)
+     - 7.31 (was 7.26)
+   * - ff_cold
+     - 2.01 (0), was 7.02 (3)
+     - 0.31 (7), was 0.56 (6)
+     - 29.31, 60.98
+     - 63.1, 76.6 (was 61.9, 76.6)
+     - 11.4, 17.2 (was 10.9, 17.2)
+     - 5.82 (was 5.79)
+
+Code 0 keeps its loop crossover at ff_cold (434 MHz, against 770 MHz
+before). The code-0 transimpedance spreads less over the corners (29.3
+to 37.3 dBohm, against 26.1 to 40.6), because poly now sets most of the
+feedback resistance. IM3 at code 7 is -53.97 dBc at tt, -49.61 at
+ss_cold and -48.01 at ss_hot (was -54.27, -49.89 and -48.37). A scratch
+copy of ``benches/im3.sp`` at tt reads -37.37 dBc at code 5 and -43.22
+at code 6 (was -36.30 and -42.73). At the crossings, code 7 falls 0.59 dB
+at 870 MHz at ff_hot_lowv (0.89 dB before on the schematic), ff_reshigh_cold
+rises at most 0.05 dB but droops 0.83 dB at code 3, and
+ss_reslow_hot rises 1.36 dB at code 3 with 0.48 dB of flatness.
+
+The extracted core was not rerun, because its layout must be redrawn for
+the new devices. The schematic read 0.36 dB more peaking and 0.22 dB
+less flatness than the extraction at tt before, so the extracted figures
+will need a run once the layout is drawn, and the 23 fF of Cf is to be
+trimmed there against the extracted off-unit capacitance (F32). Noise,
+stability and IM3 were not run at the crossings.

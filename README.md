@@ -31,8 +31,8 @@ The cells are hand-written SPICE subcircuits in `cells/`, one block a file, list
 | Cell | Contents |
 |---|---|
 | `tia_stage1` | LVT input pair in a forward-biased p-well, 25 ohm gate resistors, LVT cascodes, current-source tail over 6.4 ohm with its gate bypass, 194 ohm poly loads, PMOS load arrays of 32, 50 and 78 um |
-| `tia_stage2` | NMOS pair with 23 ohm degeneration and 3.2 pF across it, one tail a side driven by `cmctl`, 102 ohm poly loads to `vdd`, LVT escape devices from the high common-mode state |
-| `tia_feedback` | 1.43 kohm poly resistor, 32 fF MIM capacitor, LVT switches of 1, 2 and 4 units of 2.4 um |
+| `tia_stage2` | NMOS pair with 23 ohm degeneration and 0.8 pF across it, one tail a side driven by `cmctl`, 102 ohm poly loads to `vdd`, LVT escape devices from the high common-mode state |
+| `tia_feedback` | 1.43 kohm poly resistor, 23 fF MIM capacitor, 1, 2 and 4 units a bit, each a 467 ohm poly resistor with 100 or 150 fF across it and an 8 um LVT switch in series |
 | `tia_core` | `tia_stage1`, `tia_stage2` and both `tia_feedback` instances, drawn as one layout |
 | `tia_follower` | LVT source followers in forward-biased isolated p-wells, 3 mA mirror sinks |
 | `tia_cmfb` | poly sense resistors, LVT PMOS pair with its body on its tail, NMOS mirror load, 7 pF on `cmctl` |
