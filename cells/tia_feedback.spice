@@ -6,8 +6,8 @@
 * feedback resistor, 1.43 kohm
 xrf  a b vss sky130_fd_pr__res_high_po w=1.41 l=5.08
 
-* feedback capacitor, 32 fF
-xcf  a b sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0                                                   $ damps code 7 slow and cold, where the loop gain is highest
+* feedback capacitor, 24.5 fF
+xcf  a b sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5                                                   $ code 7 droops at 870 MHz above this, ff and hot, where its forward gain is lowest
 
 * triode array in an isolated p-well tied to the output side
 xs0  b fb0 a b sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38        $ unit sized for 42 dBohm at code 0 slow and cold, where the tail raises vcm and so cuts the gate drive

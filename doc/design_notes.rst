@@ -1470,3 +1470,285 @@ The feedback capacitor grew from 22 to 32 fF in note 36, which lowers
 the code-7 bandwidth, and is the first case to try. The tail margins at
 the two hot crossings come from a tail voltage that follows the
 replica's resistor. Both are left for the next revision.
+
+41. The code-7 band edge hot
+----------------------------
+
+At ff_hot_lowv (ff, 85 C, 1.71 V, nominal resistors and capacitors)
+code 7 fell 1.21 dB at 870 MHz from its 100 MHz value, against 0.01 dB
+at tt (``signoff sim benches/design.toml ac --corner ff_hot_lowv``,
+commit bb489e0, extracted core). The fall comes from the forward gain,
+which is lowest at ff and hot, and not from the supply. The 32 fF
+feedback capacitor was chosen for code 7 slow and cold and for the rise
+of the lower codes (note 36), and with the lowest loop gain it sets the
+code-7 band edge too low.
+
+The table below gives the code-7 fall at 870 MHz and the closed-loop
+gain of each stage at 100 MHz. The figures come from a scratch copy of
+the ac bench at code 7 that saves the stage outputs, run in a scratch
+configuration with extra corners (commit bb489e0, extracted core). The
+stage-2 current is from a scratch operating point at code 7 on the
+schematic (``--schematic``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, temperature, supply
+     - Fall at 870 MHz (dB)
+     - Stage 1
+     - Stage 2
+     - Follower
+     - Forward gain
+     - Stage-2 current (mA a side)
+   * - tt, 27 C, 1.80 V
+     - 0.01
+     - 6.49
+     - 2.45
+     - 0.785
+     - 12.5
+     - 5.07
+   * - ff, -40 C, 1.71 V
+     - 0.05
+     - 7.31
+     - 2.46
+     - 0.803
+     - 14.4
+     - 4.42
+   * - ff, 27 C, 1.71 V
+     - 0.41
+     - 6.45
+     - 2.30
+     - 0.782
+     - 11.6
+     - 4.94
+   * - ff, 27 C, 1.89 V
+     - 0.55
+     - 6.60
+     - 2.26
+     - 0.783
+     - 11.7
+     - 6.87
+   * - ff, 85 C, 1.71 V (ff_hot_lowv)
+     - 1.21
+     - 5.88
+     - 2.04
+     - 0.762
+     - 9.17
+     - 5.22
+   * - ff, 85 C, 1.89 V
+     - 1.24
+     - 6.04
+     - 2.04
+     - 0.763
+     - 9.39
+     - 7.10
+   * - tt, 85 C, 1.71 V
+     - 0.44
+     - 5.84
+     - 2.29
+     - 0.765
+     - 10.2
+     - 4.47
+   * - ss_hot
+     - 0.58
+     - 6.54
+     - 2.32
+     - 0.767
+     - 11.6
+     - 3.21
+   * - ff_cold
+     - 0.01
+     - 6.50
+     - 2.19
+     - 0.803
+     - 11.4
+     - 7.41
+
+At ff_hot_lowv the forward gain is 2.7 dB under tt. The stage-1 current
+is the same (2.18 mA a side), but the input-pair transconductance falls
+from 36.0 to 31.4 mS with the mobility, which costs 0.9 dB. Stage 2
+loses 1.6 dB. Its transconductance falls from 46.8 to 41.9 mS, and its
+output conductance rises from 2.85 to 4.58 mS, because the 0.15 um pair
+runs at 0.75 V of VDS against 0.83 V at tt. The escape devices carry
+91 uA a side, against 5 uA at tt, which costs about 0.2 dB by hand. The
+stage-2 current follows the headroom (5.2 mA at 1.71 V and 7.1 mA at
+1.89 V, ff and 85 C), but the stage-2 gain does not, because the pair's
+VDS and so its output resistance fall as the current rises. The fall is
+the same at both supplies and grows with temperature.
+
+The Tian probe gives the same picture (stab bench, code 7, scratch
+configuration, commit bb489e0, extracted core). The 10 MHz loop gain is
+13.7 dB at tt, 13.0 dB at ff, 27 C and 1.71 V, 10.8 dB at ff_hot_lowv
+and 11.0 dB at ff, 85 C and 1.89 V, with crossovers at 1055, 979, 769
+and 785 MHz and phase margins of 61.4, 66.1, 71.5 and 72.0 degrees.
+
+The block runs of ``benches/model_blocks.sp`` were reduced with
+``lestia.model`` in a scratch script, and the closed loop was rebuilt
+from the two-port with the photodiode and load of
+``benches/frontend.inc`` (commit bb489e0, extracted core). The rebuilt
+loop falls 1.24 dB at 870 MHz at ff_hot_lowv and 0.03 dB at tt, against
+1.21 and 0.01 dB from the transistors. The forward poles barely move
+(a pair at 1.97 GHz in both, and 52.3 against 51.3 degrees of lag at
+870 MHz). Taking one parameter at a time from tt into the ff_hot_lowv
+loop gives the share of each, as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter taken from tt
+     - Fall at 870 MHz (dB)
+   * - none
+     - 1.24
+   * - forward gain A(f) (11.1 at ff_hot_lowv, 14.7 at tt, 100 MHz)
+     - 0.30
+   * - feedback admittance (1501 against 1448 ohm)
+     - 1.02
+   * - output impedance
+     - 1.12
+   * - input admittance
+     - 1.16
+
+The code-7 feedback admittance carries 51.9 fF at ff_hot_lowv (fitted
+to its imaginary part from 47 to 870 MHz). About 35 fF of it is the
+feedback capacitor (32 fF of area and 3 fF of edge), and the rest is
+the off switches, whose junctions face a well tied to the output, and
+the wiring. The table below gives the code-7 flatness at ff_hot_lowv
+against capacitance added across each feedback network. The runs are a
+scratch copy of the ac bench with an ideal capacitor from ``inp`` to
+``outn`` and from ``inn`` to ``outp`` (commit bb489e0, extracted core).
+A negative value stands for a smaller capacitor. A branch that adds
+27 fF when off (design review, F32) deepens the fall by 1.39 dB, not by
+0.55 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added capacitance (fF)
+     - Total, code 7 (fF)
+     - flat_c7_db at ff_hot_lowv
+   * - -15
+     - 36.9
+     - 0.327
+   * - -10
+     - 41.9
+     - 0.632
+   * - -8
+     - 43.9
+     - 0.751
+   * - -5
+     - 46.9
+     - 0.927
+   * - 0
+     - 51.9
+     - 1.212
+   * - +10
+     - 61.9
+     - 1.754
+   * - +20
+     - 71.9
+     - 2.264
+   * - +27
+     - 78.9
+     - 2.603
+
+The capacitance cannot fall far. Below its present value the lower
+codes rise more toward 870 MHz, and with 10 fF less the flatness at tt
+is 1.002 dB (code 5, same scratch runs). Code 7 at tt would itself rise
+past 0.8 dB near 39 fF of total (rebuilt loop). The feedback capacitor
+is therefore cut to 3.5 by 3.5 um, which is 24.5 fF of area and 7.9 fF
+less in all. With an ideal -8 fF on the extracted core code 7 keeps
+0.25 dB of margin at ff_hot_lowv, as the table below shows (same
+scratch benches, commit bb489e0). The lowest-code rise stays as it was
+and still waits on the damping of each code (architecture, section
+12.6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot_lowv
+   * - flat_c7_db
+     - 0.462
+     - 0.437
+     - 0.138
+     - 0.357
+     - 0.751
+   * - flat_db (code)
+     - 0.982 (5)
+     - 0.981 (3)
+     - 0.975 (3)
+     - 0.759 (6)
+     - 0.751 (7)
+   * - peak_db
+     - 5.41
+     - 3.58
+     - 2.04
+     - 6.78
+     - 1.93
+   * - zt_c7_db
+     - 62.55
+     - 63.50
+     - 63.79
+     - 60.99
+     - 62.63
+   * - zt_c0_db
+     - 32.85
+     - 40.61
+     - 39.11
+     - 26.19
+     - 30.73
+   * - pm_dm_deg, gm_dm_db
+     - 58.7, 9.30
+     - 53.9, 10.29
+     - 60.5, 11.97
+     - 59.1, 9.97
+     - no code-0 crossover, 13.50
+   * - pm_cm_deg, gm_cm_db
+     - 79.7, 17.00
+     - 82.0, 21.01
+     - 81.7, 16.29
+     - 76.5, 16.99
+     - 84.1, 15.33
+   * - im3_dbc
+     - -53.24
+     - -48.39
+     - -47.10
+     - not run
+     - not run
+   * - in_pa
+     - 6.88
+     - 5.79
+     - 7.70
+     - 6.00
+     - not run
+
+Against the runs without the added capacitance, the code-7 phase
+margin falls by 2.8 degrees at tt and 2.5 degrees at ff_hot_lowv, and
+the IM3 and noise move by under 0.1 dB and 0.04 pA/rtHz. At the
+crossings the flatness is 0.863 dB at ff_reshigh_cold and 0.766 dB at
+ss_reslow_hot (0.813 and 0.719 dB in ``doc/corners.rst``), and at
+ff_reshigh_cold the differential margins are 48.6 degrees and 7.92 dB
+(50.0 degrees and 8.20 dB there). A capacitor leaves the operating point alone, so
+the headroom and supply-current benches were not run again.
+
+On the schematic with the new line (``signoff sim benches/design.toml
+ac --corner CORNER --schematic``, the new line over commit bb489e0)
+code 7 falls 0.44 dB at ff_hot_lowv, against 0.89 dB with 32 fF, and
+the worst code is 0.745, 0.721, 0.730 and 0.592 dB at tt, ss_cold,
+ss_hot and ff_cold. The stab bench on the schematic gives 59.3 and
+54.5 degrees of differential margin at tt and ss_cold.
+
+The drawn core still holds the 4 by 4 um capacitor
+(``layout/core.py``, ``FEEDBACK["cap"]``), so the extracted runs of this
+commit read 32 fF, and ``signoff extract signoff/tia_core.toml
+tia_core`` fails on the capacitor area (12.25 against 16 um2) until the
+core is drawn again with 3.5 um. The capacitor is set once the off
+branches of the damping rework are known. The code-7 total from input
+to output should stay near 44 fF at ff_hot_lowv. Branches that add
+27 fF when off (F32) would leave no room for the fixed capacitor
+(51.9 - 35 + 27 = 43.9 fF), so their off capacitance bounds the design
+as well.
