@@ -1612,10 +1612,10 @@ The code-7 feedback admittance carries 51.9 fF at ff_hot_lowv (fitted
 to its imaginary part from 47 to 870 MHz). About 35 fF of it is the
 feedback capacitor (32 fF of area and 3 fF of edge), and the rest is
 the off switches, whose junctions face a well tied to the output, and
-the wiring. The table below gives the code-7 flatness at ff_hot_lowv
-against capacitance added across each feedback network. The runs are a
-scratch copy of the ac bench with an ideal capacitor from ``inp`` to
-``outn`` and from ``inn`` to ``outp`` (commit bb489e0, extracted core).
+the wiring. The table below gives the code-7 flatness against
+capacitance added across each feedback network. The runs are a scratch
+copy of the ac bench with an ideal capacitor from ``inp`` to ``outn``
+and from ``inn`` to ``outp`` (commit bb489e0, extracted core).
 A negative value stands for a smaller capacitor. A branch that adds
 27 fF when off (design review, F32) deepens the fall by 1.39 dB, not by
 0.55 dB.
@@ -1624,43 +1624,87 @@ A negative value stands for a smaller capacitor. A branch that adds
    :header-rows: 1
 
    * - Added capacitance (fF)
-     - Total, code 7 (fF)
-     - flat_c7_db at ff_hot_lowv
+     - Total at ff_hot_lowv (fF)
+     - flat_c7_db ff_hot_lowv
+     - flat_c7_db tt
+     - flat_c7_db ss_cold
+     - flat_c7_db ss_hot
+     - flat_db tt (code)
+   * - -20
+     - 31.9
+     - 0.271
+     - 1.218
+     - 1.271
+     - not run
+     - 1.218 (7)
    * - -15
      - 36.9
      - 0.327
+     - 0.897
+     - 0.916
+     - not run
+     - 1.066 (6)
    * - -10
      - 41.9
      - 0.632
+     - 0.585
+     - 0.572
+     - 0.235
+     - 1.002 (5)
    * - -8
      - 43.9
      - 0.751
+     - 0.462
+     - 0.437
+     - 0.138
+     - 0.982 (5)
    * - -5
      - 46.9
      - 0.927
+     - 0.284
+     - 0.238
+     - not run
+     - 0.965 (5)
    * - 0
      - 51.9
      - 1.212
+     - 0.058
+     - 0.086
+     - 0.584
+     - 0.936 (5)
    * - +10
      - 61.9
      - 1.754
+     - 0.580
+     - 0.704
+     - 1.233
+     - 0.877 (5)
    * - +20
      - 71.9
      - 2.264
+     - not run
+     - not run
+     - not run
+     - not run
    * - +27
      - 78.9
      - 2.603
+     - 1.475
+     - 1.674
+     - 2.232
+     - 1.475 (7)
 
-The capacitance cannot fall far. Below its present value the lower
-codes rise more toward 870 MHz, and with 10 fF less the flatness at tt
-is 1.002 dB (code 5, same scratch runs). Code 7 at tt would itself rise
-past 0.8 dB near 39 fF of total (rebuilt loop). The feedback capacitor
-is therefore cut to 3.5 by 3.5 um, which is 24.5 fF of area and 7.9 fF
+Interpolated in the table, code 7 stays within 0.8 dB at all four
+cases for 7 to 13 fF less than now, which is 39 to 45 fF of total at
+ff_hot_lowv. With less, code 7 rises at tt and ss_cold. The lower codes
+also rise toward 870 MHz as the capacitance falls, and with 10 fF less
+the flatness at tt is 1.002 dB (code 5). The feedback capacitor is
+therefore cut to 3.5 by 3.5 um, which is 24.5 fF of area and 7.9 fF
 less in all. With an ideal -8 fF on the extracted core code 7 keeps
 0.25 dB of margin at ff_hot_lowv, as the table below shows (same
-scratch benches, commit bb489e0). The lowest-code rise stays as it was
-and still waits on the damping of each code (architecture, section
-12.6).
+scratch benches, commit bb489e0). The rise of the lower codes grows a
+little (0.936 to 0.982 dB at tt) and still waits on the damping of each
+code (architecture, section 12.6).
 
 .. list-table::
    :header-rows: 1
