@@ -24,8 +24,8 @@ STAGE2 = dict(
     degen_w          = 5.73,   # res_high_po units between sa and sb
     degen_l          = 1.18,
     degen_units      = 6,
-    bypass_w         = 40.0,   # cap_mim_m3_1, sa on top
-    bypass_l         = 40.0,
+    bypass_w         = 20.0,   # cap_mim_m3_1, sa on top
+    bypass_l         = 20.0,
     load_w           = 5.73,   # res_high_po, vdd to each output
     load_l           = 0.51,
 )
@@ -54,10 +54,14 @@ STAGE1 = dict(
 )
 
 FEEDBACK = dict(
-    res_w            = 1.41,
+    res_w            = 1.41,   # res_high_po, a to b
     res_l            = 5.08,
-    cap              = 4.0,   # cap_mim_m3_1 side
-    switch_w         = 2.4,    # nfet_01v8_lvt unit, l = 0.15
+    cap              = 3.4,    # cap_mim_m3_1 side, a on top
+    unit_res_w       = 2.85,   # res_high_po, x to b
+    unit_res_l       = 2.84,
+    unit_cap         = (7.0, 8.5),   # cap_mim_m3_1 side, bits 0 and 1, bit 2
+    switch_finger_w  = 2.0,    # nfet_01v8_lvt, l = 0.15
+    switch_fingers   = 4,
 )
 
 # ------------------------------------------------------------------
@@ -177,11 +181,12 @@ class Drawing:
     # MOSFET row
     # ------------------------------------------------------------------
     def mos_row(self, x0, y0, w, l, strips, gates, kind, sd_nets, x_end=None, gate_order=None, gate_span=None,
-                bands=None, trim=(), gate_pitch=0.7, narrow=False, orders=None, wide=WIDE):
+                bands=None, trim=(), gate_pitch=0.7, narrow=False, orders=None, wide=WIDE, slots=None):
         """One row of fingers. strips holds the net of every source or drain strip,
         gates holds (net, side) for every gate with side 'top', 'bottom' or 'dummy'.
         Source and drain strips join met2 buses laid over the diffusion in the order
-        of bands (default sd_nets); gate heads join met2 buses above or below."""
+        of bands (default sd_nets); gate heads join met2 buses above or below, on the
+        track that slots gives a net where rows with different gate nets share buses."""
         bands = bands or sd_nets
         count = len(gates)
         assert len(strips) == count + 1
@@ -215,6 +220,7 @@ class Drawing:
         bus_y = {}
         for side, nets in sides.items():
             for k, net in enumerate(nets):
+                k = slots[net] if slots else k
                 if side == "top":
                     ya = top + 0.6 + gate_pitch * k
                 else:
@@ -627,6 +633,71 @@ def strap_vias(d, net, trunk, strap, sign):
             d.cuts("via1", strap[0] + 0.1, y0 + 0.085, trunk - 0.2, y1 - 0.085, 0.15, 0.17)
 
 
+def unit_array(d, xc, y, sign, out):
+    """Unit capacitors in three rows from y up, with the unit resistors in one row above
+    them, on one side of the centre line (sign -1 for the left). Returns the unit centres,
+    measured outward from the centre line, the foot of the x straps and the top."""
+    fb = FEEDBACK
+    small, big = fb["unit_cap"]
+    w, l = fb["unit_res_w"], fb["unit_res_l"]
+    centres = [4.85 + k * (w + 1.3) for k in range(7)]
+
+    def span(u0, u1):
+        return sorted((snap(xc + sign * u0), snap(xc + sign * u1)))
+
+    def box(layer, u0, y0, u1, y1):
+        x0, x1 = span(u0, u1)
+        d.rect(layer, x0, y0, x1, y1)
+
+    # capacitor columns; the units between them send their straps down the gaps
+    gap_a, gap_b = centres[2], centres[4]
+    left_a = gap_a - 0.5 - big
+    left_b = gap_a + 0.5
+    left_c = gap_b + 0.5
+    right_c = left_c + big
+    assert left_b + small - 0.1 + 0.3 <= gap_b - 0.25
+    tops = [y + 1.0 + small + 2.0 + 2 * big, y + 1.0 + small + 1.0 + big, y + 1.0 + small]
+    caps = [(left_a, small, tops[2]), (left_a, big, tops[0]), (left_a, big, tops[1]),
+            (left_b, small, tops[0]), (left_b, small, tops[1]), (left_c, big, tops[0]), (left_c, big, tops[1])]
+    # straps of the top row drop straight onto their plates, the others turn in beside them
+    straps = [left_a - 0.5, None, gap_a, None, gap_b, None, right_c + 0.5]
+    for u0, side, top in caps:
+        x0, _ = span(u0, u0 + side)
+        d.mim(x0, top - side, side, side)
+
+    # resistors, b below and x above
+    yr = tops[0] + 1.2
+    heads = []
+    for c in centres:
+        x0, _ = span(c - w / 2, c + w / 2)
+        heads.append(d.resistor(x0, yr, w, l)[0])
+
+    # b on one met3 sheet under every capacitor, fed from the bus on the lower heads
+    u0, u1 = centres[0] - w / 2 - 0.5, centres[-1] + w / 2 + 0.5
+    x0, x1 = span(u0, u1)
+    d.bus(out, x0, yr + 0.3, x1, yr + 1.1)
+    for h in heads:
+        d.cuts("via1", h[0][0] + 0.1, yr + 0.385, h[0][2] - 0.1, yr + 1.015, 0.15, 0.17)
+    d.cuts("via2", x0 + 0.1, yr + 0.385, x1 - 0.1, yr + 1.015, 0.2, 0.2)
+    box("met3", u0, y + 0.8, u1, yr + 1.2)
+
+    # x from the upper head to the top plate on met4
+    foot = yr + 5.5
+    for c, strap, (u, side, top) in zip(centres, straps, caps):
+        x0, x1 = span(c - 0.4, c + 0.4)
+        d.stack(x0, foot, x1, foot + 0.8, "met1", "met4")
+        if strap is None:
+            box("met4", c - 0.25, top - 1.0, c + 0.25, foot + 0.8)
+            continue
+        # narrow, because wide met4 plates need 0.4 um clear on either side of the gap
+        middle = top - side / 2
+        box("met4", min(strap, c) - 0.15, foot, max(strap, c) + 0.15, foot + 0.8)
+        box("met4", strap - 0.15, middle - 0.25, strap + 0.15, foot + 0.8)
+        inside = u + 0.5 if strap < u else u + side - 0.5
+        box("met4", min(strap, inside), middle - 0.25, max(strap, inside), middle + 0.25)
+    return centres, foot, yr + 2 * 2.08 + l + 0.2
+
+
 # ------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------
@@ -634,7 +705,45 @@ def draw_core(d, xc):
     s1, s2, fb = STAGE1, STAGE2, FEEDBACK
     y = 0.0
 
-    # feedback resistors and capacitors, inp side on the left
+    # feedback units, mirrored, with the unit order and gates counted from the centre line
+    gates = ["fb0", "fb2", "fb2", "fb1", "fb1", "fb2", "fb2"]
+    sides = ((-1, "inp", "outn", "xp"), (1, "inn", "outp", "xn"))
+    for sign, _, out, _ in sides:
+        centres, foot, top = unit_array(d, xc, y, sign, out)
+    y = top
+
+    # unit switches, isolated p-wells tied to the outputs
+    sw, fingers = fb["switch_finger_w"], fb["switch_fingers"]
+    length = (fingers + 1) * SD + fingers * 0.15
+    inner = 1.4
+    hole_y0 = y + 3.0
+    row_y0 = hole_y0 + inner + 0.3 + 0.5
+    hole_top = row_y0 + sw + 0.3 + 0.7 * 3 + inner
+    slots = {"fb0": 0, "fb1": 1, "fb2": 2}
+    reach = centres[-1] + length / 2
+    span = (snap(xc - reach), snap(xc + reach))
+    band = (sw - 0.3 * 3) / 2
+    holes, rings = [], []
+    for sign, source, out, node in sides:
+        for k, (c, gate) in enumerate(zip(centres, gates)):
+            x0 = snap(xc + sign * c - length / 2)
+            drain = node + str(k)
+            strips = [drain, source] * (fingers // 2) + [drain]
+            d.mos_row(x0, row_y0, sw, 0.15, strips, [(gate, "top")] * fingers, "nlvt", [drain, source],
+                      gate_span=span, slots=slots)
+            # x down to its resistor head on met3, across the rings
+            cx = snap(xc + sign * c)
+            d.cuts("via2", cx - 0.215, row_y0 + 0.385, cx + 0.215, row_y0 + 0.3 + band - 0.085, 0.2, 0.2)
+            d.rect("met3", cx - 0.3, foot, cx + 0.3, row_y0 + 0.3 + band)
+        edges = sorted((xc + sign * (centres[0] - length / 2), xc + sign * reach))
+        hole = (edges[0] - inner, hole_y0, edges[1] + inner, hole_top)
+        holes.append(hole)
+        rings.append((hole[0] + 0.3, hole[1] + 0.3, hole[2] - 0.3, hole[3] - 0.3, "p", out))
+    d.buses = list(dict.fromkeys(d.buses))
+    well = d.deep_well(holes, rings)
+    y = well[3] + 1.0
+
+    # feedback resistors and capacitors, between the two deep n-wells
     heads, rbox = d.resistor(snap(xc - 9.0 - fb["res_w"]), y + 0.2, fb["res_w"], fb["res_l"])
     d.head_bus("inp", heads[0], xc - 16.0, heads[0][2], heads[0][1] + 0.4, heads[0][1] + 1.2)
     d.head_bus("outn", heads[1], xc - 16.0, heads[1][2], heads[1][1] + 0.4, heads[1][1] + 1.2)
@@ -643,26 +752,9 @@ def draw_core(d, xc):
     d.head_bus("outp", heads[1], heads[1][0], xc + 16.0, heads[1][1] + 0.4, heads[1][1] + 1.2)
     d.mim_joined(snap(xc - fb["cap"] - 0.8), y + 3.3, fb["cap"], fb["cap"], "inp", "outn", "left")
     d.mim_joined(snap(xc + 0.8), y + 3.3, fb["cap"], fb["cap"], "inn", "outp", "right")
-    y = rbox[3] + 2.5
 
-    # feedback switches and the input pair, isolated p-wells in one deep n-well
-    switch_p = (["outn", "inp"] * 4, [("fb0", "top"), ("fb1", "top"), ("fb1", "top")] + [("fb2", "top")] * 4)
-    switch_n = (["inp", "outn"] * 4, [("fb2", "top")] * 4 + [("fb1", "top"), ("fb1", "top"), ("fb0", "top")])
-    switch_len = 8 * SD + 7 * 0.15
-    inner = 1.4
-    hole_y0 = y + 2.0
-    row_y0 = hole_y0 + inner + 0.3 + 0.5
-    xp0 = snap(xc - 2.4 - inner - switch_len)
-    xn0 = snap(xc + 2.4 + inner)
-    order = ["fb0", "fb1", "fb2"]
-    span = (xp0, xn0 + switch_len)
-    sw = fb["switch_w"]
-    d.mos_row(xp0, row_y0, sw, 0.15, *switch_p, "nlvt", ["outn", "inp"], gate_order=order, gate_span=span)
-    strips_n = [{"outn": "outp", "inp": "inn"}[n] for n in switch_n[0]]
-    d.mos_row(xn0, row_y0, sw, 0.15, strips_n, switch_n[1], "nlvt", ["outp", "inn"], gate_order=order, gate_span=span)
-    hole_top = row_y0 + sw + 0.3 + 0.7 * 3 + inner
-    hole_p = (xp0 - inner, hole_y0, xp0 + switch_len + inner, hole_top)
-    hole_n = (xn0 - inner, hole_y0, xn0 + switch_len + inner, hole_top)
+    # input pair in its own deep n-well, 6.3 um clear of the switch well
+    pair_y = max(rbox[3] + 2.6, well[3] - 0.5 + 6.3 + 1.1)
 
     # Gates contacted at both ends of every finger, so that each 5 um finger is fed from
     # both heads and the gate resistance drops about fourfold against one-sided contacts.
@@ -675,12 +767,10 @@ def draw_core(d, xc):
     for pattern, (below, above) in zip(("ABBA" * 4, "BAAB" * 4, "BAAB" * 4, "ABBA" * 4), near):
         options = {"trim": ("dn", "dp"), "narrow": True, "gate_pitch": 1.0, "orders": {"bottom": below, "top": above}}
         specs.append(unit_row(pattern, units, "tail") + (["dn", "tail", "dp"], options))
-    pair_y = hole_top + 3.0
     box = d.rows(xc, pair_y + inner, s1["pair_finger_w"], 0.15, specs, "nlvt")
     hole_pair = (box[0] - inner, pair_y, box[2] + inner, box[3] + inner)
-    rings = [(h[0] + 0.3, h[1] + 0.3, h[2] - 0.3, h[3] - 0.3, "p", net)
-             for h, net in ((hole_p, "outn"), (hole_n, "outp"), (hole_pair, "pwell"))]
-    well = d.deep_well([hole_p, hole_n, hole_pair], rings)
+    ring = (hole_pair[0] + 0.3, hole_pair[1] + 0.3, hole_pair[2] - 0.3, hole_pair[3] - 0.3, "p", "pwell")
+    well = d.deep_well([hole_pair], [ring])
 
     # gate resistors beside the pair, mirrored
     trunks = {}
