@@ -1907,3 +1907,138 @@ less flatness than the extraction at tt before, so the extracted figures
 will need a run once the layout is drawn, and the 23 fF of Cf is to be
 trimmed there against the extracted off-unit capacitance (F32). Noise,
 stability and IM3 were not run at the crossings.
+
+43. Drawing the feedback units
+------------------------------
+
+Each feedback network is drawn as one array a side of the centre line,
+mirrored (commit fa0ef6d). The seven switches (four fingers of 2 um) lie
+in one row in an isolated p-well tapped to the output of their side, in
+a deep n-well of their own. Their unit resistors form a row below them,
+with the output on the lower heads, and the unit capacitors lie in three
+rows below the resistors. Every bottom plate sits on one met3 sheet that
+carries the output, so the plate parasitic goes to the node driven by the
+follower. Each x node rises from its switch on met3 to the upper resistor
+head and comes down on met4 to its own top plate. The top-row capacitors
+take their straps straight down, and the others take theirs down the gaps
+and the edges of the array. The feedback resistor and capacitor lie
+between the switch well and the input-pair well, so the input wiring
+still ends at the switch row. The switch well is 60 um wide, and one
+deep n-well over both switches and input pair would have pushed the gate
+banks outward, so the two wells are kept 6.3 um apart instead.
+
+Two design failures were met on the way.
+
+- LVS first found four unit capacitors a side with a floating top plate.
+  The straps of the second and third rows were chosen by comparing their
+  place with the unit centre, and the two gap straps sit exactly on their
+  unit centres, so they were drawn as straight drops ending in the gap.
+  Straight drops are now named explicitly for the top row.
+- Magic (met4.5b) and KLayout (m4.5ab) then flagged the straps in the
+  gaps, 0.35 um from the top plates, because met4 wider than 3 um needs
+  0.4 um. The straps that pass beside a plate are now 0.3 um wide.
+
+``signoff run signoff/tia_core.toml`` at fa0ef6d ends in SIGNOFF PASS
+(DRC in Magic and KLayout, LVS, extraction, ``core_gain`` 23.05 dB at
+tt, and the ``stage2_gates_crossed`` fault caught by LVS). The core
+measures 101.45 by 387.47 um (39,309 um2), against 94.7 by 372.6 um
+before. The ``feedback_units`` patch was remade for the new gate list. It
+applies to fa0ef6d, and on a patched copy ``make layout`` runs, Magic and
+KLayout DRC pass, and ``signoff extract`` writes no netlist, because LVS
+refuses the gates moved from fb2 to fb1. The fault check of
+``signoff/tia.toml`` was not run here.
+
+The extracted ac bench (``signoff sim signoff/tia.toml ac --corner
+tt,ff_cold,ss_hot,ss_cold -j 2 --out build/ext_ac``, extracted core,
+other blocks from their schematics, fa0ef6d) gives the figures below,
+with the schematic figures of section 40 in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - peak_db
+     - flat_db
+     - zt_c0_db
+     - zt_c7_db
+   * - tt
+     - 0.80 (0.88)
+     - 0.36 (0.29)
+     - 32.84 (32.83)
+     - 62.54 (62.55)
+   * - ss_cold
+     - 1.80 (2.28)
+     - 0.52 (0.22)
+     - 37.44 (37.30)
+     - 63.49 (63.50)
+   * - ss_hot
+     - 0.33 (0.25)
+     - 1.14 (0.35)
+     - 36.06 (35.86)
+     - 63.77 (63.77)
+   * - ff_cold
+     - 1.56 (2.01)
+     - 0.23 (0.31)
+     - 29.35 (29.31)
+     - 60.99 (60.98)
+
+The flatness misses its 1 dB limit at ss_hot. Code 7 falls 1.14 dB at
+870 MHz there, and at ss_cold its 0.52 dB is also code 7. At code 7
+every switch is off, so the drawn capacitance between the input and the
+output of a side adds to the feedback capacitor. The extraction puts
+7.0 fF directly from inp to outn and 1.85 fF from inp to every x node,
+which reaches outn through the unit capacitor. This cause was not
+isolated by a run. The feedback capacitor (``FEEDBACK["cap"]``, 3.4 um)
+is the trim meant for it.
+
+The wiring capacitance of the main nets is the sum of every capacitor on
+the net in ``build/extracted/tia_core.spice`` from ``signoff extract
+signoff/tia_core.toml tia_core`` at fa0ef6d. The figures of commit
+1607d4f are given for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - fF
+     - Before (1607d4f)
+   * - inp, inn
+     - 58.1, 58.3
+     - 49, 49
+   * - pair gates (ga, gb)
+     - 80.0, 82.3
+     - 80, 82
+   * - stage-1 outputs (o1p, o1n)
+     - 98.8, 99.8
+     - 99, 100
+   * - stage-2 outputs (o2p, o2n)
+     - 78.3, 77.9
+     - 76, 76
+   * - outp, outn
+     - 143.9, 144.0
+     - 34, 34
+   * - stage-2 sources (sa, sb)
+     - 212.7, 216.4
+     - 314, 333
+   * - stage-1 tail
+     - 393.0
+     - 386
+   * - ntail
+     - 449.3
+     - 448
+   * - x, bit 0 (p, n side)
+     - 15.8, 15.8
+     -
+   * - x, bit 1 (two a side)
+     - 12.1 and 14.9, both sides
+     -
+   * - x, bit 2 (four a side)
+     - 14.8, 14.8, 16.8, 17.6, both sides
+     -
+
+Each input net carries 12.9 fF to the seven x nodes of its side, more
+than the 9 fF it gained. Of each output, 59.6 fF goes to the x nodes of
+its side, in parallel with the unit capacitors, 40.4 to 40.8 fF goes to
+vdd and 29.2 to 29.3 fF to the substrate. Which shapes carry the vdd and
+substrate parts was not separated. Of each x node, 6.4 to 10.1 fF goes
+to its output and 0.9 to 2.0 fF to the substrate.

@@ -112,7 +112,7 @@ The photodiode bias must not move faster than 1 V/ms, with the supply on or off.
 
 ## 5. Layout
 
-The core is drawn by `layout/core.py` with klayout.db and is clean in Magic's and KLayout's DRC, and netgen matches it to `cells/tia_core.spice` (`signoff/tia_core.toml`). It measures 94.7 by 372.6 um (35,282 um2). The input pair and the second pair are common centroid with dummies, the switch and load arrays are built from unit devices, the two feedback networks are mirror images, and the isolated p-wells sit in one deep n-well with their taps. The input pair has a p-well of its own, tapped to `pwell`, and its gates are contacted at both ends of every finger. The four gate resistors of each side lie beside the pair in two mirrored banks. Above the deep n-well follow the well resistor on the centre line, the tail source (five rows of 64 fingers of 4 um, split about the centre line by a substrate tap), the well capacitor, the twenty degeneration resistors and the bypass capacitor of `ntail`. Every port is labelled on metal 3 in the top cell.
+The core is drawn by `layout/core.py` with klayout.db and is clean in Magic's and KLayout's DRC, and netgen matches it to `cells/tia_core.spice` (`signoff/tia_core.toml`). It measures 101.45 by 387.47 um (39,309 um2). The input pair and the second pair are common centroid with dummies, the switch and load arrays are built from unit devices, the two feedback networks are mirror images, and the isolated p-wells sit with their taps in two deep n-wells, one for the feedback switches and one for the input pair. Each feedback unit has its switch in the switch well, its resistor below it and its capacitor below that, with the output on the bottom plate. The input pair has a p-well of its own, tapped to `pwell`, and its gates are contacted at both ends of every finger. The four gate resistors of each side lie beside the pair in two mirrored banks. Above the input-pair well follow the well resistor on the centre line, the tail source (five rows of 64 fingers of 4 um, split about the centre line by a substrate tap), the well capacitor, the twenty degeneration resistors and the bypass capacitor of `ntail`. Every port is labelled on metal 3 in the top cell.
 
 ![The drawn core](doc/core_layout.png)
 
@@ -120,18 +120,18 @@ The wiring capacitance of the main nets, from the extracted netlist, is given be
 
 | Net | Wiring capacitance (fF) |
 |---|---|
-| inp, inn | 49, 49 |
+| inp, inn | 58, 58 |
 | pair gates (ga, gb) | 80, 82 |
 | stage-1 outputs (o1p, o1n) | 99, 100 |
-| stage-2 outputs (o2p, o2n) | 76, 76 |
-| outp, outn | 34, 34 |
-| stage-2 sources (sa, sb) | 314, 333 |
-| stage-1 tail | 386 |
-| tail source degeneration (ts) | 263 |
-| ntail | 448 |
-| pwell | 218 |
+| stage-2 outputs (o2p, o2n) | 78, 78 |
+| outp, outn | 144, 144 |
+| stage-2 sources (sa, sb) | 213, 216 |
+| stage-1 tail | 393 |
+| tail source degeneration (ts) | 269 |
+| ntail | 449 |
+| pwell | 219 |
 
-Each figure is the sum of every capacitor on the net in the netlist that `signoff extract signoff/tia_core.toml tia_core` writes, at commit 1607d4f. The drain strips of both pairs and every strip of the cascodes and the tail source keep met1 only over their own band of the finger, so that no drain strip faces its neighbours on met1, and the stage-1 outputs rise on metal-3 trunks inside the column. The supply and source strips that carry the pair and load currents stay whole. The drain bus of the tail source is narrow, because the tail capacitance sets the common-mode impedance of stage 1. The gates contacted at both ends couple the two pair gates by 18 fF, against 5 fF with one contact a finger.
+Each figure is the sum of every capacitor on the net in the netlist that `signoff extract signoff/tia_core.toml tia_core` writes, at commit fa0ef6d. The output nets include about 60 fF to the unit nodes of their side, in parallel with the unit capacitors. The drain strips of both pairs and every strip of the cascodes and the tail source keep met1 only over their own band of the finger, so that no drain strip faces its neighbours on met1, and the stage-1 outputs rise on metal-3 trunks inside the column. The supply and source strips that carry the pair and load currents stay whole. The drain bus of the tail source is narrow, because the tail capacitance sets the common-mode impedance of stage 1. The gates contacted at both ends couple the two pair gates by 18 fF, against 5 fF with one contact a finger.
 
 ## 6. Model
 
