@@ -4,22 +4,22 @@
 .subckt tia_follower inp inn outp outn nbias pbias vdd vss
 
 * followers, each in its own isolated p-well
-xm1a vdd  inp  outp wp   sky130_fd_pr__nfet_01v8_lvt w=800  l=0.15 nf=160 ad=116  as=117  pd=46.4 ps=57.3  $ 3 mA at 3.8 uA/um, the lowest VGS the stage-2 pole allows
-xm1b vdd  inn  outn wn   sky130_fd_pr__nfet_01v8_lvt w=800  l=0.15 nf=160 ad=116  as=117  pd=46.4 ps=57.3
+xm1a vdd  inp  outp wp   sky130_fd_pr__nfet_01v8_lvt w=800  l=0.15 nf=160 ad=116   as=116   pd=846.4  ps=846.4   $ 3 mA at 3.8 uA/um, the lowest VGS the stage-2 pole allows
+xm1b vdd  inn  outn wn   sky130_fd_pr__nfet_01v8_lvt w=800  l=0.15 nf=160 ad=116   as=116   pd=846.4  ps=846.4
 cwella wp vdd 350f   $ p-well to deep n-well junction, estimate from 1050 um2
 cwellb wn vdd 350f   $ p-well to deep n-well junction, estimate from 1050 um2
 
 * well bias, 50 uA into 10 kohm a side
-xm3a wp   pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=80  l=1   nf=8  ad=11.6 as=13.1 pd=2.32 ps=24.6
-xm3b wn   pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=80  l=1   nf=8  ad=11.6 as=13.1 pd=2.32 ps=24.6
+xm3a wp   pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=80  l=1   nf=8  ad=11.6  as=11.6  pd=82.32  ps=82.32
+xm3b wn   pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=80  l=1   nf=8  ad=11.6  as=11.6  pd=82.32  ps=82.32
 xrwa wp   outp vss sky130_fd_pr__res_high_po w=0.69 l=19.5                                     $ 0.5 V gives the stage-2 loads about 60 mV more drop slow and cold
 xrwb wn   outn vss sky130_fd_pr__res_high_po w=0.69 l=19.5
 xcwa wp   outp sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                           $ the well follows the source at RF, so the body stays bootstrapped
 xcwb wn   outn sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * sinks, 3 mA from 30 bias units
-xm2a outp nbias vss vss  sky130_fd_pr__nfet_01v8 w=240 l=0.5  nf=60 ad=34.8 as=35.4 pd=17.4 ps=26.4
-xm2b outn nbias vss vss  sky130_fd_pr__nfet_01v8 w=240 l=0.5  nf=60 ad=34.8 as=35.4 pd=17.4 ps=26.4
+xm2a outp nbias vss vss  sky130_fd_pr__nfet_01v8 w=240 l=0.5  nf=60 ad=34.8  as=34.8  pd=257.4  ps=257.4
+xm2b outn nbias vss vss  sky130_fd_pr__nfet_01v8 w=240 l=0.5  nf=60 ad=34.8  as=34.8  pd=257.4  ps=257.4
 
 * wire load estimate, removed once drawn
 cwa outp vss 15f

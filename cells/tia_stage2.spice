@@ -4,8 +4,8 @@
 .subckt tia_stage2 inp inn outp outn cmctl vdd vss
 
 * pair
-xm1a outn inp  sa   vss  sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.8 as=23.2 pd=8.7  ps=19.3   $ 2.3 to 7.7 mA a side from ss_cold to ff_cold
-xm1b outp inn  sb   vss  sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.8 as=23.2 pd=8.7  ps=19.3
+xm1a outn inp  sa   vss  sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=21.75 pd=158.7  ps=158.7   $ 2.3 to 7.7 mA a side from ss_cold to ff_cold
+xm1b outp inn  sb   vss  sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=21.75 pd=158.7  ps=158.7
 
 * degeneration, 24 ohm between the sources, bypassed above 3 GHz
 xrs1 sa sb vss sky130_fd_pr__res_high_po w=5.73 l=1.18                                             $ gain near RL2/(12 ohm + 1/gm). Six of l=1.18 replace four of l=0.36, too short for Magic's DRC
@@ -17,8 +17,8 @@ xrs6 sb sa vss sky130_fd_pr__res_high_po w=5.73 l=1.18
 xcs  sa sb sky130_fd_pr__cap_mim_m3_1 w=40.0 l=40.0                                                    $ 3.2 pF, zero near 2.1 GHz; without it codes 3 and 5 rise over 1 dB at 870 MHz slow and hot
 
 * tails, set by the common-mode loop, one a side so the degeneration carries no DC
-xm2a sa   cmctl vss vss  sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40 ad=29   as=30.5 pd=11.6 ps=22.2   $ short and narrow: their Cgd into cmctl closes a positive CM path through stage 1
-xm2b sb   cmctl vss vss  sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40 ad=29   as=30.5 pd=11.6 ps=22.2
+xm2a sa   cmctl vss vss  sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40 ad=29    as=29    pd=211.6  ps=211.6   $ short and narrow: their Cgd into cmctl closes a positive CM path through stage 1
+xm2b sb   cmctl vss vss  sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40 ad=29    as=29    pd=211.6  ps=211.6
 
 * loads to vdd
 xrla vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=0.51                                         $ 100 ohm, not 120, for the stage-2 pole; the drop is set by the headroom. l=0.51, not 0.5, for Magic's DRC
@@ -31,7 +31,7 @@ xrlb vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 * over without a common-mode oscillation. Standard-threshold devices here let
 * the tails fall into triode, and the loop through stage 1 then rang at
 * about 38 MHz until cmctl recovered.
-xm3a outn cmctl sa  vss  sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=24.6 pd=9.28 ps=19.9
-xm3b outp cmctl sb  vss  sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=24.6 pd=9.28 ps=19.9
+xm3a outn cmctl sa  vss  sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2  as=23.2  pd=169.28 ps=169.28
+xm3b outp cmctl sb  vss  sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2  as=23.2  pd=169.28 ps=169.28
 
 .ends
