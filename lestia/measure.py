@@ -4,6 +4,8 @@
 
 from __future__ import annotations
 
+from dataclasses import dataclass
+
 import numpy as np
 
 
@@ -475,9 +477,16 @@ def _tone_level(amplitude, index: int, label: str) -> float:
     return float(level)
 
 
-def im3_dbc(t, v, f1: float, f2: float, t_start: float, t_stop: float,
-            n: int = 4096) -> float:
-    """Worse of the products at 2f1-f2 and 2f2-f1, in dB under the weaker tone."""
+@dataclass(frozen=True)
+class TwoTone:
+    im3_dbc: float
+    tone1_vpp: float
+    tone2_vpp: float
+
+
+def two_tone(t, v, f1: float, f2: float, t_start: float, t_stop: float,
+             n: int = 4096) -> TwoTone:
+    """Tone levels peak to peak and the worse third-order product under the weaker tone."""
     _, amplitude = coherent_spectrum(t, v, t_start, t_stop, n)
     span = t_stop - t_start
     tone1 = _bin(f1, span, n, "tone f1")
@@ -489,10 +498,17 @@ def im3_dbc(t, v, f1: float, f2: float, t_start: float, t_stop: float,
     if {lower, upper} & {tone1, tone2}:
         raise MeasureError("a product lands on a tone bin")
 
-    weaker = min(_tone_level(amplitude, tone1, "tone f1"),
-                 _tone_level(amplitude, tone2, "tone f2"))
+    level1 = _tone_level(amplitude, tone1, "tone f1")
+    level2 = _tone_level(amplitude, tone2, "tone f2")
     worse = max(amplitude[lower], amplitude[upper])
-    return db20(worse / weaker)
+    return TwoTone(im3_dbc=db20(worse / min(level1, level2)),
+                   tone1_vpp=2.0 * level1, tone2_vpp=2.0 * level2)
+
+
+def im3_dbc(t, v, f1: float, f2: float, t_start: float, t_stop: float,
+            n: int = 4096) -> float:
+    """Worse of the products at 2f1-f2 and 2f2-f1, in dB under the weaker tone."""
+    return two_tone(t, v, f1, f2, t_start, t_stop, n).im3_dbc
 
 
 def harmonic_dbc(t, v, f0: float, order: int, t_start: float, t_stop: float,

@@ -18,7 +18,8 @@ from lestia.measure import (MeasureError, check_resolved, coherent_spectrum,
                             mean_current, peak_to_peak, peaking_db,
                             phase_crossings, phase_margin, settle_time,
                             step_min_db, supply_margin, tian_loop_gain,
-                            tone_gain_db, transimpedance_db, value_at)
+                            tone_gain_db, transimpedance_db, two_tone,
+                            value_at)
 from lestia.raw import read_raw
 from lestia.report import emit
 
@@ -368,6 +369,35 @@ def test_im3_refuses_bad_window_and_missing_tone():
     single = 0.1 * np.sin(2 * np.pi * mc.TONE_F1 * time)
     with pytest.raises(MeasureError):
         im3_dbc(time, single, mc.TONE_F1, mc.TONE_F2, 40e-9, 240e-9)
+
+
+@pytest.mark.parametrize("name, first, second, lower_dbc, upper_dbc", [
+    ("im3_lower_weak.raw", mc.TONE_STRONG, mc.TONE_WEAK, -50.0, -40.0),
+    ("im3_upper_weak.raw", mc.TONE_WEAK, mc.TONE_STRONG, -40.0, -50.0),
+])
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_tone_levels_and_products(name, first, second, lower_dbc, upper_dbc, order):
+    plot = read_raw(CASES / name)[0]
+    f1, f2 = [mc.TONE_F1, mc.TONE_F2][::order]
+    level1, level2 = [first, second][::order]
+    start = mc.TONE_START
+    tones = two_tone(plot.scale, plot.vector("v(out)"), f1, f2,
+                     start, start + mc.TONE_SPAN)
+    assert tones.tone1_vpp == pytest.approx(2 * level1, rel=0.01)
+    assert tones.tone2_vpp == pytest.approx(2 * level2, rel=0.01)
+    assert tones.im3_dbc == pytest.approx(max(lower_dbc, upper_dbc), abs=0.2)
+    assert tones.im3_dbc == pytest.approx(
+        im3_dbc(plot.scale, plot.vector("v(out)"), f1, f2, start, start + mc.TONE_SPAN))
+
+
+def test_two_tone_refuses_short_record():
+    plot = read_raw(CASES / "im3_lower_weak.raw")[0]
+    time, wave = plot.scale, plot.vector("v(out)")
+    start = mc.TONE_START
+    short = time <= start + mc.TONE_SPAN / 2
+    with pytest.raises(MeasureError):
+        two_tone(time[short], wave[short], mc.TONE_F1, mc.TONE_F2,
+                 start, start + mc.TONE_SPAN)
 
 
 def test_hd2_level():

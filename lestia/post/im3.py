@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 
 from lestia import find_plot, read_raw
-from lestia.measure import coherent_spectrum, im3_dbc
+from lestia.measure import two_tone
 from lestia.post import run_dir
 from lestia.report import emit
 
@@ -19,13 +19,10 @@ def main():
     time = plot.scale.real
     vdiff = (plot.vector("v(outp)") - plot.vector("v(outn)")).real
 
-    emit("im3_dbc", im3_dbc(time, vdiff, F1, F2, T_START, T_STOP, POINTS))
-
-    # tone levels, peak to peak
-    _, amplitude = coherent_spectrum(time, vdiff, T_START, T_STOP, POINTS)
-    span = T_STOP - T_START
-    emit("tone1_vpp", 2 * amplitude[round(F1 * span)])
-    emit("tone2_vpp", 2 * amplitude[round(F2 * span)])
+    tones = two_tone(time, vdiff, F1, F2, T_START, T_STOP, POINTS)
+    emit("im3_dbc", tones.im3_dbc)
+    emit("tone1_vpp", tones.tone1_vpp)
+    emit("tone2_vpp", tones.tone2_vpp)
 
 
 if __name__ == "__main__":

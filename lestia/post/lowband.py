@@ -4,7 +4,7 @@
 
 from lestia import find_plot, read_raw
 from lestia.measure import (coherent_spectrum, compression_db, harmonic_dbc,
-                            im3_dbc, peak_to_peak, value_at)
+                            peak_to_peak, two_tone, value_at)
 from lestia.post import run_dir
 from lestia.report import emit
 
@@ -55,11 +55,10 @@ def main():
     pair = find_plot(read_raw(run_dir() / "lowband2.raw"), "Transient Analysis")
     time = pair.scale.real
     vdiff = (pair.vector("v(outp)") - pair.vector("v(outn)")).real
-    emit("lb_im3_dbc", im3_dbc(time, vdiff, F1, F2, PAIR_START, PAIR_STOP, POINTS))
-    _, amplitude = coherent_spectrum(time, vdiff, PAIR_START, PAIR_STOP, POINTS)
-    span = PAIR_STOP - PAIR_START
-    emit("lb2_tone1_vpp", 2 * amplitude[round(F1 * span)])
-    emit("lb2_tone2_vpp", 2 * amplitude[round(F2 * span)])
+    tones = two_tone(time, vdiff, F1, F2, PAIR_START, PAIR_STOP, POINTS)
+    emit("lb_im3_dbc", tones.im3_dbc)
+    emit("lb2_tone1_vpp", tones.tone1_vpp)
+    emit("lb2_tone2_vpp", tones.tone2_vpp)
     swings(pair, "lb2", PAIR_START, PAIR_STOP)
 
 
