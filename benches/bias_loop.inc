@@ -28,7 +28,7 @@ xm7  vdd   cdg   vcm  vcm  sky130_fd_pr__nfet_01v8     w=40 l=0.5  nf=8 ad=5.8  
 xm8  vcm   nbias vss  vss  sky130_fd_pr__nfet_01v8     w=2  l=0.5       ad=0.58 as=0.58 pd=2.58 ps=2.58
 cwell2 vcm vdd 40f  $ p-well to deep n-well junction, estimate from 80 um2
 
-* replica tail, sets the stage-1 tail voltage near 0.19 V
+* replica tail, sets the stage-1 tail voltage at 0.17 to 0.21 V
 xr1   rs   r1   vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 xr2   r1   r2   vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 xr3   r2   r3   vss sky130_fd_pr__res_high_po w=5.73 l=0.97
@@ -55,7 +55,7 @@ xm10 pw    pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=80  l=1   nf=8  ad=11.6
 * stage-1 tail reference, 7 fingers against the tail's 320, with its degeneration
 xm11 nref  pbias vdd  vdd  sky130_fd_pr__pfet_01v8     w=160 l=1   nf=16 ad=23.2  as=23.2  pd=164.64 ps=164.64
 xm12 nref  nref  sref vss  sky130_fd_pr__nfet_01v8     w=24  l=0.5 nf=6  ad=3.48  as=3.48  pd=25.74  ps=25.74   $ 1:46 in place of 1:40, because the tail runs at 0.17 V against the diode's 0.7 V
-xrd1 sref  rd1   vss sky130_fd_pr__res_high_po w=5.73 l=0.97
+xrd1 sref  rd1   vss sky130_fd_pr__res_high_po w=5.73 l=0.97                                           $ 256 ohm, not the 341 ohm of the ratio, which raises the stage-1 current about 9%
 xrd2 rd1   vss   vss sky130_fd_pr__res_high_po w=5.73 l=0.97
 xrn  nref  ntail vss sky130_fd_pr__res_high_po w=0.69 l=9.49                                           $ 5 kohm, with the tail gate capacitance it filters the reference noise
 

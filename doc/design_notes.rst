@@ -1217,7 +1217,18 @@ fingers over 256 ohm. The ratio of 1:53 gives 4.2 to 4.4 mA, because the
 tail runs at a VDS of 0.18 V against the diode's 0.7 V and reads about
 12% under its ratio. The replica keeps its resistor tail, 15 units in
 series, which carries the replica current and the replica's well bias
-current and puts the main tail at 0.17 to 0.23 V.
+current and puts the main tail at 0.17 to 0.21 V (oppoint bench, four
+corners and ff_hot_lowv, schematic and extracted core).
+
+The reference leg's 256 ohm is not scaled to the tail's 6.4 ohm, which
+at 1:53 would want 341 ohm. A scratch run of the oppoint bench on the
+schematic with 341 ohm (two units in series with three pairs of units in
+parallel) raised the stage-1 current from 4.18 to 4.35 mA to 4.64 to
+4.74 mA at the four corners and cut the tail's margin over its
+saturation voltage by 10 to 14 mV, to 26.5 mV at ss_hot. The ratio was
+set by measurement with the 256 ohm leg, and bringing the current back
+with matched degeneration would need a ratio near 1:57, which whole 4 um
+fingers do not give, so the leg stays at 256 ohm.
 
 The source needs more voltage than the resistor did, and the stack slow
 and cold has none to give, so the input pair, the replica and the two
@@ -1273,28 +1284,76 @@ operating point.
 Slow and cold the supply of 1.71 V is the tail at 0.21 V, the pair's
 gate-source voltage of 0.63 V, the follower's 0.60 V and a stage-2 load
 drop of 0.274 V (0.253 V with the resistor tail). Every tail and mirror
-keeps at least 50 mV at the four corners (``sat_min_mv`` of the oppoint
-bench, 55.9 mV at tt, the stage-1 tail). At the two-tone crest the tail
+keeps at least 50 mV at tt, ss_cold and ff_cold (``sat_min_mv`` of the
+oppoint bench, 55.5 mV at tt, the stage-1 tail). At ss_hot the stage-1
+tail keeps 40.8 mV once the wells' junction current is modelled (below). At the two-tone crest the tail
 keeps 49 mV slow and cold and 17 mV slow and hot, so its impedance falls
 in the troughs of the hot crest. In the low band the tail swung by
 about 63 mV at the 62.5 MHz crest at tt in a scratch run with the 0.4 V
 wells, more than its margin, so it reaches triode in its troughs, which
 the compression figure (under 0.03 dB) does not show.
 
-The junction current of the forward-biased wells was read from the
-oppoint bench. The replica's well draws 1.57 uA at ss_hot (85 C), which
-lowers its bias by 16 mV. The model gives no junction current for the
-pair's and the followers' instances (under 1 pA), while a single
-device of the replica's size does conduct; a scratch deck showed the
-same for a 320 um device with one or 64 fingers, so the wide devices'
-junction current is missing from the model. Scaled by source area from
-the replica, the pair's well would draw tens of uA at 0.5 V and 85 C.
-The bias is current-fed, so the junction then takes part of the 50 uA
-and the bias falls, by an estimated 30 to 50 mV for the pair, until the
-junction current is about a tenth of the source. That is why the source
-is 50 uA into 10 kohm and not 25 uA into 16 kohm, which would have lost
-about 0.1 V. A lower bias hot raises the pair's threshold against the
-replica's by about 8 mV, which comes off the tail's 57 mV. In a scratch
+The schematic's multi-finger devices carried hand-written perimeters far
+shorter than their diffusion, and the model then gave the pair's and the
+followers' wells no junction current, which an earlier revision of this
+note took for a limit of the model. Every multi-finger device now has
+the area and perimeter that Magic extracts, 0.145 um times the width of
+area and the width plus 0.29 um a finger of perimeter on each side. The
+junction currents below come from ``signoff sim benches/design.toml
+oppoint --corner tt,ss_cold,ss_hot,ff_cold,ff_hot_lowv --schematic`` at
+commit bba74a3 (after) and bb489e0 (before). Each is the 50 uA source
+less its 10 kohm resistor's share, and each bias is the well over the
+device's source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Well
+     - ss_hot junction (uA)
+     - ss_hot bias before, after (V)
+     - ff_hot_lowv junction (uA)
+     - ff_hot_lowv bias before, after (V)
+   * - input pair
+     - 8.17
+     - 0.548, 0.458
+     - 5.77
+     - 0.502, 0.444
+   * - follower, each
+     - 7.97
+     - 0.534, 0.448
+     - 5.76
+     - 0.492, 0.435
+   * - replica
+     - 0.94 (1.57 before)
+     - 0.531, 0.537
+     - 0.35 (0.65 before)
+     - 0.495, 0.498
+
+At tt the pair and each follower draw 0.28 and 0.27 uA and cold under
+2 nA, so their wells move by under 3 mV there. The source is a current, so the
+junction takes its share of the 50 uA and the bias falls until the
+resistor and the junction split it: the pair's well loses 90 mV slow and
+hot and 58 mV fast and hot at 1.71 V. The replica's junction current
+fell, because its hand-written source area and perimeter had been larger
+than Magic's. The pair's threshold now rises hot against the replica's,
+so the stage-1 tail falls from 0.229 to 0.213 V at ss_hot and its margin
+over the saturation voltage from 57.1 to 40.8 mV (38.5 to 30.7 mV at
+ff_hot_lowv). The stage-1 current moves from 4.39 to 4.35 mA at ss_hot,
+and at tt, ss_cold and ff_cold the tail moves by 0.5 mV or less.
+
+The extracted core had the junction current all along. Its devices
+cannot be read by name, so a scratch copy of the oppoint bench that reads
+the core's tail node was run on it at the same commits. It puts the
+pair's well 0.393 V over the tail at ss_hot and 0.386 V at ff_hot_lowv,
+and the tail at 0.200 and 0.190 V, against 0.229 and 0.204 V on the old
+schematic. The extracted well resistor reads 8% under the schematic's at
+ss_cold, where no junction conducts. With that ratio carried to 85 C the
+pair's junction draws about 11 uA at ss_hot and 10 uA at ff_hot_lowv,
+an estimate, more than the schematic's 8.2 and 5.8 uA because the tail
+node's dummy devices and the whole tail diffusion sit in the same well.
+The bias is current-fed, so a larger source loses less of it to the
+junction, which is why the source is 50 uA into 10 kohm and not 25 uA
+into 16 kohm. In a scratch
 run with a 62.5 MHz tone ten times the rated current, the pair's well
 stayed 0.31 to 0.42 V above the tail at tt (0.37 to 0.47 V at ss_hot,
 with the earlier 0.4 V bias) while the tail swung from 5 to 716 mV. The
@@ -1397,7 +1456,7 @@ of 2.6 pF). The table gives the extracted runs that chose the design
    * - the same with 0.5 V wells
      - 0.983, 0.981, 0.967
      - 38.9
-     - no crossover, |T| -0.38 dB at 10 MHz
+     - no crossover, ``|T|`` -0.38 dB at 10 MHz
    * - 32, 50, 78, 2.2 um, 32 fF, 4.3 mA, 17 ohm, 2.6 pF
      - 0.877, 0.738, 0.816
      - 41.4
