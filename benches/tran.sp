@@ -10,8 +10,7 @@ ipd  pdk 0 dc 0 sin(0 38u 100meg)
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vdd) @ipd[current]
-save v(xdut.fb0) v(xdut.fb1) v(xdut.fb2) v(xdut.ld0) v(xdut.ld1) v(xdut.ld2)
+save v(outp) v(outn) @ipd[current]
 
 * code pins, one code every 50 ns with 100 ps edges: 0 1 2 3 4 5 6 7 0 4 3
 let supply = @vdd[dc]

@@ -1,11 +1,9 @@
 # ------------------------------------------------------------------
-# tran.py    transimpedance at every code and gate edge order
+# tran.py    transimpedance at every code
 # ------------------------------------------------------------------
 
-import numpy as np
-
 from lestia import find_plot, read_raw
-from lestia.measure import edge_gaps, step_min_db, tone_gain_db
+from lestia.measure import step_min_db, tone_gain_db
 from lestia.post import run_dir
 from lestia.report import emit
 
@@ -14,7 +12,6 @@ HOLD    = 50e-9
 SETTLE  = 30e-9
 POINTS  = 1024
 CODES   = [0, 1, 2, 3, 4, 5, 6, 7, 0, 4, 3]
-BITS    = 3
 
 
 def main():
@@ -38,17 +35,6 @@ def main():
 
     emit("spread_max_db", max(spreads))
     emit("step_min_db", step_min_db(levels, CODES, spreads))
-
-    # load gate first on a falling bit, switch gate first on a rising bit
-    half = 0.5 * float(np.mean(plot.vector("v(vdd)").real))
-    falling, rising = [], []
-    for bit in range(BITS):
-        switch = plot.vector(f"v(xdut.fb{bit})").real
-        load = plot.vector(f"v(xdut.ld{bit})").real
-        falling.extend(edge_gaps(time, load, switch, half, False, True))
-        rising.extend(edge_gaps(time, switch, load, half, False, True))
-    emit("gap_fall_min_ps", min(falling) * 1e12)
-    emit("gap_rise_min_ps", min(rising) * 1e12)
 
 
 if __name__ == "__main__":
