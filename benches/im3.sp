@@ -29,8 +29,9 @@ alterparam amp1 = $&current1
 alterparam amp2 = $&current2
 reset
 
-* 20 ns to settle, then 40 and 41 periods
-tran 5p 120n 0 5p
+* 20 ns to settle, then 40 and 41 periods. A 10 ps step reads IM3 within
+* 0.1 dB of a 5 ps step at tt and ss_cold; 20 ps is 0.33 dB off at tt.
+tran 10p 120n 0 10p
 write im3.raw
 .endc
 .end
