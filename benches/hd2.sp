@@ -26,8 +26,9 @@ let current = 0.125 / zt
 alterparam amp = $&current
 reset
 
-* 30 ns to settle, then four periods
-tran 5p 40n 0 5p
+* 30 ns to settle, then four periods. A 20 ps step reads the first two
+* mismatch samples within 0.02 dB of a 5 ps step.
+tran 20p 40n 0 20p
 write hd2.raw
 .endc
 .end
