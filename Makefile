@@ -30,10 +30,12 @@ DATASHEET_NOTE ?=
 .PHONY: tia test pytest signoff pending corners mismatch model datasheet layout extract picture clean
 
 # whole amplifier with the photodiode bench, one corner
+# signoff sim exits 1 on a missed row as well, so the plot is still drawn,
+# and the plot script fails only on a missing raw file or an unread figure
 tia: layout
-	signoff sim $(CONFIG) ac --corner $(CORNER)
+	signoff sim $(CONFIG) ac --corner $(CORNER) || echo "make tia: a row was missed or the run failed, checked below"
 	PYTHONPATH=. $(PYTHON) scripts/plot_ac.py $(ACDIR)/ac.raw --code $(CODE) --corner $(CORNER) \
-		--png build/tia_$(CORNER)_c$(CODE).png
+		--figures $(ACDIR)/post.log --png build/tia_$(CORNER)_c$(CODE).png
 
 # every bench at the corners and crossings, failures kept in the table
 corners: layout

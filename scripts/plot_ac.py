@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import argparse
+import math
 from pathlib import Path
 
 import matplotlib
@@ -13,6 +14,29 @@ import matplotlib.pyplot as plt
 from lestia import find_plots, read_raw
 from lestia.measure import MeasureError, db20, flatness_db, value_at
 
+CODES   = range(8)
+FIGURES = ([f"{kind}_c{code}_{unit}" for code in CODES
+            for kind, unit in (("zt", "db"), ("flat", "db"), ("peak", "db"), ("fpeak", "mhz"))]
+           + ["flat_db", "peak_db", "cin_pf"])
+
+
+def read_figures(path: Path) -> dict:
+    """Every figure of the ac post script, or an error naming the first one missing."""
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing; the ac post script did not run")
+    figures = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                pass
+    for name in FIGURES:
+        if name not in figures or not math.isfinite(figures[name]):
+            raise MeasureError(f"figure {name} was not read in {path}")
+    return figures
+
 
 def main():
     parser = argparse.ArgumentParser()
@@ -21,10 +45,13 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--view", default="extracted core", help="what the run simulated, for the labels")
     parser.add_argument("--png", type=Path, required=True)
+    parser.add_argument("--figures", type=Path, help="post.log of the same run, checked for every ac figure")
     args = parser.parse_args()
     if not 0 <= args.code <= 7:
         raise SystemExit(f"code {args.code} is not 0 to 7")
 
+    if not args.raw.is_file():
+        raise SystemExit(f"{args.raw} is missing; the ac run failed")
     plots = find_plots(read_raw(args.raw), "AC Analysis")
     if len(plots) < 8:
         raise MeasureError(f"{args.raw} holds {len(plots)} AC plots, expected 8 or more")
@@ -55,6 +82,12 @@ def main():
     args.png.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.png)
     print(f"plot written to {args.png}")
+
+    # a missed row is reported by signoff above; a figure that was not read fails here
+    if args.figures:
+        figures = read_figures(args.figures)
+        print(f"every ac figure read: flat_db = {figures['flat_db']:.3f}, "
+              f"peak_db = {figures['peak_db']:.3f}")
 
 
 if __name__ == "__main__":
