@@ -16,7 +16,8 @@ set num_threads=1
 set appendwrite
 
 * four runs a code: DM voltage, DM current, CM voltage, CM current;
-* each sweeps densely from 2 GHz, where the input bond wire makes |T| peak
+* each sweeps densely from 2 GHz, where the input bond wire makes |T| peak.
+* The probe sources are switched by alter, so a code needs one reset.
 let code = 0
 while code < 8
   let bit2 = floor(code / 4)
@@ -29,41 +30,39 @@ while code < 8
   alterparam n1 = $&bit1
   alterparam n2 = $&bit2
 
-  alterparam acp = 1
-  alterparam acn = -1
-  alterparam aip = 0
-  alterparam ain = 0
   reset
+
+  alter @vprp[acmag] = 1
+  alter @vprn[acmag] = -1
+  alter @iinp[acmag] = 0
+  alter @iinn[acmag] = 0
   ac dec 20 10k 2g
   write stab.raw
   ac dec 200 2g 15g
   write stab.raw
 
-  alterparam acp = 0
-  alterparam acn = 0
-  alterparam aip = 1
-  alterparam ain = -1
-  reset
+  alter @vprp[acmag] = 0
+  alter @vprn[acmag] = 0
+  alter @iinp[acmag] = 1
+  alter @iinn[acmag] = -1
   ac dec 20 10k 2g
   write stab.raw
   ac dec 200 2g 15g
   write stab.raw
 
-  alterparam acp = 1
-  alterparam acn = 1
-  alterparam aip = 0
-  alterparam ain = 0
-  reset
+  alter @vprp[acmag] = 1
+  alter @vprn[acmag] = 1
+  alter @iinp[acmag] = 0
+  alter @iinn[acmag] = 0
   ac dec 20 10k 2g
   write stab.raw
   ac dec 200 2g 15g
   write stab.raw
 
-  alterparam acp = 0
-  alterparam acn = 0
-  alterparam aip = 1
-  alterparam ain = 1
-  reset
+  alter @vprp[acmag] = 0
+  alter @vprn[acmag] = 0
+  alter @iinp[acmag] = 1
+  alter @iinn[acmag] = 1
   ac dec 20 10k 2g
   write stab.raw
   ac dec 200 2g 15g
