@@ -18,7 +18,8 @@ alter @vc0[pwl] = [ 0 0 50n 0 50.1n $&supply 100n $&supply 100.1n 0 150n 0 150.1
 alter @vc1[pwl] = [ 0 0 100n 0 100.1n $&supply 200n $&supply 200.1n 0 300n 0 300.1n $&supply 400n $&supply 400.1n 0 500n 0 500.1n $&supply ]
 alter @vc2[pwl] = [ 0 0 200n 0 200.1n $&supply 400n $&supply 400.1n 0 450n 0 450.1n $&supply 500n $&supply 500.1n 0 ]
 
-tran 100p 550n 0 100p
+* 200 ps cap: the gate edges, which needed a finer step, are read by the edge bench
+tran 200p 550n 0 200p
 write tran.raw
 .endc
 .end
