@@ -31,16 +31,17 @@ set upper = $&current2
 
 * The windows start where tone levels and HD3 are within 0.01 dB, and IM3 within 0.05 dB, of runs to 400 and 800 ns.
 * Steps of 100 ps read the figures of 20 ps steps within 0.02 dB, and HD2 near -61 dBc within 0.2 dB.
+* Steps of 200 ps read those of 100 ps steps within 0.01 dB at tt.
 
 * one tone, 80 ns to settle, then two periods
 alter @ipda[sin] = [ 0 $single 62.5meg ]
-tran 100p 112n 0 100p
+tran 200p 112n 0 200p
 write lowband1.raw
 
 * two tones, 60 ns to settle, then 11 and 13 periods
 alter @ipda[sin] = [ 0 $lower 55meg ]
 alter @ipdb[sin] = [ 0 $upper 65meg ]
-tran 100p 260n 0 100p
+tran 200p 260n 0 200p
 write lowband2.raw
 .endc
 .end
