@@ -1529,3 +1529,173 @@ The feedback capacitor grew from 22 to 32 fF in note 36, which lowers
 the code-7 bandwidth, and is the first case to try. The tail margins at
 the two hot crossings come from a tail voltage that follows the
 replica's resistor. Both are left for the next revision.
+
+42. Bench run time, second cut
+------------------------------
+
+The clean-clone ``.ci/run`` took 30 min 38 s and 186 CPU minutes on 8
+cores, of which the 20-sample hd2 set took 58, the three im3 runs 27,
+stab 23 and the ``edge_interlock`` fault 22, because that fault reran
+the whole tran bench at every corner for its row. The time was found in
+the benches alone, and no row, limit or gate was changed. Each new deck
+was run once against the old one on the extracted core with the
+circuits of commit 018b12c (whole perimeters, section 34), with
+``signoff sim signoff/tia.toml BENCH --corner CORNER -j 1``. The new
+decks of im3, hd2, stab, tran and lowband were run as scratch copies
+through a copy of that configuration, and hd2 with ``--samples 2``. The times are the user CPU seconds of that command on the
+shared machine, which ran at most two simulations at once, so they
+carry some load. The comparison is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Change
+     - Figure
+     - Old
+     - New
+     - CPU old, new (s)
+   * - im3, tt
+     - step 5 ps to 10 ps
+     - ``im3_dbc`` (dBc)
+     - -53.25
+     - -53.34
+     - 342, 178
+   * - im3, ss_cold
+     - step 5 ps to 10 ps
+     - ``im3_dbc`` (dBc)
+     - -48.46
+     - -48.50
+     - 293, 154
+   * - hd2, tt, samples 1 and 2
+     - step 5 ps to 20 ps
+     - ``hd2_dbc`` (dBc)
+     - -40.397, -40.624
+     - -40.408, -40.634
+     - 171, 67
+   * - stab, tt
+     - probe sources by ``alter``, one reset a code
+     - all 100 figures, ``pm_dm_deg``, ``gm_dm_db`` shown
+     - 60.358, 9.515
+     - 60.358, 9.515
+     - 171, 138
+   * - tran, tt
+     - step cap 100 ps to 200 ps, gate nodes not saved
+     - ``step_min_db`` (dB)
+     - 2.0597
+     - 2.0576
+     - 143, 87
+   * - edge, tt (tran before)
+     - own bench of 33 ns
+     - ``gap_fall_min_ps``, ``gap_rise_min_ps`` (ps)
+     - 176.0, 325.3
+     - 177.6, 325.0
+     - 143, 47
+   * - lowband, tt
+     - step cap 100 ps to 200 ps
+     - ``lb_comp_db`` (dB), ``lb_hd3_dbc``, ``lb_im3_dbc`` (dBc)
+     - 0.01664, -56.42, -49.566
+     - 0.01665, -56.42, -49.568
+     - 74, 48
+
+A 20 ps im3 step read -53.57 dBc at tt, 0.33 dB from the 5 ps run, so
+the step is 10 ps. With the hd2 step at 20 ps, the record is left at
+40 ns, since section 32 set its window from the settling of the second
+harmonic.
+
+The edge bench (``benches/edge.sp``) steps the code pins through the
+tran bench's sequence, 0 1 2 3 4 5 6 7 0 4 3, with 3 ns holds, the same
+100 MHz photocurrent, the 1 kohm pin drivers and the output load. Each
+bit thus rises and falls alone and together with the others, as in the
+tran bench. Every gap of the tran run (four falling and five rising
+edges of bit 0, two and three of bit 1, two and two of bit 2) was read
+again within 1.6 ps. The post script emits the smallest gap of each bit
+in each direction and fails if a bit lacks an edge pair in either one.
+With 2 ns holds the bench took 43 s in place of 47 s, so the 3 ns holds
+were kept. With the ``edge_interlock`` patch applied to a scratch copy
+of the cells, the edge bench read ``gap_fall_min_ps`` of -86.4, -68.2,
+-118.6 and -58.4 ps at tt, ss_cold, ss_hot and ff_cold, so
+``edge_fall`` is missed at every corner, in 157 s of CPU for the four
+corners. ``signoff run signoff/tia.toml --only faults`` was not run.
+
+The other CI benches were not changed. Their CPU times, from the same
+command, are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corners
+     - CPU (s)
+   * - ac
+     - tt, ss_cold, ss_hot, ff_cold
+     - 121
+   * - headroom
+     - tt, ss_cold, ss_hot, ff_cold
+     - 266
+   * - bias_loop
+     - tt
+     - 16
+   * - noise
+     - tt
+     - 18
+   * - idd
+     - tt
+     - 25
+   * - startup
+     - tt
+     - 89
+
+The model bench and the ``tia_core`` configuration were not timed.
+
+The CI run times each bench in eight parallel jobs, where the times
+above read about half of CI's (an im3 run took 540 s in CI against 293
+to 342 s here, a stab corner 345 s against 171 s). The estimate below
+therefore scales each of CI's bench times by the ratio of new to old CPU
+measured here. The tran bench runs at the four corners and again at tt
+for the ``feedback_units`` and ``driver_bits`` faults, about 29 CI
+minutes at the old deck by the same factor of two, and the lowband bench
+at the four corners about 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the CI run
+     - Old (CPU min)
+     - New (CPU min)
+   * - hd2, 20 samples
+     - 58
+     - 23
+   * - im3, three corners
+     - 27
+     - 14
+   * - stab, four corners
+     - 23
+     - 19
+   * - ``edge_interlock`` fault, four corners
+     - 22
+     - 6
+   * - edge bench, four corners
+     - 0
+     - 6
+   * - tran, six runs
+     - 29
+     - 18
+   * - lowband, four corners
+     - 10
+     - 7
+   * - everything else
+     - 17
+     - 17
+   * - total
+     - 186
+     - 110
+
+Summing the times measured here over the runs that CI makes (old 5959 s,
+new 3648 s, without the model bench and the ``tia_core`` configuration)
+and scaling CI's whole 186 minutes by their ratio gives 114 minutes, so
+the estimate is 110 to 115 CPU minutes. With about 7 minutes of work
+that does not run in parallel (the difference between 30.6 minutes and
+186/8), the run should take about 21 minutes on 8 cores and about an
+hour on 2. The estimate holds only as far as CI's load scales every
+bench alike, so it needs the clean-clone run to confirm it.
