@@ -52,6 +52,7 @@ The functions below are provided by `measure.py`. Frequency axes must be positiv
 | `join_sweeps(segments)` | (freq, data) of consecutive AC sweeps as one |
 | `supply_margin(supply, gain_db, step, drop_db)` | supply fall below the first point before the gain drops drop_db |
 | `coherent_spectrum(t, v, t_start, t_stop, n)` | bin frequencies and single-sided amplitudes |
+| `two_tone(t, v, f1, f2, t_start, t_stop, n)` | `TwoTone` of IM3 in dBc and both tone levels peak to peak |
 | `im3_dbc(t, v, f1, f2, t_start, t_stop, n)` | worse IM3 product under the weaker tone |
 | `harmonic_dbc(t, v, f0, order, t_start, t_stop, n)` | harmonic of the given order under the fundamental |
 | `hd2_dbc(t, v, f0, t_start, t_stop, n)` | second harmonic under the fundamental |
