@@ -10,8 +10,7 @@ ipd  pdk 0 dc 0 sin(0 38u 100meg)
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vdd) @ipd[current]
-save v(xdut.fb0) v(xdut.fb1) v(xdut.fb2) v(xdut.ld0) v(xdut.ld1) v(xdut.ld2)
+save v(outp) v(outn) @ipd[current]
 
 * code pins, one code every 50 ns with 100 ps edges: 0 1 2 3 4 5 6 7 0 4 3
 let supply = @vdd[dc]
@@ -19,7 +18,8 @@ alter @vc0[pwl] = [ 0 0 50n 0 50.1n $&supply 100n $&supply 100.1n 0 150n 0 150.1
 alter @vc1[pwl] = [ 0 0 100n 0 100.1n $&supply 200n $&supply 200.1n 0 300n 0 300.1n $&supply 400n $&supply 400.1n 0 500n 0 500.1n $&supply ]
 alter @vc2[pwl] = [ 0 0 200n 0 200.1n $&supply 400n $&supply 400.1n 0 450n 0 450.1n $&supply 500n $&supply 500.1n 0 ]
 
-tran 100p 550n 0 100p
+* 200 ps cap: the gate edges, which needed a finer step, are read by the edge bench
+tran 200p 550n 0 200p
 write tran.raw
 .endc
 .end

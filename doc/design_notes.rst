@@ -1217,7 +1217,18 @@ fingers over 256 ohm. The ratio of 1:53 gives 4.2 to 4.4 mA, because the
 tail runs at a VDS of 0.18 V against the diode's 0.7 V and reads about
 12% under its ratio. The replica keeps its resistor tail, 15 units in
 series, which carries the replica current and the replica's well bias
-current and puts the main tail at 0.17 to 0.23 V.
+current and puts the main tail at 0.17 to 0.21 V (oppoint bench, four
+corners and ff_hot_lowv, schematic and extracted core).
+
+The reference leg's 256 ohm is not scaled to the tail's 6.4 ohm, which
+at 1:53 would want 341 ohm. A scratch run of the oppoint bench on the
+schematic with 341 ohm (two units in series with three pairs of units in
+parallel) raised the stage-1 current from 4.18 to 4.35 mA to 4.64 to
+4.74 mA at the four corners and cut the tail's margin over its
+saturation voltage by 10 to 14 mV, to 26.5 mV at ss_hot. The ratio was
+set by measurement with the 256 ohm leg, and bringing the current back
+with matched degeneration would need a ratio near 1:57, which whole 4 um
+fingers do not give, so the leg stays at 256 ohm.
 
 The source needs more voltage than the resistor did, and the stack slow
 and cold has none to give, so the input pair, the replica and the two
@@ -1273,28 +1284,76 @@ operating point.
 Slow and cold the supply of 1.71 V is the tail at 0.21 V, the pair's
 gate-source voltage of 0.63 V, the follower's 0.60 V and a stage-2 load
 drop of 0.274 V (0.253 V with the resistor tail). Every tail and mirror
-keeps at least 50 mV at the four corners (``sat_min_mv`` of the oppoint
-bench, 55.9 mV at tt, the stage-1 tail). At the two-tone crest the tail
+keeps at least 50 mV at tt, ss_cold and ff_cold (``sat_min_mv`` of the
+oppoint bench, 55.5 mV at tt, the stage-1 tail). At ss_hot the stage-1
+tail keeps 40.8 mV once the wells' junction current is modelled (below). At the two-tone crest the tail
 keeps 49 mV slow and cold and 17 mV slow and hot, so its impedance falls
 in the troughs of the hot crest. In the low band the tail swung by
 about 63 mV at the 62.5 MHz crest at tt in a scratch run with the 0.4 V
 wells, more than its margin, so it reaches triode in its troughs, which
 the compression figure (under 0.03 dB) does not show.
 
-The junction current of the forward-biased wells was read from the
-oppoint bench. The replica's well draws 1.57 uA at ss_hot (85 C), which
-lowers its bias by 16 mV. The model gives no junction current for the
-pair's and the followers' instances (under 1 pA), while a single
-device of the replica's size does conduct; a scratch deck showed the
-same for a 320 um device with one or 64 fingers, so the wide devices'
-junction current is missing from the model. Scaled by source area from
-the replica, the pair's well would draw tens of uA at 0.5 V and 85 C.
-The bias is current-fed, so the junction then takes part of the 50 uA
-and the bias falls, by an estimated 30 to 50 mV for the pair, until the
-junction current is about a tenth of the source. That is why the source
-is 50 uA into 10 kohm and not 25 uA into 16 kohm, which would have lost
-about 0.1 V. A lower bias hot raises the pair's threshold against the
-replica's by about 8 mV, which comes off the tail's 57 mV. In a scratch
+The schematic's multi-finger devices carried hand-written perimeters far
+shorter than their diffusion, and the model then gave the pair's and the
+followers' wells no junction current, which an earlier revision of this
+note took for a limit of the model. Every multi-finger device now has
+the area and perimeter that Magic extracts, 0.145 um times the width of
+area and the width plus 0.29 um a finger of perimeter on each side. The
+junction currents below come from ``signoff sim benches/design.toml
+oppoint --corner tt,ss_cold,ss_hot,ff_cold,ff_hot_lowv --schematic`` at
+commit bba74a3 (after) and bb489e0 (before). Each is the 50 uA source
+less its 10 kohm resistor's share, and each bias is the well over the
+device's source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Well
+     - ss_hot junction (uA)
+     - ss_hot bias before, after (V)
+     - ff_hot_lowv junction (uA)
+     - ff_hot_lowv bias before, after (V)
+   * - input pair
+     - 8.17
+     - 0.548, 0.458
+     - 5.77
+     - 0.502, 0.444
+   * - follower, each
+     - 7.97
+     - 0.534, 0.448
+     - 5.76
+     - 0.492, 0.435
+   * - replica
+     - 0.94 (1.57 before)
+     - 0.531, 0.537
+     - 0.35 (0.65 before)
+     - 0.495, 0.498
+
+At tt the pair and each follower draw 0.28 and 0.27 uA and cold under
+2 nA, so their wells move by under 3 mV there. The source is a current, so the
+junction takes its share of the 50 uA and the bias falls until the
+resistor and the junction split it: the pair's well loses 90 mV slow and
+hot and 58 mV fast and hot at 1.71 V. The replica's junction current
+fell, because its hand-written source area and perimeter had been larger
+than Magic's. The pair's threshold now rises hot against the replica's,
+so the stage-1 tail falls from 0.229 to 0.213 V at ss_hot and its margin
+over the saturation voltage from 57.1 to 40.8 mV (38.5 to 30.7 mV at
+ff_hot_lowv). The stage-1 current moves from 4.39 to 4.35 mA at ss_hot,
+and at tt, ss_cold and ff_cold the tail moves by 0.5 mV or less.
+
+The extracted core had the junction current all along. Its devices
+cannot be read by name, so a scratch copy of the oppoint bench that reads
+the core's tail node was run on it at the same commits. It puts the
+pair's well 0.393 V over the tail at ss_hot and 0.386 V at ff_hot_lowv,
+and the tail at 0.200 and 0.190 V, against 0.229 and 0.204 V on the old
+schematic. The extracted well resistor reads 8% under the schematic's at
+ss_cold, where no junction conducts. With that ratio carried to 85 C the
+pair's junction draws about 11 uA at ss_hot and 10 uA at ff_hot_lowv,
+an estimate, more than the schematic's 8.2 and 5.8 uA because the tail
+node's dummy devices and the whole tail diffusion sit in the same well.
+The bias is current-fed, so a larger source loses less of it to the
+junction, which is why the source is 50 uA into 10 kohm and not 25 uA
+into 16 kohm. In a scratch
 run with a 62.5 MHz tone ten times the rated current, the pair's well
 stayed 0.31 to 0.42 V above the tail at tt (0.37 to 0.47 V at ss_hot,
 with the earlier 0.4 V bias) while the tail swung from 5 to 716 mV. The
@@ -1397,7 +1456,7 @@ of 2.6 pF). The table gives the extracted runs that chose the design
    * - the same with 0.5 V wells
      - 0.983, 0.981, 0.967
      - 38.9
-     - no crossover, |T| -0.38 dB at 10 MHz
+     - no crossover, ``|T|`` -0.38 dB at 10 MHz
    * - 32, 50, 78, 2.2 um, 32 fF, 4.3 mA, 17 ohm, 2.6 pF
      - 0.877, 0.738, 0.816
      - 41.4
@@ -2233,6 +2292,176 @@ to output should stay near 44 fF at ff_hot_lowv. Branches that add
 27 fF when off (F32) would leave no room for the fixed capacitor
 (51.9 - 35 + 27 = 43.9 fF), so their off capacitance bounds the design
 as well.
+
+42. Bench run time, second cut
+------------------------------
+
+The clean-clone ``.ci/run`` took 30 min 38 s and 186 CPU minutes on 8
+cores, of which the 20-sample hd2 set took 58, the three im3 runs 27,
+stab 23 and the ``edge_interlock`` fault 22, because that fault reran
+the whole tran bench at every corner for its row. The time was found in
+the benches alone, and no row, limit or gate was changed. Each new deck
+was run once against the old one on the extracted core with the
+circuits of commit 018b12c (whole perimeters, section 34), with
+``signoff sim signoff/tia.toml BENCH --corner CORNER -j 1``. The new
+decks of im3, hd2, stab, tran and lowband were run as scratch copies
+through a copy of that configuration, and hd2 with ``--samples 2``. The times are the user CPU seconds of that command on the
+shared machine, which ran at most two simulations at once, so they
+carry some load. The comparison is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Change
+     - Figure
+     - Old
+     - New
+     - CPU old, new (s)
+   * - im3, tt
+     - step 5 ps to 10 ps
+     - ``im3_dbc`` (dBc)
+     - -53.25
+     - -53.34
+     - 342, 178
+   * - im3, ss_cold
+     - step 5 ps to 10 ps
+     - ``im3_dbc`` (dBc)
+     - -48.46
+     - -48.50
+     - 293, 154
+   * - hd2, tt, samples 1 and 2
+     - step 5 ps to 20 ps
+     - ``hd2_dbc`` (dBc)
+     - -40.397, -40.624
+     - -40.408, -40.634
+     - 171, 67
+   * - stab, tt
+     - probe sources by ``alter``, one reset a code
+     - all 100 figures, ``pm_dm_deg``, ``gm_dm_db`` shown
+     - 60.358, 9.515
+     - 60.358, 9.515
+     - 171, 138
+   * - tran, tt
+     - step cap 100 ps to 200 ps, gate nodes not saved
+     - ``step_min_db`` (dB)
+     - 2.0597
+     - 2.0576
+     - 143, 87
+   * - edge, tt (tran before)
+     - own bench of 33 ns
+     - ``gap_fall_min_ps``, ``gap_rise_min_ps`` (ps)
+     - 176.0, 325.3
+     - 177.6, 325.0
+     - 143, 47
+   * - lowband, tt
+     - step cap 100 ps to 200 ps
+     - ``lb_comp_db`` (dB), ``lb_hd3_dbc``, ``lb_im3_dbc`` (dBc)
+     - 0.01664, -56.42, -49.566
+     - 0.01665, -56.42, -49.568
+     - 74, 48
+
+A 20 ps im3 step read -53.57 dBc at tt, 0.33 dB from the 5 ps run, so
+the step is 10 ps. With the hd2 step at 20 ps, the record is left at
+40 ns, since section 32 set its window from the settling of the second
+harmonic.
+
+The edge bench (``benches/edge.sp``) steps the code pins through the
+tran bench's sequence, 0 1 2 3 4 5 6 7 0 4 3, with 3 ns holds, the same
+100 MHz photocurrent, the 1 kohm pin drivers and the output load. Each
+bit thus rises and falls alone and together with the others, as in the
+tran bench. Every gap of the tran run (four falling and five rising
+edges of bit 0, two and three of bit 1, two and two of bit 2) was read
+again within 1.6 ps. The post script emits the smallest gap of each bit
+in each direction and fails if a bit lacks an edge pair in either one.
+With 2 ns holds the bench took 43 s in place of 47 s, so the 3 ns holds
+were kept. With the ``edge_interlock`` patch applied to a scratch copy
+of the cells, the edge bench read ``gap_fall_min_ps`` of -86.4, -68.2,
+-118.6 and -58.4 ps at tt, ss_cold, ss_hot and ff_cold, so
+``edge_fall`` is missed at every corner, in 157 s of CPU for the four
+corners. ``signoff run signoff/tia.toml --only faults`` was not run.
+
+The other CI benches were not changed. Their CPU times, from the same
+command, are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corners
+     - CPU (s)
+   * - ac
+     - tt, ss_cold, ss_hot, ff_cold
+     - 121
+   * - headroom
+     - tt, ss_cold, ss_hot, ff_cold
+     - 266
+   * - bias_loop
+     - tt
+     - 16
+   * - noise
+     - tt
+     - 18
+   * - idd
+     - tt
+     - 25
+   * - startup
+     - tt
+     - 89
+
+The model bench and the ``tia_core`` configuration were not timed.
+
+The CI run times each bench in eight parallel jobs, where the times
+above read about half of CI's (an im3 run took 540 s in CI against 293
+to 342 s here, a stab corner 345 s against 171 s). The estimate below
+therefore scales each of CI's bench times by the ratio of new to old CPU
+measured here. The tran bench runs at the four corners and again at tt
+for the ``feedback_units`` and ``driver_bits`` faults, about 29 CI
+minutes at the old deck by the same factor of two, and the lowband bench
+at the four corners about 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the CI run
+     - Old (CPU min)
+     - New (CPU min)
+   * - hd2, 20 samples
+     - 58
+     - 23
+   * - im3, three corners
+     - 27
+     - 14
+   * - stab, four corners
+     - 23
+     - 19
+   * - ``edge_interlock`` fault, four corners
+     - 22
+     - 6
+   * - edge bench, four corners
+     - 0
+     - 6
+   * - tran, six runs
+     - 29
+     - 18
+   * - lowband, four corners
+     - 10
+     - 7
+   * - everything else
+     - 17
+     - 17
+   * - total
+     - 186
+     - 110
+
+Summing the times measured here over the runs that CI makes (old 5959 s,
+new 3648 s, without the model bench and the ``tia_core`` configuration)
+and scaling CI's whole 186 minutes by their ratio gives 114 minutes, so
+the estimate is 110 to 115 CPU minutes. With about 7 minutes of work
+that does not run in parallel (the difference between 30.6 minutes and
+186/8), the run should take about 21 minutes on 8 cores and about an
+hour on 2. The estimate holds only as far as CI's load scales every
+bench alike, so it needs the clean-clone run to confirm it.
 
 43. Drawing the feedback units
 ------------------------------
