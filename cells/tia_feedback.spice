@@ -6,8 +6,8 @@
 * feedback resistor, 1.43 kohm
 xrf  a b vss sky130_fd_pr__res_high_po w=1.41 l=5.08
 
-* feedback capacitor, 23 fF
-xcf  a b sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4                                                   $ 32 fF less what the seven off units leave across a and b, so code 7 keeps about 45 fF
+* feedback capacitor, about 10 fF
+xcf  a b sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0                                                   $ the off units and their wiring add about 30 fF when drawn; 3.4 um left code 7 1.14 dB down at 870 MHz slow and hot
 
 * units, 670 ohm each at tt, one instance each for matching
 * Poly carries 70 % of a unit, so the zero of each unit follows the code at
