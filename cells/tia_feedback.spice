@@ -7,7 +7,7 @@
 xrf  a b vss sky130_fd_pr__res_high_po w=1.41 l=5.08
 
 * feedback capacitor, about 10 fF
-xcf  a b sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0                                                   $ the off units and their wiring add about 30 fF when drawn; 3.4 um left code 7 1.14 dB down at 870 MHz slow and hot
+xcf  a b sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2                                                   $ the off units and their wiring add about 30 fF when drawn; 3.4 um left code 7 1.14 dB down at 870 MHz slow and hot, 2.0 um 0.75 dB up slow and cold
 
 * units, 670 ohm each at tt, one instance each for matching
 * Poly carries 70 % of a unit, so the zero of each unit follows the code at
