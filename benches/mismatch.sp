@@ -55,7 +55,9 @@ let zt = mag(v(outp) - v(outn))
 let current = 0.125 / zt[3]
 alterparam amp = $&current
 reset
-tran 5p 120n 0 5p
+
+* the record of the hd2 bench: 30 ns to settle, then four periods at a 20 ps step
+tran 20p 40n 0 20p
 write mismatch.raw
 .endc
 .end

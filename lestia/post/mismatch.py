@@ -9,8 +9,8 @@ from lestia.report import emit
 
 F_ZT    = 100e6
 F0      = 400e6
-T_START = 20e-9
-T_STOP  = 120e-9
+T_START = 30e-9
+T_STOP  = 40e-9
 POINTS  = 4096
 
 
