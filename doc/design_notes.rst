@@ -2291,7 +2291,7 @@ branches of the damping rework are known. The code-7 total from input
 to output should stay near 44 fF at ff_hot_lowv. Branches that add
 27 fF when off (F32) would leave no room for the fixed capacitor
 (51.9 - 35 + 27 = 43.9 fF), so their off capacitance bounds the design
-as well.
+as well. Note 44 sets it on the drawn units.
 
 42. Bench run time, second cut
 ------------------------------
@@ -2597,3 +2597,87 @@ its side, in parallel with the unit capacitors, 40.4 to 40.8 fF goes to
 vdd and 29.2 to 29.3 fF to the substrate. Which shapes carry the vdd and
 substrate parts was not separated. Of each x node, 6.4 to 10.1 fF goes
 to its output and 0.9 to 2.0 fF to the substrate.
+
+44. The fixed feedback capacitor on the drawn units
+---------------------------------------------------
+
+The drawn core of note 43 carried about 20 fF more from each input to
+its output than the schematic (the off switches' drain strips and the
+unit wiring), so with the 3.4 um capacitor code 7 fell 1.14 dB at 870
+MHz at ss_hot. Each lower code is now damped by its own units, so the
+fixed capacitor serves code 7 alone, and it was trimmed on the extracted
+core. The table gives the change of code 7 from 100 to 870 MHz, and the
+worst flatness of any code with that code, from ``signoff sim
+signoff/tia.toml ac`` at the four corners and ``signoff sim
+benches/design.toml ac`` at the crossings (extracted core, commits
+fa0ef6d, ca2cf39 and b6d99a9).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 3.4 um: code 7, worst (dB)
+     - 2.0 um: code 7, worst (dB)
+     - 2.2 um: code 7, worst (dB)
+   * - tt
+     - -0.36, 0.36 (7)
+     - +0.65, 0.65 (7)
+     - +0.53, 0.53 (7)
+   * - ss_cold
+     - -0.52, 0.52 (7)
+     - +0.75, 0.75 (7)
+     - +0.60, 0.60 (7)
+   * - ss_hot
+     - -1.14, 1.14 (7)
+     - +0.16, 0.46 (5)
+     - -0.05, 0.40 (5)
+   * - ff_cold
+     - -0.23, 0.23 (7)
+     - +0.45, 0.45 (7)
+     - +0.37, 0.37 (7)
+   * - ff_hot_lowv
+     - not run
+     - -0.60, 0.60 (7)
+     - -0.70, 0.70 (7)
+   * - ff_reshigh_cold
+     - not run
+     - +0.54, 0.83 (3)
+     - +0.39, 0.84 (3)
+   * - ss_reslow_hot
+     - not run
+     - +0.09, 0.72 (5)
+     - +0.01, 0.71 (5)
+
+Code 7 turns from a droop into a rise slow and cold as the capacitor
+shrinks, while fast and hot at 1.71 V, where its forward gain is lowest
+(note 41), it still droops. The 2.2 um capacitor (about 10 fF) sets the
+two ends near 0.6 and 0.7 dB. The largest rise above the band is then
+2.09 dB (ss_cold), and every code and corner keeps 0.2 dB of flatness
+margin. The code-7 droop at ff_hot_lowv that note 41 traced to the
+forward gain is mended by the same trim, because the 32 fF that had set
+the code-7 band edge low there was chosen for the lower codes' rise
+(note 36), which the units now hold.
+
+With 2.0 um the sign-off run gave 52.0 degrees of differential margin
+at ss_cold, against 56.4 degrees with 32 fF (``signoff run
+signoff/tia.toml``, commit ca2cf39 with the branches of notes 40 to 43
+merged), and IM3 at code 7 of -46.4 dBc at ss_hot, against -47.2 dBc.
+
+IM3 at codes 5 and 6 was read from scratch copies of the im3 deck at
+those codes (the deck of commit bb489e0, 5 ps step), at tt on the
+extracted core: -35.86 and -42.13 dBc before the change (commit
+bb489e0), and -36.86 and -42.69 dBc after it (commit ca2cf39, 2.0 um).
+The damping leaves the lower-code intermodulation where it was (design
+review, F33 and F34).
+
+The planted fault ``edge_interlock`` ties the interlock input of the
+bit-2 switch-gate NOR to ground. With the old 2.4 um switches it made
+the switch gate lead its load gate by 86 ps at tt. The bit-2 bus now
+drives eight 8 um switch gates, against 2.4 um before, so its own edge
+is slow enough that the switch still turns on 59 to 174 ps after its
+load device without the interlock (edge bench, the four corners,
+commit ca2cf39), and the ``edge_fall`` row no longer catches the slip.
+The fault stays in and is listed as a miss in ``signoff/pending``. The
+same slip on bit 0, whose bus drives one unit, makes its switch lead by
+86 to 205 ps at every corner, and it is planted as well
+(``edge_interlock_bit0``).
