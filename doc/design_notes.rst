@@ -2379,7 +2379,13 @@ were kept. With the ``edge_interlock`` patch applied to a scratch copy
 of the cells, the edge bench read ``gap_fall_min_ps`` of -86.4, -68.2,
 -118.6 and -58.4 ps at tt, ss_cold, ss_hot and ff_cold, so
 ``edge_fall`` is missed at every corner, in 157 s of CPU for the four
-corners. ``signoff run signoff/tia.toml --only faults`` was not run.
+corners. ``signoff run signoff/tia.toml --only faults -j 2`` was started
+and stopped for time after 61 minutes on the loaded machine. By then
+``feedback_units`` and ``load_bus_order`` had been caught, and its clean
+run had passed the edge bench at the four corners (``gap_fall_min_ps``
+138.2 to 261.9 ps), but ``driver_bits`` and ``edge_interlock`` had not
+been run. On the damped feedback units the bit-2 slip is no longer
+caught (note 44).
 
 The other CI benches were not changed. Their CPU times, from the same
 command, are given below.
