@@ -1528,7 +1528,8 @@ The cause of the code-7 droop at ff_hot_lowv was not isolated by a run.
 The feedback capacitor grew from 22 to 32 fF in note 36, which lowers
 the code-7 bandwidth, and is the first case to try. The tail margins at
 the two hot crossings come from a tail voltage that follows the
-replica's resistor. Both are left for the next revision.
+replica's resistor. Both are left for the next revision. Note 41 later
+isolates the droop, and note 44 mends it.
 
 39. Damping of the lower codes: mechanism
 -----------------------------------------

@@ -361,7 +361,97 @@ extracted, over the four sign-off corners (README, section 3).
      - Loss at the input-pair gates instead.
      - ``flatness`` row: 0.936 dB worst (tt). Met.
 
-4. Commands
+4. Findings on the current-source tail and the damping plan
+============================================================
+
+The landed current-source tail was reviewed from a clean-clone CI run,
+``make corners`` and scratch runs (F26 to F29), and the plan for the
+damping of every code and the linearity of the lower codes was reviewed
+by hand (F30 to F34). The table below keeps each finding, its severity,
+the fix and the run that covers it. Unless a row says otherwise, the
+result is from ``make corners`` at commit 7299023 (``doc/corners.rst``),
+with the core extracted, over the four sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test and result
+   * - F26 The lower codes underdamped above the band
+     - Code 3 rose 5.26 dB at tt, 6.68 dB at ff_cold and 8.2 dB at
+       ff_reshigh_cold, and the flatness was 0.936 dB at tt.
+     - high
+     - Each feedback unit is a poly resistor with its own capacitor, in
+       series with a switch that carries about 30% of it (notes 39, 40
+       and 44).
+     - ``peaking`` row: 2.09 dB worst (ss_cold). Met. ``flatness`` row:
+       0.60 dB worst (ss_cold), 0.2 dB of margin kept. ff_reshigh_cold rises
+       0.39 dB and its flatness is 0.84 dB.
+   * - F27 The code-7 band edge sags hot
+     - ff_hot_lowv, code 7 fell 1.21 dB at 870 MHz.
+     - high
+     - Cause measured: the forward gain is lowest at ff and hot, and the
+       32 fF chosen for the lower codes set the band edge. The fixed
+       capacitor is now about 10 fF (notes 41 and 44).
+     - ac at ff_hot_lowv: code 7 falls 0.70 dB. Met within 1 dB.
+   * - F28 Short perimeters drop the wells' junction current
+     - The wide devices drew no body current on the schematic.
+     - medium
+     - Whole perimeters on every multi-finger device and ``xm12`` (note
+       34).
+     - oppoint bench, schematic: the pair's well draws 8.17 uA at ss_hot
+       and 5.77 uA at ff_hot_lowv, and the stage-1 tail keeps 40.8 mV
+       over its saturation voltage at ss_hot, under the 50 mV aim
+       (listed in ``signoff/pending``).
+   * - F29 CI at its time limit
+     - 30 min 38 s and 186 CPU minutes on 8 cores.
+     - medium
+     - Shorter steps and records in the im3, hd2, tran and lowband
+       benches, one reset a code in stab, and an edge bench of its own
+       for the gate-order rows and their fault (note 42).
+     - Clean-clone ``.ci/run``: @CITIME@.
+   * - F30 A capacitor switched with each unit tracks only at tt
+     - A switch-only unit is 1.7 times stronger at ff_cold and 1.3 times
+       weaker at ss_cold than at tt.
+     - high
+     - Poly carries about 70% of each unit, so the unit's zero moves
+       little with the corner.
+     - ac at ff_cold and ss_hot, every code: 1.51 and 0.63 dB
+       of rise, 0.37 and 0.40 dB of flatness. Met.
+   * - F31 The stage-2 bypass zero lifts the gain at the peaks
+     - Code 3 at tt: 1.6 pF took 0.8 dB off the rise and added 0.1 dB of
+       flatness.
+     - medium
+     - A(f) measured at codes 0, 3, 6 and 7 with 3.2 and 1.6 pF (note
+       39). The bypass is 0.8 pF, its zero near 8 GHz, and the unit
+       capacitors hold the slow and hot droop it had cured.
+     - Note 39 and note 40, attempt table.
+   * - F32 Off branches add capacitance to code 7
+     - A branch of about 27 fF off would deepen the code-7 droop hot.
+     - medium
+     - The fixed capacitor was trimmed on the extracted core against
+       the 20 fF that the drawn off units add (note 44).
+     - ac at ff_hot_lowv: code 7 falls 0.70 dB. Met within 1 dB.
+   * - F33 The feedback switch as one cause of lower-code IM3
+     - Code 6 at tt, the switch alone at least about -40 dBc.
+     - medium
+     - The switch now carries about 30% of each unit and sits on the
+       input side. The lower-code linearity itself is the next revision.
+     - im3 at codes 5 and 6, tt, scratch runs: -35.86 and -42.13 dBc
+       before, -36.86 and -42.69 dBc after (note 44). Codes 4 to 6 at
+       the slow corners not run yet.
+   * - F34 Switched degeneration modulated by the tail
+     - Code 5, a triode array between the sources moves 5 to 7% a tone.
+     - medium
+     - No switched stage-1 degeneration is used.
+     - Nothing to run in this revision. The im3 rows at codes 4 to 6
+       of the next revision cover any degeneration it adds.
+
+5. Commands
 ===========
 
 The results above come from the commands below, run from the project

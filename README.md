@@ -54,59 +54,59 @@ The top-level subcircuit `tia` has the pins below.
 
 ## 3. Electrical characteristics
 
-The figures below are the specification's rows and the project's rows over the four sign-off corners, from the clean-clone run of `.ci/run` at commit 1607d4f (`signoff run signoff/tia.toml`, `build/signoff/tia/spec/table.md`). Every figure is from the extracted core, with the other blocks from their schematics, except the model row, which compares the model with that amplifier, and the HD2 row, which is the CI run's 20 mismatch samples on the schematic. `doc/corners.rst` gives every bench at the corners and crossings, and `doc/datasheet.rst` gives minimum, typical and maximum of each row and the error budget of the transimpedance.
+The figures below are the specification's rows and the project's rows over the four sign-off corners, from the clean-clone run of `.ci/run` at commit e729797 (`signoff run signoff/tia.toml`, `build/signoff/tia/spec/table.md`). Every figure is from the extracted core, with the other blocks from their schematics, except the model row, which compares the model with that amplifier, and the HD2 row, which is the CI run's 20 mismatch samples on the schematic. `doc/corners.rst` gives every bench at the corners and crossings, and `doc/datasheet.rst` gives minimum, typical and maximum of each row and the error budget of the transimpedance.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| transimpedance at 100 MHz, code 7 | at least 60 | 60.99 | dBohm | ff_cold | met, extracted |
-| transimpedance at 100 MHz, code 0 | at most 42 | 40.61 | dBohm | ss_cold | met, extracted |
-| flatness 47 to 870 MHz, every code | at most 1 | 0.936 | dB | tt | met, extracted |
-| differential phase margin, worst code | at least 45 | 56.4 | deg | ss_cold | met, extracted |
+| transimpedance at 100 MHz, code 7 | at least 60 | 61.00 | dBohm | ff_cold | met, extracted |
+| transimpedance at 100 MHz, code 0 | at most 42 | 37.44 | dBohm | ss_cold | met, extracted |
+| flatness 47 to 870 MHz, every code | at most 1 | 0.598 | dB | ss_cold | met, extracted |
+| differential phase margin, worst code | at least 45 | 52.7 | deg | ss_cold | met, extracted |
 | common-mode phase margin, worst code | at least 45 | 76.5 | deg | ff_cold | met, extracted |
-| input-referred noise at 500 MHz, code 7 | at most 10 | 7.73 | pA/rtHz | ss_hot | met, extracted |
-| IM3, 400 and 410 MHz tones of 0.25 Vpp each | at most -45 | -47.2 | dBc | ss_hot | met, extracted |
+| input-referred noise at 500 MHz, code 7 | at most 10 | 7.77 | pA/rtHz | ss_hot | met, extracted |
+| IM3, 400 and 410 MHz tones of 0.25 Vpp each | at most -45 | -46.4 | dBc | ss_hot | met, extracted |
 | supply current | at most 25 | 21.3 | mA | tt | met, extracted |
-| Verilog-A model against transistors at 500 MHz, worst code | at most 0.5 | 0.133 | dB | tt | met, model against extracted |
-| smallest step between codes, transient, tt | at least 0.5 | 2.06 | dB | tt | met, extracted |
-| smallest step between codes, transient | at least 0.5 | 1.60 | dB | ss_cold | met, extracted |
-| power-up settling | at most 200 | 80.7 | us | ss_hot | met, extracted |
+| Verilog-A model against transistors at 500 MHz, worst code | at most 0.5 | 0.147 | dB | tt | met, model against extracted |
+| smallest step between codes, transient, tt | at least 0.5 | 2.08 | dB | tt | met, extracted |
+| smallest step between codes, transient | at least 0.5 | 1.77 | dB | ss_cold | met, extracted |
+| power-up settling | at most 200 | 80.3 | us | ss_hot | met, extracted |
 | supply margin of the 10 MHz loop gain | at least 50 | 65.0 | mV | ss_cold | met, extracted |
-| HD2, 20 mismatch samples (stretch) | at most -50 | -40.1 | dBc | tt | missed, schematic |
-| noise at tt (stretch) | at most 7 | 6.91 | pA/rtHz | tt | met, extracted |
-| differential gain margin, worst code (project) | at least 6 | 9.52 | dB | tt | met, extracted |
-| common-mode gain margin, worst code (project) | at least 10 | 16.3 | dB | ss_hot | met, extracted |
-| rise over the 100 MHz value from 870 MHz to 6 GHz, every code (project) | at most 3 | 6.68 | dB | ff_cold | missed, extracted |
+| HD2, 20 mismatch samples (stretch) | at most -50 | -39.2 | dBc | tt | missed, schematic |
+| noise at tt (stretch) | at most 7 | 6.94 | pA/rtHz | tt | met, extracted |
+| differential gain margin, worst code (project) | at least 6 | 8.94 | dB | ss_cold | met, extracted |
+| common-mode gain margin, worst code (project) | at least 10 | 16.5 | dB | ss_hot | met, extracted |
+| rise over the 100 MHz value from 870 MHz to 6 GHz, every code (project) | at most 3 | 2.09 | dB | ss_cold | met, extracted |
 | bias replica loop phase margin (project) | at least 45 | 63.7 | deg | ff_cold | met |
 | low-band compression, 62.5 MHz at 0.25 Vpp (project) | at most 0.2 | 0.024 | dB | ss_hot | met, extracted |
-| low-band HD3, 62.5 MHz (project) | at most -45 | -53.2 | dBc | ss_hot | met, extracted |
-| low-band IM3, 55 and 65 MHz (project) | at most -45 | -47.9 | dBc | ss_hot | met, extracted |
+| low-band HD3, 62.5 MHz (project) | at most -45 | -52.9 | dBc | ss_hot | met, extracted |
+| low-band IM3, 55 and 65 MHz (project) | at most -45 | -47.8 | dBc | ss_hot | met, extracted |
 | input-pair oxide during a 1 V/ms bias ramp, supply off (project) | at most 1.8 | 0.017 | V | ss_hot | met, extracted |
-| load gate ahead of switch gate, falling bit (project) | at least 50 | 139 | ps | ff_cold | met, extracted |
-| switch gate ahead of load gate, rising bit (project) | at least 50 | 265 | ps | ff_cold | met, extracted |
-| output common mode less `vcm` (project) | within 10 | -2.40 | mV | ss_hot | met, extracted |
-| `vcm` within 25 mV of 0.763, 0.840, 0.804, 0.725 V (project, one row a corner) | window | 0.763, 0.840, 0.804, 0.725 | V | each corner | met |
-| `cmctl` distance from either rail (project) | at least 100 | 847 | mV | ss_cold | met, extracted |
+| load gate ahead of switch gate, falling bit (project) | at least 50 | 174 | ps | ff_cold | met, extracted |
+| switch gate ahead of load gate, rising bit (project) | at least 50 | 291 | ps | ff_cold | met, extracted |
+| output common mode less `vcm` (project) | within 10 | -2.54 | mV | ss_hot | met, extracted |
+| `vcm` within 25 mV of 0.763, 0.840, 0.804, 0.725 V (project, one row a corner) | window | 0.763, 0.840, 0.803, 0.725 | V | each corner | met |
+| `cmctl` distance from either rail (project) | at least 100 | 846 | mV | ss_hot | met, extracted |
 | return from the high common-mode state, a supply dip and a bias step (project) | at most 200 | 106.8 | us | ss_hot | met, extracted |
 
 The transimpedance at 100 MHz of each code at tt, from the ac bench of the same run, is given below.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| dBohm | 32.8 | 35.2 | 37.3 | 40.2 | 42.3 | 46.4 | 51.6 | 62.5 |
+| dBohm | 32.8 | 35.2 | 37.3 | 40.2 | 42.3 | 46.4 | 51.6 | 62.6 |
 
 ![Transimpedance at tt, every code](doc/response_tt.png)
 
 The plot is written by `scripts/plot_ac.py` from the ac bench at tt (`make tia CORNER=tt CODE=7` writes the same plot into `build/`).
 
-One project row is missed and stands in `signoff/pending`: codes 0 to 6 rise 2 to 6.7 dB above their 100 MHz value between 2 and 3.3 GHz, where the closed-loop input impedance, inductive because the forward gain falls, resonates with the photodiode and input capacitance. No attempt has been made on it yet. The flatness row is met with 0.064 dB to spare at tt. At the crossings of `make corners` (`doc/corners.rst`) IM3 is met, and the misses are listed under `crossings` and `reference_current` in `signoff/pending`: at ff_hot_lowv code 7 droops 1.21 dB at 870 MHz and code 0 has no loop crossover, the low-band IM3 misses at ss_reslow_hot and ff_hot_lowv, and the stage-1 tail keeps less than 50 mV over its saturation voltage there. The single-ended HD2 stretch row is missed by about 10 dB, against about 24 dB with the resistor tail, and the balanced drive of `hd2_balanced` in `doc/corners.rst` shows what the circuit's own asymmetry leaves.
+Every row is met at the four sign-off corners. No code rises more than 2.09 dB above its 100 MHz value from 870 MHz to 6 GHz, and the flatness keeps 0.40 dB to spare. The response of every code at tt and ff_cold up to 6.5 GHz is drawn in `doc/datasheet.rst`, section 7. At the crossings of `make corners` (`doc/corners.rst`) the flatness and IM3 are met, and code 7 falls 0.70 dB at 870 MHz at ff_hot_lowv. The misses there are listed under `crossings` and `reference_current` in `signoff/pending`: at ff_hot_lowv code 0 has no loop crossover, the low-band IM3 misses at ss_reslow_hot and ff_hot_lowv, and the stage-1 tail keeps less than 50 mV over its saturation voltage there. With the whole junction perimeters of the wide devices the tail keeps 40.8 mV at ss_hot as well, listed under `saturation_margin`. The planted bit-2 interlock slip is no longer caught by the gate-order row, because the heavier switch bus keeps the order by itself, and it is listed under `tia:faults:edge_interlock` (design notes, section 44). The single-ended HD2 stretch row is missed by about 10 dB, against about 24 dB with the resistor tail, and the balanced drive of `hd2_balanced` in `doc/corners.rst` shows what the circuit's own asymmetry leaves.
 
 ## 4. Power-up and photodiode bias
 
-The photodiode bias must not move faster than 1 V/ms, with the supply on or off. The 10 nF coupling capacitors pass a bias step to the inputs, and a 1 us bias ramp to 3.3 V puts more than the 1.8 V rating across an unpowered input-pair gate oxide. The start-up bench ramps the supply from 0 V, starts from the high common-mode state (stage 2 off, outputs and inputs near 1.2 V), dips the supply to 0 V for 10 us and steps the bias in 1 us with the supply up. Each case returns within 10 mV of the operating point. The input-pair well is current-fed through 10 kohm, so its forward bias over the tail stays at or under 0.50 V through every start-up case (`well_forward_peak_v`, 0.495 V worst at ss_cold), no more than in operation. The CI run of commit 1607d4f gives the figures below.
+The photodiode bias must not move faster than 1 V/ms, with the supply on or off. The 10 nF coupling capacitors pass a bias step to the inputs, and a 1 us bias ramp to 3.3 V puts more than the 1.8 V rating across an unpowered input-pair gate oxide. The start-up bench ramps the supply from 0 V, starts from the high common-mode state (stage 2 off, outputs and inputs near 1.2 V), dips the supply to 0 V for 10 us and steps the bias in 1 us with the supply up. Each case returns within 10 mV of the operating point. The input-pair well is current-fed through 10 kohm, so its forward bias over the tail stays at or under 0.50 V through every start-up case (`well_forward_peak_v`, 0.498 V worst at ss_cold), no more than in operation. The CI run of commit e729797 gives the figures below.
 
 | Case | Figure | Worst over the four corners |
 |---|---|---|
-| power-up from 0 V | settling within 10 mV | 80.7 us (ss_hot) |
+| power-up from 0 V | settling within 10 mV | 80.3 us (ss_hot) |
 | start from the high common-mode state, supply dip, bias step | settling within 10 mV | 106.8 us (ss_hot) |
 | 1 V/ms bias ramp, supply off | input-pair oxide | 0.017 V (ss_hot) |
 
@@ -124,14 +124,14 @@ The wiring capacitance of the main nets, from the extracted netlist, is given be
 | pair gates (ga, gb) | 80, 82 |
 | stage-1 outputs (o1p, o1n) | 99, 100 |
 | stage-2 outputs (o2p, o2n) | 78, 78 |
-| outp, outn | 144, 144 |
+| outp, outn | 143, 143 |
 | stage-2 sources (sa, sb) | 213, 216 |
 | stage-1 tail | 393 |
 | tail source degeneration (ts) | 269 |
 | ntail | 449 |
 | pwell | 219 |
 
-Each figure is the sum of every capacitor on the net in the netlist that `signoff extract signoff/tia_core.toml tia_core` writes, at commit fa0ef6d. The output nets include about 60 fF to the unit nodes of their side, in parallel with the unit capacitors. The drain strips of both pairs and every strip of the cascodes and the tail source keep met1 only over their own band of the finger, so that no drain strip faces its neighbours on met1, and the stage-1 outputs rise on metal-3 trunks inside the column. The supply and source strips that carry the pair and load currents stay whole. The drain bus of the tail source is narrow, because the tail capacitance sets the common-mode impedance of stage 1. The gates contacted at both ends couple the two pair gates by 18 fF, against 5 fF with one contact a finger.
+Each figure is the sum of every capacitor on the net in the netlist that `signoff extract signoff/tia_core.toml tia_core` writes, at commit b6d99a9. The output nets include about 60 fF to the unit nodes of their side, in parallel with the unit capacitors. The drain strips of both pairs and every strip of the cascodes and the tail source keep met1 only over their own band of the finger, so that no drain strip faces its neighbours on met1, and the stage-1 outputs rise on metal-3 trunks inside the column. The supply and source strips that carry the pair and load currents stay whole. The drain bus of the tail source is narrow, because the tail capacitance sets the common-mode impedance of stage 1. The gates contacted at both ends couple the two pair gates by 18 fF, against 5 fF with one contact a finger.
 
 ## 6. Model
 
@@ -141,16 +141,16 @@ Each figure is the sum of every capacitor on the net in the netlist that `signof
 
 The model bench (`model` in `signoff/tia.toml`, a command bench run by `python3 -m lestia.model`) takes the parameters from block runs at the corner it runs at. The bias, driver, core, follower and common-mode blocks are wired as in `cells/tia.spice`, and AC sources through 1 F drive the input pair and then the output pair differentially while the other pair is held at AC ground. The differential y-parameters give the input admittance, the feedback admittance, the forward gain and the output impedance of each code. A(s) is fitted from 10 MHz to 3 GHz by a Sanathanan-Koerner iteration, and `cin`, `cf`, `ro` and `lo` by least squares over 47 to 870 MHz. The bench then compiles the model with OpenVAF and runs it in the photodiode bench at each code, beside the whole transistor-level amplifier in the same bench. The model is judged on the transimpedance at 500 MHz.
 
-The fitted values at code 7 and code 0, tt, are given below (`make model` on the circuits of commit 1607d4f).
+The fitted values at code 7 and code 0, tt, are given below (`signoff sim signoff/tia.toml model --corner tt`, the command of `make model`, on the circuits of commit 7299023). At code 0 the unit capacitors of the feedback network read as 514 fF of feedback capacitance.
 
 | Code | cin (fF) | rf (ohm) | cf (fF) | b0 | ro (ohm) | lo (nH) | model (dBohm) | transistors (dBohm) |
 |---|---|---|---|---|---|---|---|---|
-| 7 | 613 | 1448 | 52.6 | 14.6 | 16.6 | 0.49 | 62.73 | 62.60 |
-| 0 | 593 | 89.5 | 48.5 | 1.47 | 16.5 | 0.49 | 33.15 | 33.09 |
+| 7 | 624 | 1448 | 50.3 | 14.6 | 16.5 | 0.46 | 62.98 | 62.84 |
+| 0 | 661 | 89.6 | 514 | 1.47 | 16.5 | 0.48 | 33.03 | 32.88 |
 
-The worst error over the eight codes is 0.133 dB at code 7, and the fit of A(s) is within 0.133 dB of the block runs from 10 MHz to 3 GHz at every code (0.054 and 0.085 dB before the current-source tail). The model is linear, so it carries no distortion or noise.
+The worst error over the eight codes is 0.147 dB at code 7, and the fit of A(s) is within 0.151 dB of the block runs from 10 MHz to 3 GHz at every code. The model is linear, so it carries no distortion or noise.
 
-The block runs wire the blocks themselves, so a wiring slip in `cells/tia.spice` moves the transistors but not the model. The planted fault `load_bus_order` reverses the order of the load-device gates at the core instance, and the model row then reads 1.92 dB at tt.
+The block runs wire the blocks themselves, so a wiring slip in `cells/tia.spice` moves the transistors but not the model. The planted fault `load_bus_order` reverses the order of the load-device gates at the core instance, and the model row then reads 2.24 dB at tt (CI run of commit e729797).
 
 ## 7. Use
 
@@ -163,7 +163,7 @@ The targets below run outside CI and write generated files into `doc/`.
 | `make corners` | every bench at the four sign-off corners and the crossings ss_reslow_hot, ff_reshigh_cold and ff_hot_lowv, and the headroom, stab and im3 benches with a 90 and a 110 uA reference at all seven | `doc/corners.rst` |
 | `make mismatch` | 100 fixed-seed mismatch samples at tt, on the schematic: offset, code-7 transimpedance and HD2 | `doc/mismatch.rst` |
 | `make model` | the model bench at tt: block runs, fit, OpenVAF and the comparison with the transistors | `build/signoff/tia.sim.model/` |
-| `make datasheet` | the ac bench at tt on the schematic with a 100, 90 and 110 uA reference, and reads the runs of `make corners`, `make mismatch` and `make model` | `doc/datasheet.rst`, `doc/response_tt.png`, `doc/zt_corners.png` |
+| `make datasheet` | the ac bench at tt on the schematic with a 100, 90 and 110 uA reference, and reads the runs of `make corners`, `make mismatch` and `make model` | `doc/datasheet.rst`, `doc/response_tt.png`, `doc/response_ff_cold.png`, `doc/zt_corners.png` |
 | `make layout`, `make extract` | the core's GDS, then Magic's extraction with netgen's match, and the core's own bench and the ac bench on the extraction at `CORNER` | `build/` |
 | `make picture` | the layout picture | `doc/core_layout.png` |
 
