@@ -58,10 +58,13 @@ model: layout
 	signoff sim $(CONFIG) model --corner tt
 
 # datasheet and error budget from the runs above and the model bench
+# The schematic runs go on past a missed row, because the schematic core lacks the
+# drawn capacitance that the fixed feedback capacitor was trimmed against; the
+# generator fails on any figure that a run did not print.
 datasheet:
-	$(SCHEMATIC_RUN)
-	$(SCHEMATIC_90U)
-	$(SCHEMATIC_110U)
+	-$(SCHEMATIC_RUN)
+	-$(SCHEMATIC_90U)
+	-$(SCHEMATIC_110U)
 	PYTHONPATH=. $(PYTHON) scripts/datasheet.py doc/datasheet.rst \
 		--corners build/corners "$(CORNERS_RUN)" \
 		--startup build/corners_startup "$(STARTUP_RUN)" \
