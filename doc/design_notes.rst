@@ -2688,3 +2688,17 @@ The fault stays in and is listed as a miss in ``signoff/pending``. The
 same slip on bit 0, whose bus drives one unit, makes its switch lead by
 86 to 205 ps at every corner, and it is planted as well
 (``edge_interlock_bit0``).
+
+The schematic core has no drawn capacitance, so with the trimmed
+capacitor its code 7 rises 1.13 dB at tt (``signoff sim
+signoff/tia.toml ac --corner tt --schematic``, the first run of ``make
+datasheet``), against 0.53 dB extracted. The schematic view of the
+drawn core is therefore no stand-in for the extraction on the code-7
+band edge, and ``make datasheet`` goes on past that missed row.
+
+Above the peaking row's range, code 0 at ff_cold climbs toward the
+resonance of the photodiode capacitance with the bond wire near 6 to 7
+GHz: 1.51 dB over its 100 MHz value at 6 GHz and 2.50 dB at 6.5 GHz,
+where the ac sweep ends (``make corners``, circuits of commit 7299023).
+At tt and slow the lower codes stay 2 to 12 dB under their 100 MHz
+value there.
