@@ -2470,6 +2470,13 @@ that does not run in parallel (the difference between 30.6 minutes and
 hour on 2. The estimate holds only as far as CI's load scales every
 bench alike, so it needs the clean-clone run to confirm it.
 
+The clean-clone ``.ci/run`` at commit 91bac71, on the damped feedback
+units of notes 40 and 44 and alone on the 8-core machine, took 10 min
+23 s and 67 CPU minutes (user time of ``time bash .ci/run``), with 30
+of 30 rows met and the five faults run. The estimate above was made
+with CI's own per-bench times under its load, which were about twice
+the times of a quiet machine, so it read high.
+
 43. Drawing the feedback units
 ------------------------------
 
@@ -2665,6 +2672,8 @@ forward gain is mended by the same trim, because the 32 fF that had set
 the code-7 band edge low there was chosen for the lower codes' rise
 (note 36), which the units now hold.
 
+With 2.2 um ``make corners`` gives 52.7 degrees of differential margin
+and 8.94 dB of gain margin at ss_cold, the worst corner (code 7).
 With 2.0 um the sign-off run gave 52.0 degrees of differential margin
 at ss_cold, against 56.4 degrees with 32 fF (``signoff run
 signoff/tia.toml``, commit ca2cf39 with the branches of notes 40 to 43
@@ -2702,3 +2711,13 @@ GHz: 1.51 dB over its 100 MHz value at 6 GHz and 2.50 dB at 6.5 GHz,
 where the ac sweep ends (``make corners``, circuits of commit 7299023).
 At tt and slow the lower codes stay 2 to 12 dB under their 100 MHz
 value there.
+
+45. Magic without a home folder
+-------------------------------
+
+``make tia`` run with ``HOME`` unset stopped at the extraction: Magic
+exited on signal 11 after "Switching to BOX tool." and the ac bench
+wrote no raw file, so the target failed as it should. With ``HOME`` set
+to an empty folder the same clean clone ran and wrote its plot.
+``.ci/run`` already sets ``HOME`` to a new folder when it is empty or
+missing, so CI is not affected.

@@ -413,7 +413,8 @@ with the core extracted, over the four sign-off corners.
      - Shorter steps and records in the im3, hd2, tran and lowband
        benches, one reset a code in stab, and an edge bench of its own
        for the gate-order rows and their fault (note 42).
-     - Clean-clone ``.ci/run``: @CITIME@.
+     - Clean-clone ``.ci/run`` at commit 91bac71 on 8 cores: 10 min 23 s
+       and 67 CPU minutes (user time of ``time bash .ci/run``). Met.
    * - F30 A capacitor switched with each unit tracks only at tt
      - A switch-only unit is 1.7 times stronger at ff_cold and 1.3 times
        weaker at ss_cold than at tt.

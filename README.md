@@ -154,7 +154,7 @@ The block runs wire the blocks themselves, so a wiring slip in `cells/tia.spice`
 
 ## 7. Use
 
-`make tia CORNER=tt CODE=7` runs the whole amplifier with the photodiode bench at one corner and writes a response plot into `build/`. `make test` runs the library tests, draws the core (`make layout`), runs `signoff run signoff/tia.toml` and `signoff run signoff/tia_core.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which installs what the project uses and calls `make test`. Only SIGNOFF PASS on the last line of a `signoff run` is signed off.
+`make tia CORNER=tt CODE=7` runs the whole amplifier with the photodiode bench at one corner and writes a response plot into `build/`. It prints the rows of the ac bench, writes the plot even when a row is missed, and fails only when the run itself failed. Magic, which extracts the core, needs `HOME` to be set. `make test` runs the library tests, draws the core (`make layout`), runs `signoff run signoff/tia.toml` and `signoff run signoff/tia_core.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which installs what the project uses and calls `make test`. Only SIGNOFF PASS on the last line of a `signoff run` is signed off.
 
 The targets below run outside CI and write generated files into `doc/`.
 
