@@ -1170,6 +1170,8 @@ two holds of one code counts against ``step_min_db`` wherever it shows,
 and here it falls on the binding step, 3 to 4, so the figure is 0.014 to
 0.025 dB lower. The edge gaps move by 0.5 ps or less, since ngspice's
 own error control already shortens the step on each gate edge.
+Note 42 later moved the gate gaps to an edge bench of their own and
+capped the tran step at 200 ps.
 
 The start-up transients were capped at 100 ns and the two 1 V/ms bias
 ramps at 1 us, so nearly every point was at the cap. The caps are now
@@ -1735,7 +1737,8 @@ feedback resistance and each unit's zero move little with the corner.
 The switch sits on the input side, where the swing is small. The fixed
 feedback capacitor is 23 fF (w=l=3.4), because the off units leave
 22 fF across the network, and code 7 reads 45.1 fF of feedback
-capacitance against 44.0 fF before (schematic, tt). The stage-2 bypass
+capacitance against 44.0 fF before (schematic, tt); note 44 trims it
+on the drawn units. The stage-2 bypass
 is 0.8 pF, with its zero near 8 GHz. The unit capacitors now hold the
 flatness. At 3.2 pF the bypass lifted A where the slow and cold corner
 peaks. Without it the peak rose again (attempt A14), and 0.8 pF was the
