@@ -13,6 +13,7 @@ import matplotlib.pyplot as plt
 
 from lestia import find_plots, read_raw
 from lestia.measure import MeasureError, db20, flatness_db, value_at
+from tables import read_run
 
 CODES   = range(8)
 FIGURES = ([f"{kind}_c{code}_{unit}" for code in CODES
@@ -24,14 +25,7 @@ def read_figures(path: Path) -> dict:
     """Every figure of the ac post script, or an error naming the first one missing."""
     if not path.is_file():
         raise MeasureError(f"{path} is missing; the ac post script did not run")
-    figures = {}
-    for line in path.read_text().splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            try:
-                figures[name.strip()] = float(value)
-            except ValueError:
-                pass
+    figures, _ = read_run(path.parent)
     for name in FIGURES:
         if name not in figures or not math.isfinite(figures[name]):
             raise MeasureError(f"figure {name} was not read in {path}")
