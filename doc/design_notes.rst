@@ -2724,3 +2724,202 @@ wrote no raw file, so the target failed as it should. With ``HOME`` set
 to an empty folder the same clean clone ran and wrote its plot.
 ``.ci/run`` already sets ``HOME`` to a new folder when it is empty or
 missing, so CI is not affected.
+
+46. Intermodulation of the lower codes
+--------------------------------------
+
+The gain control holds the output near the rated level, so the codes
+below 7 carry the same 0.25 Vpp a tone at a larger photocurrent. Held
+there, the as-built amplifier gave -28.0, -36.8 and -42.6 dBc at codes
+4, 5 and 6 at tt, and -28.5 to -40.7 dBc slow, against -52.9 dBc at
+code 7 (new ``im3_codes`` bench on the extracted core, circuits of
+commit 8e9ee17).
+
+**Mechanism.** A scratch copy of the im3 deck saved the inner nodes and
+the device currents at each code (schematic core, tt, commit 8e9ee17).
+The loop gain at 400 MHz is from the stab bench of ``make corners`` on
+the circuits of commit 7299023.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - IM3 (dBc)
+     - |T| at 400 MHz
+     - First pair, DM a tone (mV)
+     - Inputs, CM a tone (mV)
+     - Tail VDS, least (mV)
+     - Load devices, VDS at the crest (V)
+     - Photodiode-side follower, least current (mA)
+   * - 4
+     - -28.3
+     - 1.91
+     - 75
+     - 101
+     - 73
+     - 0.19
+     - 0.32
+   * - 5
+     - -37.4
+     - 2.61
+     - 43
+     - 80
+     - 75
+     - 0.23
+     - 0.72
+   * - 6
+     - -43.2
+     - 2.81
+     - 28
+     - 62
+     - 87
+     - 0.26
+     - 1.23
+   * - 7
+     - -54.0
+     - 2.78
+     - 10
+     - 26
+     - 131
+     - (off)
+     - 1.72
+
+The forward gain falls from 15 at code 7 to 2.3 at code 4 while the
+loop gain stays near 2 to 3, so the inputs are no longer a virtual
+ground. The first pair carries seven times the swing of code 7, and
+because the single-ended photocurrent is half common mode, each input
+moves by the photocurrent times half the feedback resistance (92 mV a
+tone at code 4). The load devices are in deep triode and carry 62 to 83%
+of the load conductance (1.34 mA of 2.17 mA at code 6). The photodiode
+side's follower also sinks the whole photocurrent, 1.9 mA at the crest
+of two tones at code 4, so at 3 mA its current fell to 0.32 mA.
+
+Each element was then made linear alone in scratch copies of the cells
+(schematic core, tt). Products add as phasors, so a product that
+cancels part of another reads as a loss when removed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Code 4
+     - Code 5
+     - Code 6
+     - Code 7
+   * - as built
+     - -28.3
+     - -37.4
+     - -43.2
+     - -54.0
+   * - load devices as resistors of their on-resistance
+     - -26.8
+     - -35.3
+     - -42.2
+     - -54.1
+   * - feedback switches as 185 ohm resistors
+     - -25.6
+     - -34.4
+     - -41.0
+     - -55.7
+   * - load devices and switches linear
+     - -24.5
+     - -32.8
+     - -40.7
+     - -55.8
+   * - ideal stage-1 tail source
+     - -29.5
+     - -40.1
+     - -46.0
+     - -55.2
+   * - follower sinks at 5 mA
+     - -33.5
+     - -40.9
+     - -45.2
+     - -57.4
+   * - follower sinks at 7.5 mA
+     - -34.8
+     - -41.5
+     - -45.7
+     - -57.8
+
+The load devices and the switches partly cancel the pair, so a poly
+resistor in series with each load device, or a cut moved into stage 2,
+which leaves the first pair's swing at the output over the whole forward
+gain, would not help. The follower is the largest single term at code 4,
+and with the followers at 4.5 mA the remainder splits between the
+first pair, the tail and the switches. With the followers at 4.5 mA,
+at tt an ideal tail took codes 5 and 6 from -40.6 and -45.1 to -43.6
+and -48.8 dBc, and linear switches made them worse. At ss_cold the
+order turns: the ideal tail left them at -36.4 and -42.6 dBc, linear
+switches gave -39.8 and -44.6, and every stage-1 element and switch
+made linear together gave only -39.7 and -45.3, because the pair then
+carries the swing.
+
+**Attempts.** Each attempt was run with the ac, stab, im3 and im3_codes
+benches at the four sign-off corners. The table gives IM3 at codes 4, 5
+and 6 in dBc, with the largest rise above the band (peaking row, at most
+3 dB) and the smallest differential phase margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - As built (8e9ee17)
+     - 1: followers at 4.5 mA
+     - 2: and load devices of 26 and 40 um
+     - 3: and switched degeneration, schematic
+   * - tt
+     - -28.0, -36.8, -42.6
+     - -32.1, -39.6, -44.3 (1.11 dB, 57.5 deg)
+     - -35.9, -42.4, -46.3 (2.42 dB, 57.6 deg)
+     - -36.9, -44.8, -48.9 (2.27 dB, 56.2 deg)
+   * - ss_cold
+     - -28.5, -34.6, -40.7
+     - -30.2, -36.1, -41.7 (2.07 dB, 53.8 deg)
+     - -32.2, -37.6, -42.9 (3.46 dB, 47.4 deg)
+     - -29.9, -35.9, -42.3 (2.47 dB, 53.2 deg)
+   * - ss_hot
+     - -29.0, -36.1, -40.7
+     - -31.8, -38.1, -42.1 (0.55 dB, 59.8 deg)
+     - -34.9, -40.4, -43.8 (1.69 dB, 60.0 deg)
+     - -34.2, -42.0, -46.0 (1.93 dB, 59.6 deg)
+   * - ff_cold
+     - not run
+     - -24.3, -33.1, -39.6 (1.25 dB, 61.3 deg)
+     - -28.2, -36.2, -41.8 (1.77 dB, 61.6 deg)
+     - -34.0, -40.4, -44.7 (2.64 dB, 59.3 deg)
+
+1. The follower sinks went from 30 to 45 bias units (4.5 mA), so the
+   photodiode side keeps 2 mA at the crest of code 4. Code 7 gains as
+   well (-55.9 against -52.9 dBc at tt, -47.9 against -46.4 at ss_hot),
+   and the supply current at tt is 24.1 mA against the specification's
+   25 mA. The larger follower VGS takes 6 to 16 mV from the supply
+   margin (58.4 mV at ss_cold, against 50 mV), the differential gain
+   margin falls 0.6 to 1.3 dB (8.73 dB at ss_cold), and code 0 rises 0.4
+   to 0.6 dB. Every other row of ``signoff run signoff/tia.toml`` moved
+   by less than 1.2 dB, 1.2 degrees or 9 mV against the CI run of commit
+   8e9ee17. Adopted (extracted core, commit 15bc634).
+2. The load devices of bits 0 and 1 were narrowed from 32 and 50 um to
+   26 and 40 um, so codes 4 to 6 keep more forward gain (extracted core
+   redrawn, commit of the attempt not kept). Code 5 then rose 3.46 dB
+   above the band at ss_cold with 47.4 degrees of margin. Not adopted.
+3. Each pair half got its own half of the tail, with a chain of two
+   resistors between the sources, 30 ohm for bit 0 and 40 ohm for bit
+   1, each shorted by a 480 um LVT switch on its load gate (on while the
+   bit is 1) and by a 200 um switch on ``fb2``, so that codes 0 to 3 and
+   code 7 keep the pair undegenerated. The load devices of bits 0 and 1
+   went to 14 and 22 um, so codes 4 to 6 keep their forward gain
+   (schematic core with the followers of attempt 1, resistors ideal).
+   Codes 5 and 6 gained 4 to 5 dB at tt and ss_hot, but at ss_cold,
+   where the pair swings least and the switches most, nothing. Codes 0
+   to 2 gained loop gain from the narrower loads and rose 1.9 to 2.4
+   dB above the band at ss_cold, so bit 2's load would have to grow.
+   The pair would also have to be redrawn with its sources apart. Not
+   adopted.
+
+Code 4 stays near -30 to -36 dBc in every attempt. The lower codes run
+at a loop gain of 2 to 3 at 400 MHz, which their damping sets (notes 39
+and 40), so the inputs follow the photocurrent and every element on
+them sees tens of millivolts. A cut of the forward gain, wherever it is
+made, does not change that swing. The row stays open with its best
+figure in ``signoff/pending``.

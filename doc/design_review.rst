@@ -441,16 +441,22 @@ with the core extracted, over the four sign-off corners.
      - Code 6 at tt, the switch alone at least about -40 dBc.
      - medium
      - The switch now carries about 30% of each unit and sits on the
-       input side. The lower-code linearity itself is the next revision.
-     - im3 at codes 5 and 6, tt, scratch runs: -35.86 and -42.13 dBc
-       before, -36.86 and -42.69 dBc after (note 44). Codes 4 to 6 at
-       the slow corners not run yet.
+       input side. Made linear alone, it leaves codes 4 to 6 1.9 to 2.7
+       dB worse at tt, since its product partly cancels the first
+       pair's, and 2.3 to 3.4 dB better at ss_cold (note 46). The
+       followers now sink 4.5 mA, which was the largest single term at
+       code 4. Codes 4 to 6 stay open (``im3_codes``, pending).
+     - im3_codes on the extracted core: -32.1, -39.6 and -44.3 dBc at
+       codes 4 to 6 at tt, worst -30.2 dBc (code 4, ss_cold), against
+       -28.0 to -42.6 dBc before (note 46).
    * - F34 Switched degeneration modulated by the tail
      - Code 5, a triode array between the sources moves 5 to 7% a tone.
      - medium
-     - No switched stage-1 degeneration is used.
-     - Nothing to run in this revision. The im3 rows at codes 4 to 6
-       of the next revision cover any degeneration it adds.
+     - No switched stage-1 degeneration is built. The third attempt of
+       note 46 put poly between split tails, shorted by wide switches
+       at code 7 and below code 4, on the schematic alone.
+     - That attempt gained 4 to 5 dB at codes 5 and 6 at tt and ss_hot
+       and nothing at ss_cold (note 46).
 
 5. Commands
 ===========

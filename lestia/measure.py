@@ -511,6 +511,17 @@ def im3_dbc(t, v, f1: float, f2: float, t_start: float, t_stop: float,
     return two_tone(t, v, f1, f2, t_start, t_stop, n).im3_dbc
 
 
+def worst_of(figures: dict) -> tuple:
+    """(key, value) of the highest figure, the worst for a product in dBc."""
+    if not figures:
+        raise MeasureError("no figures to pick the worst from")
+    for key, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"figure {key} is {value}")
+    key = max(figures, key=lambda name: figures[name])
+    return key, figures[key]
+
+
 def harmonic_dbc(t, v, f0: float, order: int, t_start: float, t_stop: float,
                  n: int = 4096) -> float:
     """Harmonic of the given order, in dB under the fundamental."""

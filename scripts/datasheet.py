@@ -25,6 +25,7 @@ from tables import bench_runs, cell, commit, corner_order, last_words, table
 
 BUDGET_CODES = (7, 0)
 CODES = range(8)
+IM3_CODES = (4, 5, 6, 7)
 IREF_RUN = re.compile(r"^(?P<corner>.+)_iref_dc_(?P<value>[0-9.]+)u$")
 TEMPLATE = Path(__file__).with_name("datasheet.rst.in")
 PART = re.compile(r"^@@ (\w+)$")
@@ -556,8 +557,16 @@ class Datasheet:
                                              else "no figure" for value in values])
             return result
 
+        intermodulation = []
+        for code in IM3_CODES:
+            bench, figure = ("im3", "im3_dbc") if code == 7 else ("im3_codes", f"im3_c{code}_dbc")
+            values = [self.corners.value(bench, figure, name) for name in names]
+            intermodulation.append([str(code)] + [f"{value:.1f}" if value is not None
+                                                  else "no figure" for value in values])
+
         return dict(code_transimpedance=table(header, rows("zt", 2)),
-                    code_flatness=table(header, rows("flat", 3)))
+                    code_flatness=table(header, rows("flat", 3)),
+                    code_im3=table(header[:-1], intermodulation))
 
     def budget_terms(self, code: int):
         figure = f"zt_c{code}_db"

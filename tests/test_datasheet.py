@@ -126,6 +126,9 @@ def write_log(out: Path, bench: str, run: str, figures: dict):
                                              for name, value in figures.items()))
 
 
+IM3 = {4: -31.5, 5: -38.25, 6: -43.0, 7: -52.75}
+
+
 def make_runs(root: Path, model=True, rows="", headroom=None, pending="") -> Namespace:
     limits = root / "limits.toml"
     limits.write_text("".join(f'[[corner]]\nname = "{name}"\nvdd = 1.8\ntemp = 27\n\n'
@@ -140,6 +143,9 @@ def make_runs(root: Path, model=True, rows="", headroom=None, pending="") -> Nam
 
     for run, (top, bottom) in ZT.items():
         write_log(root / "corners", "ac", run, {"zt_c7_db": top, "zt_c0_db": bottom})
+        write_log(root / "corners", "im3", run, {"im3_dbc": IM3[7]})
+        write_log(root / "corners", "im3_codes", run,
+                  {f"im3_c{code}_dbc": IM3[code] for code in (4, 5, 6)})
     for run, figures in (headroom or {}).items():
         write_log(root / "corners", "headroom", run, figures)
     for run in SIGNOFF:
@@ -199,6 +205,19 @@ def test_budget_of_code_0_leaves_mismatch_unmeasured(tmp_path):
     assert sides["resistor against transistor corner"].high == pytest.approx(0.5)
     worst, _ = sums(nominal, terms, "high")
     assert worst == pytest.approx(33.0 + 5.0 + 0.5 + 0.6 + 0.1)
+
+
+def test_im3_of_each_code_from_its_bench(tmp_path):
+    rows, row = [], None
+    for line in Datasheet(make_runs(tmp_path)).gain_codes()["code_im3"]:
+        if line.startswith("   * - "):
+            row = [line[7:]]
+            rows.append(row)
+        elif line.startswith("     - "):
+            row.append(line[7:])
+    assert [row[0] for row in rows[1:]] == ["4", "5", "6", "7"]
+    for row in rows[1:]:
+        assert set(row[1:]) == {f"{IM3[int(row[0])]:.1f}"}
 
 
 def test_missing_model_folder_fails(tmp_path):

@@ -19,7 +19,7 @@ from lestia.measure import (MeasureError, check_resolved, coherent_spectrum,
                             phase_crossings, phase_margin, settle_time,
                             step_min_db, supply_margin, tian_loop_gain,
                             tone_gain_db, transimpedance_db, two_tone,
-                            value_at)
+                            value_at, worst_of)
 from lestia.raw import read_raw
 from lestia.report import emit
 
@@ -398,6 +398,18 @@ def test_two_tone_refuses_short_record():
     with pytest.raises(MeasureError):
         two_tone(time[short], wave[short], mc.TONE_F1, mc.TONE_F2,
                  start, start + mc.TONE_SPAN)
+
+
+@pytest.mark.parametrize("figures", [{4: -38.2, 5: -44.9, 6: -47.5},
+                                     {6: -47.5, 5: -44.9, 4: -38.2}])
+def test_worst_of_picks_the_highest_product(figures):
+    assert worst_of(figures) == (4, -38.2)
+
+
+@pytest.mark.parametrize("figures", [{}, {4: -40.0, 5: float("nan")}])
+def test_worst_of_refuses_empty_or_unread(figures):
+    with pytest.raises(MeasureError):
+        worst_of(figures)
 
 
 def test_hd2_level():
