@@ -2889,6 +2889,10 @@ and 6 in dBc, with the largest rise above the band (peaking row, at most
      - -28.2, -36.2, -41.8 (1.77 dB, 61.6 deg)
      - -34.0, -40.4, -44.7 (2.64 dB, 59.3 deg)
 
+IM3 at code 7 (im3 bench) read -55.9, -48.2, -47.9 and -57.1 dBc at tt,
+ss_cold, ss_hot and ff_cold with attempt 1, within 0.03 dB of that with
+attempt 2, and -55.1, -48.6, -47.8 and -54.8 dBc with attempt 3.
+
 1. The follower sinks went from 30 to 45 bias units (4.5 mA), so the
    photodiode side keeps 2 mA at the crest of code 4. Code 7 gains as
    well (-55.9 against -52.9 dBc at tt, -47.9 against -46.4 at ss_hot),
@@ -2898,7 +2902,7 @@ and 6 in dBc, with the largest rise above the band (peaking row, at most
    margin falls 0.6 to 1.3 dB (8.73 dB at ss_cold), and code 0 rises 0.4
    to 0.6 dB. Every other row of ``signoff run signoff/tia.toml`` moved
    by less than 1.2 dB, 1.2 degrees or 9 mV against the CI run of commit
-   8e9ee17. Adopted (extracted core, commit 15bc634).
+   8e9ee17. Adopted (extracted core, commit 772e073).
 2. The load devices of bits 0 and 1 were narrowed from 32 and 50 um to
    26 and 40 um, so codes 4 to 6 keep more forward gain (extracted core
    redrawn, commit of the attempt not kept). Code 5 then rose 3.46 dB

@@ -54,51 +54,60 @@ The top-level subcircuit `tia` has the pins below.
 
 ## 3. Electrical characteristics
 
-The figures below are the specification's rows and the project's rows over the four sign-off corners, from the clean-clone run of `.ci/run` at commit e729797 (`signoff run signoff/tia.toml`, `build/signoff/tia/spec/table.md`). Every figure is from the extracted core, with the other blocks from their schematics, except the model row, which compares the model with that amplifier, and the HD2 row, which is the CI run's 20 mismatch samples on the schematic. `doc/corners.rst` gives every bench at the corners and crossings, and `doc/datasheet.rst` gives minimum, typical and maximum of each row and the error budget of the transimpedance.
+The figures below are the specification's rows and the project's rows over the four sign-off corners, from `signoff run signoff/tia.toml` on the circuits of commit 772e073 (`build/signoff/tia/spec/table.md`). Every figure is from the extracted core, with the other blocks from their schematics, except the model row, which compares the model with that amplifier, and the HD2 row, which is the CI run's 20 mismatch samples on the schematic. `doc/corners.rst` gives every bench at the corners and crossings, and `doc/datasheet.rst` gives minimum, typical and maximum of each row and the error budget of the transimpedance.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| transimpedance at 100 MHz, code 7 | at least 60 | 61.00 | dBohm | ff_cold | met, extracted |
-| transimpedance at 100 MHz, code 0 | at most 42 | 37.44 | dBohm | ss_cold | met, extracted |
-| flatness 47 to 870 MHz, every code | at most 1 | 0.598 | dB | ss_cold | met, extracted |
-| differential phase margin, worst code | at least 45 | 52.7 | deg | ss_cold | met, extracted |
-| common-mode phase margin, worst code | at least 45 | 76.5 | deg | ff_cold | met, extracted |
+| transimpedance at 100 MHz, code 7 | at least 60 | 61.03 | dBohm | ff_cold | met, extracted |
+| transimpedance at 100 MHz, code 0 | at most 42 | 37.60 | dBohm | ss_cold | met, extracted |
+| flatness 47 to 870 MHz, every code | at most 1 | 0.473 | dB | ss_cold | met, extracted |
+| differential phase margin, worst code | at least 45 | 53.8 | deg | ss_cold | met, extracted |
+| common-mode phase margin, worst code | at least 45 | 75.8 | deg | ff_cold | met, extracted |
 | input-referred noise at 500 MHz, code 7 | at most 10 | 7.77 | pA/rtHz | ss_hot | met, extracted |
-| IM3, 400 and 410 MHz tones of 0.25 Vpp each | at most -45 | -46.4 | dBc | ss_hot | met, extracted |
-| supply current | at most 25 | 21.3 | mA | tt | met, extracted |
-| Verilog-A model against transistors at 500 MHz, worst code | at most 0.5 | 0.147 | dB | tt | met, model against extracted |
-| smallest step between codes, transient, tt | at least 0.5 | 2.08 | dB | tt | met, extracted |
-| smallest step between codes, transient | at least 0.5 | 1.77 | dB | ss_cold | met, extracted |
+| IM3, 400 and 410 MHz tones of 0.25 Vpp each | at most -45 | -47.9 | dBc | ss_hot | met, extracted |
+| supply current | at most 25 | 24.1 | mA | tt | met, extracted |
+| Verilog-A model against transistors at 500 MHz, worst code | at most 0.5 | 0.142 | dB | tt | met, model against extracted |
+| smallest step between codes, transient, tt | at least 0.5 | 2.03 | dB | tt | met, extracted |
+| smallest step between codes, transient | at least 0.5 | 1.73 | dB | ss_cold | met, extracted |
 | power-up settling | at most 200 | 80.3 | us | ss_hot | met, extracted |
-| supply margin of the 10 MHz loop gain | at least 50 | 65.0 | mV | ss_cold | met, extracted |
-| HD2, 20 mismatch samples (stretch) | at most -50 | -39.2 | dBc | tt | missed, schematic |
+| supply margin of the 10 MHz loop gain | at least 50 | 58.4 | mV | ss_cold | met, extracted |
+| HD2, 20 mismatch samples (stretch) | at most -50 | -39.5 | dBc | tt | missed, schematic |
 | noise at tt (stretch) | at most 7 | 6.94 | pA/rtHz | tt | met, extracted |
-| differential gain margin, worst code (project) | at least 6 | 8.94 | dB | ss_cold | met, extracted |
-| common-mode gain margin, worst code (project) | at least 10 | 16.5 | dB | ss_hot | met, extracted |
-| rise over the 100 MHz value from 870 MHz to 6 GHz, every code (project) | at most 3 | 2.09 | dB | ss_cold | met, extracted |
+| differential gain margin, worst code (project) | at least 6 | 8.73 | dB | ss_cold | met, extracted |
+| common-mode gain margin, worst code (project) | at least 10 | 17.2 | dB | ss_hot | met, extracted |
+| rise over the 100 MHz value from 870 MHz to 6 GHz, every code (project) | at most 3 | 2.07 | dB | ss_cold | met, extracted |
 | bias replica loop phase margin (project) | at least 45 | 63.7 | deg | ff_cold | met |
-| low-band compression, 62.5 MHz at 0.25 Vpp (project) | at most 0.2 | 0.024 | dB | ss_hot | met, extracted |
-| low-band HD3, 62.5 MHz (project) | at most -45 | -52.9 | dBc | ss_hot | met, extracted |
-| low-band IM3, 55 and 65 MHz (project) | at most -45 | -47.8 | dBc | ss_hot | met, extracted |
+| low-band compression, 62.5 MHz at 0.25 Vpp (project) | at most 0.2 | 0.023 | dB | ss_hot | met, extracted |
+| low-band HD3, 62.5 MHz (project) | at most -45 | -53.7 | dBc | ss_hot | met, extracted |
+| low-band IM3, 55 and 65 MHz (project) | at most -45 | -48.6 | dBc | ss_hot | met, extracted |
 | input-pair oxide during a 1 V/ms bias ramp, supply off (project) | at most 1.8 | 0.017 | V | ss_hot | met, extracted |
 | load gate ahead of switch gate, falling bit (project) | at least 50 | 174 | ps | ff_cold | met, extracted |
 | switch gate ahead of load gate, rising bit (project) | at least 50 | 291 | ps | ff_cold | met, extracted |
-| output common mode less `vcm` (project) | within 10 | -2.54 | mV | ss_hot | met, extracted |
+| output common mode less `vcm` (project) | within 10 | -2.77 | mV | ss_hot | met, extracted |
 | `vcm` within 25 mV of 0.763, 0.840, 0.804, 0.725 V (project, one row a corner) | window | 0.763, 0.840, 0.803, 0.725 | V | each corner | met |
-| `cmctl` distance from either rail (project) | at least 100 | 846 | mV | ss_hot | met, extracted |
+| `cmctl` distance from either rail (project) | at least 100 | 837 | mV | ss_hot | met, extracted |
 | return from the high common-mode state, a supply dip and a bias step (project) | at most 200 | 106.8 | us | ss_hot | met, extracted |
+| IM3 at codes 4, 5 and 6, tones of the IM3 row, worst code (project) | at most -45 | -30.2 | dBc | ss_cold, code 4 | missed, extracted, pending |
 
 The transimpedance at 100 MHz of each code at tt, from the ac bench of the same run, is given below.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| dBohm | 32.8 | 35.2 | 37.3 | 40.2 | 42.3 | 46.4 | 51.6 | 62.6 |
+| dBohm | 33.3 | 35.6 | 37.6 | 40.4 | 42.5 | 46.5 | 51.6 | 62.6 |
 
 ![Transimpedance at tt, every code](doc/response_tt.png)
 
 The plot is written by `scripts/plot_ac.py` from the ac bench at tt (`make tia CORNER=tt CODE=7` writes the same plot into `build/`).
 
-Every row is met at the four sign-off corners. No code rises more than 2.09 dB above its 100 MHz value from 870 MHz to 6 GHz, and the flatness keeps 0.40 dB to spare. The response of every code at tt and ff_cold up to 6.5 GHz is drawn in `doc/datasheet.rst`, section 7. At the crossings of `make corners` (`doc/corners.rst`) the flatness and IM3 are met, and code 7 falls 0.70 dB at 870 MHz at ff_hot_lowv. The misses there are listed under `crossings` and `reference_current` in `signoff/pending`: at ff_hot_lowv code 0 has no loop crossover, the low-band IM3 misses at ss_reslow_hot and ff_hot_lowv, and the stage-1 tail keeps less than 50 mV over its saturation voltage there. With the whole junction perimeters of the wide devices the tail keeps 40.8 mV at ss_hot as well, listed under `saturation_margin`. The planted bit-2 interlock slip is no longer caught by the gate-order row, because the heavier switch bus keeps the order by itself, and it is listed under `tia:faults:edge_interlock` (design notes, section 44). The single-ended HD2 stretch row is missed by about 10 dB, against about 24 dB with the resistor tail, and the balanced drive of `hd2_balanced` in `doc/corners.rst` shows what the circuit's own asymmetry leaves.
+Every row of the specification is met at the four sign-off corners. No code rises more than 2.07 dB above its 100 MHz value from 870 MHz to 6 GHz, and the flatness keeps 0.53 dB to spare. The response of every code at tt and ff_cold up to 6.5 GHz is drawn in `doc/datasheet.rst`, section 7. At the crossings of `make corners` (`doc/corners.rst`) the flatness and IM3 are met, and code 7 falls 0.57 dB at 870 MHz at ff_hot_lowv. The misses there are listed under `crossings` and `reference_current` in `signoff/pending`: at ff_hot_lowv code 0 has no loop crossover, the low-band IM3 misses at ss_reslow_hot and ff_hot_lowv, and the stage-1 tail and the common-mode amplifier's input device keep less than 50 mV over their saturation voltages there. With the whole junction perimeters of the wide devices the tail keeps 40.6 mV at ss_hot as well, listed under `saturation_margin`. The planted bit-2 interlock slip is no longer caught by the gate-order row, because the heavier switch bus keeps the order by itself, and it is listed under `tia:faults:edge_interlock` (design notes, section 44). The gain control lowers the code as the optical power rises, so the codes below 7 carry the rated output at a larger photocurrent: codes 5 to 7 at tt and codes 4 to 7 slow. At those codes the loop gain at 400 MHz is only 2 to 3, so the inputs follow the photocurrent, and the first pair, its tail and the feedback switches see tens of millivolts. IM3 at codes 4 to 6, from the same run, is given below in dBc. The project's row, at most -45 dBc at every one of these codes, is missed and listed under `tia:spec:im3_codes`, with the three attempts of design notes, section 46.
+
+| Corner | Code 4 | Code 5 | Code 6 | Code 7 |
+|---|---|---|---|---|
+| tt | -32.1 | -39.6 | -44.3 | -55.9 |
+| ss_cold | -30.2 | -36.1 | -41.7 | -48.2 |
+| ss_hot | -31.8 | -38.1 | -42.1 | -47.9 |
+
+The single-ended HD2 stretch row is missed by about 10 dB, against about 24 dB with the resistor tail, and the balanced drive of `hd2_balanced` in `doc/corners.rst` shows what the circuit's own asymmetry leaves.
 
 ## 4. Power-up and photodiode bias
 
@@ -141,14 +150,14 @@ Each figure is the sum of every capacitor on the net in the netlist that `signof
 
 The model bench (`model` in `signoff/tia.toml`, a command bench run by `python3 -m lestia.model`) takes the parameters from block runs at the corner it runs at. The bias, driver, core, follower and common-mode blocks are wired as in `cells/tia.spice`, and AC sources through 1 F drive the input pair and then the output pair differentially while the other pair is held at AC ground. The differential y-parameters give the input admittance, the feedback admittance, the forward gain and the output impedance of each code. A(s) is fitted from 10 MHz to 3 GHz by a Sanathanan-Koerner iteration, and `cin`, `cf`, `ro` and `lo` by least squares over 47 to 870 MHz. The bench then compiles the model with OpenVAF and runs it in the photodiode bench at each code, beside the whole transistor-level amplifier in the same bench. The model is judged on the transimpedance at 500 MHz.
 
-The fitted values at code 7 and code 0, tt, are given below (`signoff sim signoff/tia.toml model --corner tt`, the command of `make model`, on the circuits of commit 7299023). At code 0 the unit capacitors of the feedback network read as 514 fF of feedback capacitance.
+The fitted values at code 7 and code 0, tt, are given below (`signoff sim signoff/tia.toml model --corner tt`, the command of `make model`, on the circuits of commit 772e073). At code 0 the unit capacitors of the feedback network read as 514 fF of feedback capacitance.
 
 | Code | cin (fF) | rf (ohm) | cf (fF) | b0 | ro (ohm) | lo (nH) | model (dBohm) | transistors (dBohm) |
 |---|---|---|---|---|---|---|---|---|
-| 7 | 624 | 1448 | 50.3 | 14.6 | 16.5 | 0.46 | 62.98 | 62.84 |
-| 0 | 661 | 89.6 | 514 | 1.47 | 16.5 | 0.48 | 33.03 | 32.88 |
+| 7 | 624 | 1448 | 50.3 | 14.5 | 11.7 | 0.41 | 62.96 | 62.83 |
+| 0 | 661 | 89.6 | 514 | 1.46 | 11.6 | 0.42 | 33.46 | 33.33 |
 
-The worst error over the eight codes is 0.147 dB at code 7, and the fit of A(s) is within 0.151 dB of the block runs from 10 MHz to 3 GHz at every code. The model is linear, so it carries no distortion or noise.
+The worst error over the eight codes is 0.142 dB at code 7, and the fit of A(s) is within 0.130 dB of the block runs from 10 MHz to 3 GHz at every code. The model is linear, so it carries no distortion or noise.
 
 The block runs wire the blocks themselves, so a wiring slip in `cells/tia.spice` moves the transistors but not the model. The planted fault `load_bus_order` reverses the order of the load-device gates at the core instance, and the model row then reads 2.24 dB at tt (CI run of commit e729797).
 
