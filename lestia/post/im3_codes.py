@@ -5,14 +5,10 @@
 from lestia import find_plots, read_raw
 from lestia.measure import MeasureError, two_tone, worst_of
 from lestia.post import run_dir
+from lestia.post.im3 import F1, F2, POINTS, T_START, T_STOP
 from lestia.report import emit
 
-CODES   = (4, 5, 6)
-F1      = 400e6
-F2      = 410e6
-T_START = 20e-9
-T_STOP  = 120e-9
-POINTS  = 4096
+CODES = (4, 5, 6)
 
 
 def main():
