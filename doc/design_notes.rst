@@ -2921,6 +2921,18 @@ attempt 2, and -55.1, -48.6, -47.8 and -54.8 dBc with attempt 3.
    The pair would also have to be redrawn with its sources apart. Not
    adopted.
 
+The waveform of the ``im3_codes`` bench was read as well (CI run of
+commit c58dbba, tt). The output common mode sits at 0.761 V at codes 4
+to 6, and at code 4 the envelope and its differential mean at 100 ns
+repeat those at 0 ns within 2 mV, so the record starts settled. At
+code 4 the differential crest of the two-tone envelope is +0.277 and
+-0.170 V, against +0.24 and -0.23 V at code 7, and the differential mean
+moves 25 mV with the envelope. The photodiode side's output swings +72
+and -118 mV and the other +158 and -95 mV, so at the low codes the output bends strongly in even order
+under the single-ended drive. Codes 5 and 6 and ss_cold show the same
+to a lesser or equal degree. How much of the IM3 comes from that
+bending through second-order mixing was not measured.
+
 Code 4 stays near -30 to -36 dBc in every attempt. The lower codes run
 at a loop gain of 2 to 3 at 400 MHz, which their damping sets (notes 39
 and 40), so the inputs follow the photocurrent and every element on
