@@ -2924,7 +2924,7 @@ attempt 2, and -55.1, -48.6, -47.8 and -54.8 dBc with attempt 3.
 The waveform of the ``im3_codes`` bench was read as well (CI run of
 commit c58dbba, tt). The output common mode sits at 0.761 V at codes 4
 to 6, and at code 4 the envelope and its differential mean at 100 ns
-repeat those at 0 ns within 2 mV, so the record starts settled. At
+repeat those at 0 ns within 2.1 mV, so the record starts settled. At
 code 4 the differential crest of the two-tone envelope is +0.277 and
 -0.170 V, against +0.24 and -0.23 V at code 7, and the differential mean
 moves 25 mV with the envelope. The photodiode side's output swings +72
