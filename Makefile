@@ -11,7 +11,7 @@ ACDIR  := build/signoff/tia.sim.ac/spec/ac/$(CORNER)
 
 CORNER_BENCHES := ac stab bias_loop headroom noise im3 im3_codes lowband idd tran edge hd2_balanced
 IREF_BENCHES   := headroom stab im3
-IREF_CORNERS   := tt,ss_cold,ss_hot,ff_cold,ss_reslow_hot,ff_reshigh_cold,ff_hot_lowv
+IREF_CORNERS   := tt,ss_cold,ss_hot,ff_cold,ss_reslow_hot,ff_reshigh_cold,ff_reshigh_hot,ff_hot_lowv
 SAMPLES        ?= 100
 JOBS           ?=
 

@@ -59,7 +59,7 @@ FEEDBACK = dict(
     cap              = 2.2,    # cap_mim_m3_1 side, a on top
     unit_res_w       = 2.85,   # res_high_po, x to b
     unit_res_l       = 2.84,
-    unit_cap         = (7.0, 8.5),   # cap_mim_m3_1 side, bits 0 and 1, bit 2
+    unit_cap         = (6.25, 6.75, 7.5),   # cap_mim_m3_1 side, bits 0, 1 and 2
     switch_finger_w  = 2.0,    # nfet_01v8_lvt, l = 0.15
     switch_fingers   = 4,
 )
@@ -638,7 +638,7 @@ def unit_array(d, xc, y, sign, out):
     them, on one side of the centre line (sign -1 for the left). Returns the unit centres,
     measured outward from the centre line, the foot of the x straps and the top."""
     fb = FEEDBACK
-    small, big = fb["unit_cap"]
+    small0, small, big = fb["unit_cap"]
     w, l = fb["unit_res_w"], fb["unit_res_l"]
     centres = [4.85 + k * (w + 1.3) for k in range(7)]
 
@@ -656,8 +656,8 @@ def unit_array(d, xc, y, sign, out):
     left_c = gap_b + 0.5
     right_c = left_c + big
     assert left_b + small - 0.1 + 0.3 <= gap_b - 0.25
-    tops = [y + 1.0 + small + 2.0 + 2 * big, y + 1.0 + small + 1.0 + big, y + 1.0 + small]
-    caps = [(left_a, small, tops[2]), (left_a, big, tops[0]), (left_a, big, tops[1]),
+    tops = [y + 1.0 + small0 + 2.0 + 2 * big, y + 1.0 + small0 + 1.0 + big, y + 1.0 + small0]
+    caps = [(left_a, small0, tops[2]), (left_a, big, tops[0]), (left_a, big, tops[1]),
             (left_b, small, tops[0]), (left_b, small, tops[1]), (left_c, big, tops[0]), (left_c, big, tops[1])]
     # straps of the top row drop straight onto their plates, the others turn in beside them
     straps = [left_a - 0.5, None, gap_a, None, gap_b, None, right_c + 0.5]

@@ -12,7 +12,7 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_.]*) = (\S+)$")
 PER_CODE = re.compile(r"_c\d(_|$)")
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold",
-           "ss_reslow_hot", "ff_reshigh_cold", "ff_hot_lowv"]
+           "ss_reslow_hot", "ff_reshigh_cold", "ff_reshigh_hot", "ff_hot_lowv"]
 
 # limits that the mismatch table counts against
 MISMATCH_LIMITS = {
