@@ -2939,3 +2939,307 @@ and 40), so the inputs follow the photocurrent and every element on
 them sees tens of millivolts. A cut of the forward gain, wherever it is
 made, does not change that swing. The row stays open with its best
 figure in ``signoff/pending``.
+
+47. Flatness fast and hot with high-value passives
+--------------------------------------------------
+
+With fast transistors, high-value resistors and capacitors, 85 C and
+1.89 V (the crossing ``ff_reshigh_hot``, now in ``benches/design.toml``),
+codes 2 and 3 fell 1.07 and 1.11 dB at 870 MHz from their 100 MHz
+value, over the 1 dB limit, and codes 4 and 6 fell 0.97 and 0.99 dB
+(``signoff sim benches/design.toml ac --corner ff_reshigh_hot``,
+extracted core, circuits of commit 5ccd0ef). No code rose above its
+100 MHz value in the band.
+
+**Mechanism.** A scratch command bench (``build/scratch/mech.py``, not
+committed) ran the block deck of ``benches/model_blocks.sp`` at 100
+points a decade from 30 MHz to 3 GHz, and a scratch script reduced it
+to the forward gain A and the feedback admittance Yf a side with
+``lestia.model.physical_parameters``. It then rebuilt the closed loop
+with the photodiode and load of ``benches/frontend.inc``, which
+reproduces the ac bench within 0.01 dB at every code and corner run.
+The runs are ``signoff sim`` with a scratch copy of
+``benches/design.toml`` that adds three corners: ``ff_hot`` (typical
+passives, 85 C, 1.89 V), ``ff_reslow_hot`` and ``tt_reshigh_hot``
+(extracted core, circuits of commit 5ccd0ef). The table gives the fall
+at 870 MHz, A at 100 and 870 MHz with its phase at 870 MHz, the
+resistance and capacitance of Yf at 100 MHz, and the rise of abs(Yf)
+from 100 to 870 MHz, which is the fall of 1/Yf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Fall at 870 MHz (dB)
+     - abs(A) at 100, 870 MHz, phase at 870 MHz (deg)
+     - Yf at 100 MHz (ohm, fF)
+     - Rise of abs(Yf) to 870 MHz (dB)
+   * - ff_reshigh_hot, 2
+     - -1.07
+     - 1.35, 1.31, -30.1
+     - 130, 553
+     - +0.93
+   * - ff_reshigh_hot, 3
+     - -1.11
+     - 1.87, 1.82, -31.7
+     - 160, 480
+     - +1.03
+   * - ff_reshigh_hot, 7
+     - -0.64
+     - 13.61, 10.71, -60.7
+     - 1705, 50
+     - +0.87
+   * - ff_reshigh_cold, 2
+     - -0.85
+     - 1.90, 1.86, -26.9
+     - 118, 615
+     - +0.87
+   * - ff_reshigh_cold, 3
+     - -0.88
+     - 2.64, 2.57, -28.5
+     - 145, 533
+     - +0.97
+   * - ff_reshigh_cold, 7
+     - +0.33
+     - 19.64, 15.98, -55.2
+     - 1618, 49
+     - +0.75
+   * - ff_cold, 2
+     - -0.08
+     - 1.71, 1.68, -23.8
+     - 93, 444
+     - +0.32
+   * - ff_cold, 3
+     - -0.07
+     - 2.33, 2.29, -25.2
+     - 114, 387
+     - +0.36
+   * - ff_cold, 7
+     - +0.36
+     - 13.12, 11.58, -45.1
+     - 1219, 45
+     - +0.37
+   * - ff_hot, 3
+     - -0.61
+     - 1.75, 1.70, -30.0
+     - 144, 410
+     - +0.66
+   * - tt_reshigh_hot, 3
+     - -0.65
+     - 2.58, 2.48, -35.0
+     - 167, 440
+     - +1.01
+   * - tt, 3
+     - -0.11
+     - 2.82, 2.73, -32.5
+     - 150, 359
+     - +0.61
+
+At codes 2 and 3 four units of bit 2 are on (the units are on while
+their bit is 0). Each unit is 467 ohm of poly bypassed by its MIM
+capacitor, in series with its switch, so Yf carries a capacitance of
+about the unit capacitor times the square of the poly share, and its
+time constant is the poly times the MIM. At the high passive corner
+both rise, and abs(Yf) of code 3 rises 1.0 dB from 100 to 870 MHz,
+with either transistor corner and at either temperature, against 0.6
+dB at tt and 0.36 dB at ff_cold. The closed loop adds a rise of its
+own to the fall of 1/Yf, from the phase lag of A and the input
+capacitance: 0.50 dB at code 3 at tt, 0.36 dB at tt_reshigh_hot, 0.29
+dB at ff_cold, but 0.09 dB at ff_reshigh_cold and -0.08 dB at
+ff_reshigh_hot, where A is lowest (1.82 at 870 MHz) and lags least. The
+droop is therefore the units' time constant at the high passive corner,
+left uncovered by the fast and hot forward amplifier.
+
+Taking one parameter at a time from another corner into the rebuilt
+loop of ff_reshigh_hot gives the share of each (fall at 870 MHz, dB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Taken from
+     - Code 2
+     - Code 3
+     - Code 7
+   * - none
+     - -1.07
+     - -1.11
+     - -0.63
+   * - Yf of ff_cold
+     - +0.14
+     - +0.13
+     - +1.77
+   * - Yf of ff_hot
+     - -0.48
+     - -0.49
+     - +0.44
+   * - Yf of ff_reshigh_cold
+     - -0.87
+     - -0.94
+     - -0.15
+   * - Yf of tt_reshigh_hot
+     - -1.10
+     - -1.11
+     - -0.78
+   * - A of tt_reshigh_hot
+     - -0.67
+     - -0.70
+     - +0.18
+   * - A of ff_reshigh_cold
+     - -0.97
+     - -1.00
+     - -0.06
+   * - A of ff_cold
+     - -1.17
+     - -1.22
+     - -1.92
+
+The feedback admittance of typical passives alone takes code 3 from
+1.11 to 0.49 dB, and that of tt transistors with the same passives
+changes nothing, so the passives set Yf's share. The forward gain of tt
+at the same passives and temperature takes 0.4 dB off. The input
+admittance and output impedance each move the fall by under 0.05 dB at
+codes 2 and 3.
+
+**Remedy.** The unit capacitors were set for the rise of the lower
+codes above the band slow and cold (notes 39, 40), with nominal
+passives in view. Their sizes were scanned on edited copies of the
+extracted netlist (the MIM sizes of the unit capacitors changed, the
+wiring left as drawn), with the ac bench at the four corners and the
+three crossings besides ``ff_reshigh_hot`` (``signoff sim`` with a
+scratch configuration whose ``tia_core`` is the edited netlist,
+circuits of commit 5ccd0ef). The table gives the worst flatness with
+its code; the peak column is the largest rise over 870 MHz to 6 GHz,
+which is ss_cold code 3 in every row. The stage-2 bypass was tried at
+0.39 and 1.35 pF as well, against 0.8 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor sides, bits 0, 1, 2 (um)
+     - ff_reshigh_hot
+     - ff_reshigh_cold
+     - ss_cold
+     - ss_reslow_hot
+     - tt
+     - Peak (dB)
+   * - 7.0, 7.0, 8.5 (as built)
+     - 1.107 (3)
+     - 0.881 (3)
+     - 0.473 (6)
+     - 0.671 (5)
+     - 0.467 (7)
+     - 2.07
+   * - 7.0, 7.0, 8.0
+     - 0.994 (6)
+     - 0.686 (2)
+     - 0.473 (6)
+     - 0.671 (5)
+     - 0.467 (7)
+     - 2.14
+   * - 7.0, 7.0, 7.5
+     - 0.994 (6)
+     - 0.557 (4)
+     - 0.473 (6)
+     - 0.671 (5)
+     - 0.467 (7)
+     - 2.28
+   * - 6.5, 6.5, 8.5
+     - 1.108 (3)
+     - 0.881 (3)
+     - 0.586 (6)
+     - 0.741 (5)
+     - 0.467 (7)
+     - 2.07
+   * - 6.5, 6.5, 8.0
+     - 0.895 (3)
+     - 0.676 (3)
+     - 0.586 (6)
+     - 0.741 (5)
+     - 0.467 (7)
+     - 2.14
+   * - 6.5, 7.0, 7.5
+     - 0.917 (4)
+     - 0.506 (2)
+     - 0.586 (6)
+     - 0.671 (5)
+     - 0.466 (7)
+     - 2.28
+   * - 6.0, 7.0, 7.5
+     - 0.865 (4)
+     - 0.486 (3)
+     - 0.690 (6)
+     - 0.671 (5)
+     - 0.523 (6)
+     - 2.28
+   * - 6.5, 6.75, 7.5
+     - 0.859 (4)
+     - 0.506 (2)
+     - 0.586 (6)
+     - 0.707 (5)
+     - 0.466 (7)
+     - 2.28
+   * - 6.5, 6.5, 7.5
+     - 0.831 (6)
+     - 0.506 (2)
+     - 0.586 (6)
+     - 0.741 (5)
+     - 0.466 (7)
+     - 2.28
+   * - 6.25, 6.75, 7.5 (adopted)
+     - 0.832 (4)
+     - 0.491 (2)
+     - 0.639 (6)
+     - 0.707 (5)
+     - 0.473 (6)
+     - 2.28
+   * - 6.5, 6.75, 7.25
+     - 0.859 (4)
+     - 0.446 (4)
+     - 0.586 (6)
+     - 0.707 (5)
+     - 0.466 (7)
+     - 2.35
+   * - 6.25, 6.75, 7.75
+     - 0.832 (4)
+     - 0.579 (3)
+     - 0.639 (6)
+     - 0.707 (5)
+     - 0.473 (6)
+     - 2.21
+   * - as built, bypass 1.35 pF
+     - 1.155 (3)
+     - 0.925 (3)
+     - 0.385 (6)
+     - 0.620 (5)
+     - 0.364 (7)
+     - 2.20
+   * - as built, bypass 0.39 pF
+     - 1.058 (3)
+     - 0.838 (3)
+     - 0.571 (7)
+     - 0.713 (5)
+     - 0.554 (7)
+     - 2.17
+
+Each code runs between a fall at ``ff_reshigh_hot`` and a rise slow: code
+4 from -0.83 to +0.49 dB (ss_reslow_hot), code 5 from -0.65 to +0.71
+dB (ss_reslow_hot) and code 6 from -0.75 to +0.64 dB (ss_cold), with the
+adopted sizes. A smaller capacitor moves a code's whole span up, so the
+sizes centre each span, and no size brings the worst under about 0.8
+dB. The bypass moves every corner the same way and does not narrow the
+span. The adopted sizes leave IM3 at codes 4 to 6 within 0.1 dB (-32.1,
+-39.6 and -44.2 dBc at tt, ``im3_codes`` on the edited netlist) and
+raise the differential gain margin by 0.2 to 0.8 dB at every corner
+(stab bench, same netlist).
+
+Code 7 has every unit off, so its figures do not move: with a 90 uA
+reference, fast transistors, low-value passives, 85 C and 1.89 V, it
+still falls 1.034 dB at 870 MHz (``signoff sim`` of the ac bench with
+``--at iref_dc=90u`` at ``ff_reslow_hot``, drawn core of commit
+f4b0c77).
+
+The drawn core of commit f4b0c77 takes the new sizes in
+``layout/core.py`` (``FEEDBACK["unit_cap"]``, now one size a bit).
+``signoff run signoff/tia_core.toml`` ends in SIGNOFF PASS (DRC, LVS,
+extraction, ``core_gain`` and the ``stage2_gates_crossed`` fault), and
+the core measures 39,030 um2.

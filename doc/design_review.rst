@@ -420,7 +420,8 @@ with the core extracted, over the four sign-off corners.
        weaker at ss_cold than at tt.
      - high
      - Poly carries about 70% of each unit, so the unit's zero moves
-       little with the corner.
+       little with the transistor corner (see F35 for the passive
+       corner).
      - ac at ff_cold and ss_hot, every code: 1.51 and 0.63 dB
        of rise, 0.37 and 0.40 dB of flatness. Met.
    * - F31 The stage-2 bypass zero lifts the gain at the peaks

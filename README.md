@@ -4,7 +4,7 @@ lestia is a fully differential RF transimpedance amplifier on SKY130 for the CAT
 
 ## 1. Design
 
-Two resistively loaded NMOS differential pairs and two source followers form the forward amplifier, and each feedback network returns one output to the opposite input. Each feedback network is a poly resistor and a small MIM capacitor in parallel with a binary array of units. Each unit is a poly resistor with its own MIM capacitor across it, in series with a low-threshold triode switch that carries about 30% of the unit's resistance. A PMOS array across the first-stage loads cuts the open-loop gain as the code lowers the transimpedance. The loop's forward gain loses phase above 2 GHz, which turns the closed-loop input impedance inductive, and a code with a plain switch array rose up to 8 dB above the band where that inductance resonates with the input capacitance. Each unit's capacitor gives the feedback of every code a zero that follows the code, and because poly carries most of the unit, the zero moves little with the corner, so every code keeps its damping. The second pair is source degenerated and its loads return to `vdd`. The followers sink 4.5 mA each, because the photodiode side's follower also carries the whole photocurrent through the feedback network, 1.9 mA at the crest of two rated tones at code 4. A single-pair common-mode amplifier drives the two stage-2 tails, so the stage-2 current follows the headroom that each corner leaves, and the output common mode, and through the feedback resistors the input common mode, sits at a replica of one first-stage half.
+Two resistively loaded NMOS differential pairs and two source followers form the forward amplifier, and each feedback network returns one output to the opposite input. Each feedback network is a poly resistor and a small MIM capacitor in parallel with a binary array of units. Each unit is a poly resistor with its own MIM capacitor across it, in series with a low-threshold triode switch that carries about 30% of the unit's resistance. A PMOS array across the first-stage loads cuts the open-loop gain as the code lowers the transimpedance. The loop's forward gain loses phase above 2 GHz, which turns the closed-loop input impedance inductive, and a code with a plain switch array rose up to 8 dB above the band where that inductance resonates with the input capacitance. Each unit's capacitor gives the feedback of every code a zero that follows the code. Because poly carries most of the unit, the zero moves little with the transistor corner, but poly and MIM both rise at the high passive corner, so the capacitors are sized to centre each code between its fall there, fast and hot, and its rise slow with low-value passives. The second pair is source degenerated and its loads return to `vdd`. The followers sink 4.5 mA each, because the photodiode side's follower also carries the whole photocurrent through the feedback network, 1.9 mA at the crest of two rated tones at code 4. A single-pair common-mode amplifier drives the two stage-2 tails, so the stage-2 current follows the headroom that each corner leaves, and the output common mode, and through the feedback resistors the input common mode, sits at a replica of one first-stage half.
 
 The first pair sits on a current source (a mirror of the bias block's reference leg over 6.4 ohm of degeneration) in place of the plain resistor tail of the usual form. A single-ended photocurrent is half common mode, and a resistor tail turned that half into first-stage current, which compressed the low band and set the intermodulation at the hot slow corners. The source needs about 0.15 V more than the resistor did, which the 1.71 V stack does not have, so the input pair, its replica and the followers sit in isolated p-wells forward biased by about 0.5 V, each from 50 uA into 10 kohm. This lowers their thresholds by about 60 mV each slow and cold. The replica keeps a resistor tail, so `vcm` stays defined and the main tail sits at the replica's tail voltage, and each well follows its source at RF through a MIM capacitor. Each input-pair gate has 25 ohm in series, which damps the bond wire with the photodiode and input capacitance near 9 GHz, where the pair over its capacitive tail shows a negative input resistance in common mode.
 
