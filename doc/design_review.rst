@@ -458,6 +458,11 @@ with the core extracted, over the four sign-off corners.
        at code 7 and below code 4, on the schematic alone.
      - That attempt gained 4 to 5 dB at codes 5 and 6 at tt and ss_hot
        and nothing at ss_cold (note 46).
+   * - F35 Unit time constants at the high passive corner
+     - ff_reshigh_hot, codes 2 and 3 fell 1.07 and 1.11 dB.
+     - high
+     - Unit capacitors resized to 6.25, 6.75 and 7.5 um (note 47).
+     - ``make corners`` at f4b0c77: 0.83 dB worst (code 4). Met.
 
 5. Commands
 ===========

@@ -32,7 +32,7 @@ The cells are hand-written SPICE subcircuits in `cells/`, one block a file, list
 |---|---|
 | `tia_stage1` | LVT input pair in a forward-biased p-well, 25 ohm gate resistors, LVT cascodes, current-source tail over 6.4 ohm with its gate bypass, 194 ohm poly loads, PMOS load arrays of 32, 50 and 78 um |
 | `tia_stage2` | NMOS pair with 23 ohm degeneration and 0.8 pF across it, one tail a side driven by `cmctl`, 102 ohm poly loads to `vdd`, LVT escape devices from the high common-mode state |
-| `tia_feedback` | 1.43 kohm poly resistor, 10 fF MIM capacitor, 1, 2 and 4 units a bit, each a 467 ohm poly resistor with 100 or 150 fF across it and an 8 um LVT switch in series |
+| `tia_feedback` | 1.43 kohm poly resistor, 10 fF MIM capacitor, 1, 2 and 4 units a bit, each a 467 ohm poly resistor with 83, 96 or 118 fF across it (bits 0, 1 and 2) and an 8 um LVT switch in series |
 | `tia_core` | `tia_stage1`, `tia_stage2` and both `tia_feedback` instances, drawn as one layout |
 | `tia_follower` | LVT source followers in forward-biased isolated p-wells, 4.5 mA mirror sinks |
 | `tia_cmfb` | poly sense resistors, LVT PMOS pair with its body on its tail, NMOS mirror load, 7 pF on `cmctl` |
@@ -54,28 +54,28 @@ The top-level subcircuit `tia` has the pins below.
 
 ## 3. Electrical characteristics
 
-The figures below are the specification's rows and the project's rows over the four sign-off corners, from `signoff run signoff/tia.toml` on the circuits of commit 772e073 (`build/signoff/tia/spec/table.md`). Every figure is from the extracted core, with the other blocks from their schematics, except the model row, which compares the model with that amplifier, and the HD2 row, which is the CI run's 20 mismatch samples on the schematic. `doc/corners.rst` gives every bench at the corners and crossings, and `doc/datasheet.rst` gives minimum, typical and maximum of each row and the error budget of the transimpedance.
+The figures below are the specification's rows and the project's rows over the four sign-off corners, from `signoff run signoff/tia.toml` on the circuits of commit f4b0c77 (`build/signoff/tia/spec/table.md`). Every figure is from the extracted core, with the other blocks from their schematics, except the model row, which compares the model with that amplifier, and the HD2 row, which is the CI run's 20 mismatch samples on the schematic. `doc/corners.rst` gives every bench at the corners and crossings, and `doc/datasheet.rst` gives minimum, typical and maximum of each row and the error budget of the transimpedance.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | transimpedance at 100 MHz, code 7 | at least 60 | 61.03 | dBohm | ff_cold | met, extracted |
 | transimpedance at 100 MHz, code 0 | at most 42 | 37.60 | dBohm | ss_cold | met, extracted |
-| flatness 47 to 870 MHz, every code | at most 1 | 0.473 | dB | ss_cold | met, extracted |
+| flatness 47 to 870 MHz, every code | at most 1 | 0.643 | dB | ss_cold | met, extracted |
 | differential phase margin, worst code | at least 45 | 53.8 | deg | ss_cold | met, extracted |
 | common-mode phase margin, worst code | at least 45 | 75.8 | deg | ff_cold | met, extracted |
 | input-referred noise at 500 MHz, code 7 | at most 10 | 7.77 | pA/rtHz | ss_hot | met, extracted |
 | IM3, 400 and 410 MHz tones of 0.25 Vpp each | at most -45 | -47.9 | dBc | ss_hot | met, extracted |
 | supply current | at most 25 | 24.1 | mA | tt | met, extracted |
-| Verilog-A model against transistors at 500 MHz, worst code | at most 0.5 | 0.142 | dB | tt | met, model against extracted |
+| Verilog-A model against transistors at 500 MHz, worst code | at most 0.5 | 0.136 | dB | tt | met, model against extracted |
 | smallest step between codes, transient, tt | at least 0.5 | 2.03 | dB | tt | met, extracted |
 | smallest step between codes, transient | at least 0.5 | 1.73 | dB | ss_cold | met, extracted |
 | power-up settling | at most 200 | 80.3 | us | ss_hot | met, extracted |
 | supply margin of the 10 MHz loop gain | at least 50 | 58.4 | mV | ss_cold | met, extracted |
 | HD2, 20 mismatch samples (stretch) | at most -50 | -39.5 | dBc | tt | missed, schematic |
 | noise at tt (stretch) | at most 7 | 6.94 | pA/rtHz | tt | met, extracted |
-| differential gain margin, worst code (project) | at least 6 | 8.73 | dB | ss_cold | met, extracted |
+| differential gain margin, worst code (project) | at least 6 | 9.29 | dB | ss_cold | met, extracted |
 | common-mode gain margin, worst code (project) | at least 10 | 17.2 | dB | ss_hot | met, extracted |
-| rise over the 100 MHz value from 870 MHz to 6 GHz, every code (project) | at most 3 | 2.07 | dB | ss_cold | met, extracted |
+| rise over the 100 MHz value from 870 MHz to 6 GHz, every code (project) | at most 3 | 2.33 | dB | ss_cold | met, extracted |
 | bias replica loop phase margin (project) | at least 45 | 63.7 | deg | ff_cold | met |
 | low-band compression, 62.5 MHz at 0.25 Vpp (project) | at most 0.2 | 0.023 | dB | ss_hot | met, extracted |
 | low-band HD3, 62.5 MHz (project) | at most -45 | -53.7 | dBc | ss_hot | met, extracted |
@@ -99,13 +99,13 @@ The transimpedance at 100 MHz of each code at tt, from the ac bench of the same 
 
 The plot is written by `scripts/plot_ac.py` from the ac bench at tt (`make tia CORNER=tt CODE=7` writes the same plot into `build/`).
 
-Every row of the specification is met at the four sign-off corners. No code rises more than 2.07 dB above its 100 MHz value from 870 MHz to 6 GHz, and the flatness keeps 0.53 dB to spare. The response of every code at tt and ff_cold up to 6.5 GHz is drawn in `doc/datasheet.rst`, section 7. At the crossings of `make corners` (`doc/corners.rst`) the flatness and IM3 are met, and code 7 falls 0.57 dB at 870 MHz at ff_hot_lowv. The misses there are listed under `crossings` and `reference_current` in `signoff/pending`: at ff_hot_lowv code 0 has no loop crossover, the low-band IM3 misses at ss_reslow_hot and ff_hot_lowv, and the stage-1 tail and the common-mode amplifier's input device keep less than 50 mV over their saturation voltages there. With the whole junction perimeters of the wide devices the tail keeps 40.6 mV at ss_hot as well, listed under `saturation_margin`. The planted bit-2 interlock slip is no longer caught by the gate-order row, because the heavier switch bus keeps the order by itself, and it is listed under `tia:faults:edge_interlock` (design notes, section 44). The gain control lowers the code as the optical power rises, so the codes below 7 carry the rated output at a larger photocurrent: codes 5 to 7 at tt and codes 4 to 7 slow. At those codes the loop gain at 400 MHz is only 2 to 3, so the inputs follow the photocurrent, and the first pair, its tail and the feedback switches see tens of millivolts. IM3 at codes 4 to 6, from the same run, is given below in dBc. The project's row, at most -45 dBc at every one of these codes, is missed and listed under `tia:spec:im3_codes`, with the three attempts of design notes, section 46.
+Every row of the specification is met at the four sign-off corners. No code rises more than 2.33 dB above its 100 MHz value from 870 MHz to 6 GHz, and the flatness keeps 0.36 dB to spare. The response of every code at tt and ff_cold up to 6.5 GHz is drawn in `doc/datasheet.rst`, section 7. At the crossings of `make corners` (`doc/corners.rst`) the flatness and IM3 are met. The worst flatness there is 0.83 dB, at ff_reshigh_hot (code 4), where the unit capacitors' poly and MIM are both high (design notes, section 47), and code 7 falls 0.57 dB at 870 MHz at ff_hot_lowv. The misses there are listed under `crossings` and `reference_current` in `signoff/pending`: at ff_hot_lowv and ff_reshigh_hot code 0 has no loop crossover, the low-band IM3 misses at ss_reslow_hot and ff_hot_lowv, the stage-1 tail keeps less than 50 mV over its saturation voltage at ss_reslow_hot and ff_hot_lowv, the common-mode amplifier's input devices keep less than 50 mV at ff_hot_lowv and ff_reshigh_hot, and the bias block's replica cascode sits at the edge of triode at ff_reshigh_hot. With the whole junction perimeters of the wide devices the tail keeps 40.6 mV at ss_hot as well, listed under `saturation_margin`. The planted bit-2 interlock slip is no longer caught by the gate-order row, because the heavier switch bus keeps the order by itself, and it is listed under `tia:faults:edge_interlock` (design notes, section 44). The gain control lowers the code as the optical power rises, so the codes below 7 carry the rated output at a larger photocurrent: codes 5 to 7 at tt and codes 4 to 7 slow. At those codes the loop gain at 400 MHz is only 2 to 3, so the inputs follow the photocurrent, and the first pair, its tail and the feedback switches see tens of millivolts. IM3 at codes 4 to 6, from the same run, is given below in dBc. The project's row, at most -45 dBc at every one of these codes, is missed and listed under `tia:spec:im3_codes`, with the three attempts of design notes, section 46.
 
 | Corner | Code 4 | Code 5 | Code 6 | Code 7 |
 |---|---|---|---|---|
-| tt | -32.1 | -39.6 | -44.3 | -55.9 |
-| ss_cold | -30.2 | -36.1 | -41.7 | -48.2 |
-| ss_hot | -31.8 | -38.1 | -42.1 | -47.9 |
+| tt | -32.1 | -39.6 | -44.2 | -55.9 |
+| ss_cold | -30.2 | -36.1 | -41.6 | -48.2 |
+| ss_hot | -31.8 | -38.1 | -42.2 | -47.9 |
 
 The single-ended HD2 stretch row is missed by about 10 dB, against about 24 dB with the resistor tail, and the balanced drive of `hd2_balanced` in `doc/corners.rst` shows what the circuit's own asymmetry leaves.
 
@@ -121,7 +121,7 @@ The photodiode bias must not move faster than 1 V/ms, with the supply on or off.
 
 ## 5. Layout
 
-The core is drawn by `layout/core.py` with klayout.db and is clean in Magic's and KLayout's DRC, and netgen matches it to `cells/tia_core.spice` (`signoff/tia_core.toml`). It measures 101.45 by 387.47 um (39,309 um2). The input pair and the second pair are common centroid with dummies, the switch and load arrays are built from unit devices, the two feedback networks are mirror images, and the isolated p-wells sit with their taps in two deep n-wells, one for the feedback switches and one for the input pair. Each feedback unit has its switch in the switch well, its resistor below it and its capacitor below that, with the output on the bottom plate. The input pair has a p-well of its own, tapped to `pwell`, and its gates are contacted at both ends of every finger. The four gate resistors of each side lie beside the pair in two mirrored banks. Above the input-pair well follow the well resistor on the centre line, the tail source (five rows of 64 fingers of 4 um, split about the centre line by a substrate tap), the well capacitor, the twenty degeneration resistors and the bypass capacitor of `ntail`. Every port is labelled on metal 3 in the top cell.
+The core is drawn by `layout/core.py` with klayout.db and is clean in Magic's and KLayout's DRC, and netgen matches it to `cells/tia_core.spice` (`signoff/tia_core.toml`). It measures 101.45 by 384.72 um (39,030 um2). The input pair and the second pair are common centroid with dummies, the switch and load arrays are built from unit devices, the two feedback networks are mirror images, and the isolated p-wells sit with their taps in two deep n-wells, one for the feedback switches and one for the input pair. Each feedback unit has its switch in the switch well, its resistor below it and its capacitor below that, with the output on the bottom plate. The input pair has a p-well of its own, tapped to `pwell`, and its gates are contacted at both ends of every finger. The four gate resistors of each side lie beside the pair in two mirrored banks. Above the input-pair well follow the well resistor on the centre line, the tail source (five rows of 64 fingers of 4 um, split about the centre line by a substrate tap), the well capacitor, the twenty degeneration resistors and the bypass capacitor of `ntail`. Every port is labelled on metal 3 in the top cell.
 
 ![The drawn core](doc/core_layout.png)
 
@@ -133,14 +133,14 @@ The wiring capacitance of the main nets, from the extracted netlist, is given be
 | pair gates (ga, gb) | 80, 82 |
 | stage-1 outputs (o1p, o1n) | 99, 100 |
 | stage-2 outputs (o2p, o2n) | 78, 78 |
-| outp, outn | 143, 143 |
+| outp, outn | 135, 135 |
 | stage-2 sources (sa, sb) | 213, 216 |
 | stage-1 tail | 393 |
 | tail source degeneration (ts) | 269 |
 | ntail | 449 |
 | pwell | 219 |
 
-Each figure is the sum of every capacitor on the net in the netlist that `signoff extract signoff/tia_core.toml tia_core` writes, at commit b6d99a9. The output nets include about 60 fF to the unit nodes of their side, in parallel with the unit capacitors. The drain strips of both pairs and every strip of the cascodes and the tail source keep met1 only over their own band of the finger, so that no drain strip faces its neighbours on met1, and the stage-1 outputs rise on metal-3 trunks inside the column. The supply and source strips that carry the pair and load currents stay whole. The drain bus of the tail source is narrow, because the tail capacitance sets the common-mode impedance of stage 1. The gates contacted at both ends couple the two pair gates by 18 fF, against 5 fF with one contact a finger.
+Each figure is the sum of every capacitor on the net in the netlist that `signoff extract signoff/tia_core.toml tia_core` writes, at commit f4b0c77. The output nets include about 52 fF to the unit nodes of their side, in parallel with the unit capacitors. The drain strips of both pairs and every strip of the cascodes and the tail source keep met1 only over their own band of the finger, so that no drain strip faces its neighbours on met1, and the stage-1 outputs rise on metal-3 trunks inside the column. The supply and source strips that carry the pair and load currents stay whole. The drain bus of the tail source is narrow, because the tail capacitance sets the common-mode impedance of stage 1. The gates contacted at both ends couple the two pair gates by 18 fF, against 5 fF with one contact a finger.
 
 ## 6. Model
 
@@ -150,14 +150,14 @@ Each figure is the sum of every capacitor on the net in the netlist that `signof
 
 The model bench (`model` in `signoff/tia.toml`, a command bench run by `python3 -m lestia.model`) takes the parameters from block runs at the corner it runs at. The bias, driver, core, follower and common-mode blocks are wired as in `cells/tia.spice`, and AC sources through 1 F drive the input pair and then the output pair differentially while the other pair is held at AC ground. The differential y-parameters give the input admittance, the feedback admittance, the forward gain and the output impedance of each code. A(s) is fitted from 10 MHz to 3 GHz by a Sanathanan-Koerner iteration, and `cin`, `cf`, `ro` and `lo` by least squares over 47 to 870 MHz. The bench then compiles the model with OpenVAF and runs it in the photodiode bench at each code, beside the whole transistor-level amplifier in the same bench. The model is judged on the transimpedance at 500 MHz.
 
-The fitted values at code 7 and code 0, tt, are given below (`signoff sim signoff/tia.toml model --corner tt`, the command of `make model`, on the circuits of commit 772e073). At code 0 the unit capacitors of the feedback network read as 514 fF of feedback capacitance.
+The fitted values at code 7 and code 0, tt, are given below (`signoff sim signoff/tia.toml model --corner tt`, the command of `make model`, on the circuits of commit f4b0c77). At code 0 the unit capacitors of the feedback network read as 432 fF of feedback capacitance.
 
 | Code | cin (fF) | rf (ohm) | cf (fF) | b0 | ro (ohm) | lo (nH) | model (dBohm) | transistors (dBohm) |
 |---|---|---|---|---|---|---|---|---|
 | 7 | 624 | 1448 | 50.3 | 14.5 | 11.7 | 0.41 | 62.96 | 62.83 |
-| 0 | 661 | 89.6 | 514 | 1.46 | 11.6 | 0.42 | 33.46 | 33.33 |
+| 0 | 660 | 89.6 | 432 | 1.46 | 11.6 | 0.42 | 33.51 | 33.40 |
 
-The worst error over the eight codes is 0.142 dB at code 7, and the fit of A(s) is within 0.130 dB of the block runs from 10 MHz to 3 GHz at every code. The model is linear, so it carries no distortion or noise.
+The worst error over the eight codes is 0.136 dB at code 7, and the fit of A(s) is within 0.130 dB of the block runs from 10 MHz to 3 GHz at every code. The model is linear, so it carries no distortion or noise.
 
 The block runs wire the blocks themselves, so a wiring slip in `cells/tia.spice` moves the transistors but not the model. The planted fault `load_bus_order` reverses the order of the load-device gates at the core instance, and the model row then reads 2.24 dB at tt (CI run of commit e729797).
 
@@ -169,7 +169,7 @@ The targets below run outside CI and write generated files into `doc/`.
 
 | Target | Runs | Writes |
 |---|---|---|
-| `make corners` | every bench at the four sign-off corners and the crossings ss_reslow_hot, ff_reshigh_cold and ff_hot_lowv, and the headroom, stab and im3 benches with a 90 and a 110 uA reference at all seven | `doc/corners.rst` |
+| `make corners` | every bench at the four sign-off corners and the crossings ss_reslow_hot, ff_reshigh_cold, ff_reshigh_hot and ff_hot_lowv, and the headroom, stab and im3 benches with a 90 and a 110 uA reference at all eight | `doc/corners.rst` |
 | `make mismatch` | 100 fixed-seed mismatch samples at tt, on the schematic: offset, code-7 transimpedance and HD2 | `doc/mismatch.rst` |
 | `make model` | the model bench at tt: block runs, fit, OpenVAF and the comparison with the transistors | `build/signoff/tia.sim.model/` |
 | `make datasheet` | the ac bench at tt on the schematic with a 100, 90 and 110 uA reference, and reads the runs of `make corners`, `make mismatch` and `make model` | `doc/datasheet.rst`, `doc/response_tt.png`, `doc/response_ff_cold.png`, `doc/zt_corners.png` |
