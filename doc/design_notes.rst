@@ -3243,3 +3243,47 @@ The drawn core of commit f4b0c77 takes the new sizes in
 ``signoff run signoff/tia_core.toml`` ends in SIGNOFF PASS (DRC, LVS,
 extraction, ``core_gain`` and the ``stage2_gates_crossed`` fault), and
 the core measures 39,030 um2.
+
+``make corners`` on the circuits of commit f4b0c77 (extracted core)
+gives the worst flatness at each corner below, with its code. Against
+the circuits of commit 772e073, only the flatness, the rise above the
+band and the differential gain margin moved by more than 2%, or by more
+than 0.05 where that is larger, in the corner table outside the
+reference-current runs (gain margin 9.29 dB worst at ss_cold, against
+8.73 dB). At ``ff_reshigh_hot`` code 0 has no
+loop crossover (its loop gain peaks at -1.7 dB), as at ff_hot_lowv, and
+the oppoint bench (schematic, same circuits) puts the bias block's
+replica cascode 5.6 mV inside triode and the common-mode amplifier's
+input devices at 41.5 and 44.5 mV over their saturation voltages. These
+are listed under ``crossings`` in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Flatness (dB, code)
+     - Rise over 870 MHz to 6 GHz (dB, code)
+   * - tt
+     - 0.479 (6)
+     - 1.34 (3)
+   * - ss_cold
+     - 0.643 (6)
+     - 2.33 (3)
+   * - ss_hot
+     - 0.394 (5)
+     - 0.77 (3)
+   * - ff_cold
+     - 0.358 (7)
+     - 1.14 (3)
+   * - ss_reslow_hot
+     - 0.709 (5)
+     - 1.96 (3)
+   * - ff_reshigh_cold
+     - 0.477 (2)
+     - 0.34 (7)
+   * - ff_reshigh_hot
+     - 0.826 (4)
+     - none, -0.43 (0)
+   * - ff_hot_lowv
+     - 0.574 (7)
+     - none, -0.03 (0)
