@@ -6,13 +6,15 @@ import argparse
 import re
 import statistics
 import subprocess
+import tomllib
 from pathlib import Path
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_.]*) = (\S+)$")
 PER_CODE = re.compile(r"_c\d(_|$)")
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold",
-           "ss_reslow_hot", "ff_reshigh_cold", "ff_reshigh_hot", "ff_hot_lowv"]
+# table order: the corners and crossings in the order that the design runs list them
+DESIGN = Path(__file__).resolve().parents[1] / "benches" / "design.toml"
+CORNERS = [corner["name"] for corner in tomllib.loads(DESIGN.read_text())["corner"]]
 
 # limits that the mismatch table counts against
 MISMATCH_LIMITS = {
