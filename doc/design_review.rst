@@ -364,13 +364,14 @@ extracted, over the four sign-off corners (README, section 3).
 4. Findings on the current-source tail and the damping plan
 ============================================================
 
-The landed current-source tail was reviewed from a clean-clone CI run,
+The landed current-source tail was examined from a clean-clone CI run,
 ``make corners`` and scratch runs (F26 to F29), and the plan for the
-damping of every code and the linearity of the lower codes was reviewed
-by hand (F30 to F34). The table below keeps each finding, its severity,
-the fix and the run that covers it. Unless a row says otherwise, the
-result is from ``make corners`` at commit 7299023 (``doc/corners.rst``),
-with the core extracted, over the four sign-off corners.
+damping of every code and the linearity of the lower codes was read
+against its runs (F30 to F34). F35 and F36 come from later issues.
+The table below keeps each finding, its severity, the fix and the run
+that covers it. Unless a row says otherwise, the result is from
+``make corners`` at commit 7299023 (``doc/corners.rst``), with the core
+extracted, over the four sign-off corners.
 
 .. list-table::
    :header-rows: 1
@@ -463,6 +464,12 @@ with the core extracted, over the four sign-off corners.
      - high
      - Unit capacitors resized to 6.25, 6.75 and 7.5 um (note 47).
      - ``make corners`` at f4b0c77: 0.83 dB worst (code 4). Met.
+   * - F36 Figures beyond their conditions
+     - 90 uA: code 7 fell 1.03 dB (ff, low passives, 85 C). Supply-off
+       oxide: 100 uA flowed into ``iref``.
+     - medium
+     - Datasheet, README and ``signoff/pending`` name both conditions.
+     - Scratch ac, 90 uA, f4b0c77. Listed.
 
 5. Commands
 ===========

@@ -80,7 +80,7 @@ The figures below are the specification's rows and the project's rows over the f
 | low-band compression, 62.5 MHz at 0.25 Vpp (project) | at most 0.2 | 0.023 | dB | ss_hot | met, extracted |
 | low-band HD3, 62.5 MHz (project) | at most -45 | -53.7 | dBc | ss_hot | met, extracted |
 | low-band IM3, 55 and 65 MHz (project) | at most -45 | -48.6 | dBc | ss_hot | met, extracted |
-| input-pair oxide during a 1 V/ms bias ramp, supply off (project) | at most 1.8 | 0.017 | V | ss_hot | met, extracted |
+| input-pair oxide during a 1 V/ms bias ramp, supply off, 100 uA into `iref` (project) | at most 1.8 | 0.017 | V | ss_hot | met, extracted |
 | load gate ahead of switch gate, falling bit (project) | at least 50 | 174 | ps | ff_cold | met, extracted |
 | switch gate ahead of load gate, rising bit (project) | at least 50 | 291 | ps | ff_cold | met, extracted |
 | output common mode less `vcm` (project) | within 10 | -2.77 | mV | ss_hot | met, extracted |
@@ -117,7 +117,7 @@ The photodiode bias must not move faster than 1 V/ms, with the supply on or off.
 |---|---|---|
 | power-up from 0 V | settling within 10 mV | 80.3 us (ss_hot) |
 | start from the high common-mode state, supply dip, bias step | settling within 10 mV | 106.8 us (ss_hot) |
-| 1 V/ms bias ramp, supply off | input-pair oxide | 0.017 V (ss_hot) |
+| 1 V/ms bias ramp, supply off, 100 uA into `iref` | input-pair oxide | 0.017 V (ss_hot) |
 
 ## 5. Layout
 
