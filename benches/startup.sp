@@ -43,14 +43,14 @@ reset
 tran 250n 500u 0 250n
 write startup.raw
 
-* bias ramp at 1 us, supply held at 0 V
+* bias ramp at 1 us, supply held at 0 V, iiref still driving 100 uA into iref
 alterparam tramp = 1k
 alterparam tpd = 1u
 reset
 tran 20n 30u 0 20n
 write startup.raw
 
-* bias at the datasheet's slowest edge, 1 V/ms, supply held at 0 V
+* bias at the datasheet's slowest edge, 1 V/ms, supply held at 0 V and iiref on
 alterparam tbias = 3.3m
 reset
 tran 5u 3.4m 0 5u
