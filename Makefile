@@ -11,13 +11,14 @@ ACDIR  := build/signoff/tia.sim.ac/spec/ac/$(CORNER)
 
 CORNER_BENCHES := ac stab bias_loop headroom noise im3 im3_codes lowband idd tran edge hd2_balanced
 IREF_BENCHES   := headroom stab im3
-IREF_CORNERS   := tt,ss_cold,ss_hot,ff_cold,ss_reslow_hot,ff_reshigh_cold,ff_reshigh_hot,ff_hot_lowv
+# every corner and crossing of the design runs, read where the recipe uses it
+IREF_CORNERS    = $(or $(shell $(PYTHON) -c 'import tomllib; print(",".join(c["name"] for c in tomllib.load(open("$(DESIGN)", "rb"))["corner"]))'),$(error no corner read from $(DESIGN)))
 SAMPLES        ?= 100
 JOBS           ?=
 
 CORNERS_RUN  := signoff sim $(DESIGN) $(CORNER_BENCHES) --out build/corners
 STARTUP_RUN  := signoff sim $(DESIGN) startup --out build/corners_startup
-IREF_RUN     := signoff sim $(DESIGN) $(IREF_BENCHES) --corner $(IREF_CORNERS) --at iref_dc=90u,110u --out build/corners_iref
+IREF_RUN      = signoff sim $(DESIGN) $(IREF_BENCHES) --corner $(IREF_CORNERS) --at iref_dc=90u,110u --out build/corners_iref
 MISMATCH_RUN := signoff sim $(DESIGN) mismatch --corner tt --samples $(SAMPLES) --schematic $(if $(JOBS),-j $(JOBS)) --out build/mismatch
 
 # datasheet runs, one folder each, because signoff sim empties its output folder
